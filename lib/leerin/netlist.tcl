@@ -1,0 +1,135 @@
+# ============================================================================
+# netlist.tcl  Reading and checking cell netlists
+# ============================================================================
+
+namespace eval leerin::netlist {}
+
+# Join continuation lines and drop comments.
+proc leerin::netlist::lines {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[string match {+*} $line]} {
+            if {[llength $joined] == 0} {
+                return -code error "netlist starts with a continuation line"
+            }
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+            continue
+        }
+        lappend joined $line
+    }
+    set result {}
+    foreach line $joined {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string match {\**} $trimmed]} {
+            continue
+        }
+        lappend result $trimmed
+    }
+    return $result
+}
+
+# Ports and devices of one .subckt.
+proc leerin::netlist::parse {text cell} {
+    set inside 0
+    set ports {}
+    set devices {}
+    set found 0
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+='[^']*'|\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq $cell} {
+                set inside 1
+                set found 1
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "."} {
+            return -code error "unexpected line in $cell: $line"
+        }
+        set parameters [dict create]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] nodes [lrange $nodes 0 end-1] \
+            model [lindex $nodes end] parameters $parameters line $line]
+    }
+    if {!$found} {
+        return -code error "no .subckt $cell in the netlist"
+    }
+    if {$inside} {
+        return -code error ".subckt $cell has no .ends"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# Problems of a cell netlist: only the block's devices, each within limits.
+proc leerin::netlist::check {text cell ports} {
+    set data [parse $text $cell]
+    set problems {}
+    if {[dict get $data ports] ne $ports} {
+        lappend problems "ports are '[dict get $data ports]', expected '$ports'"
+    }
+    foreach device [dict get $data devices] {
+        set name [dict get $device name]
+        if {[string toupper [string index $name 0]] ne "X"} {
+            lappend problems "$name is an ideal element"
+            continue
+        }
+        set model [dict get $device model]
+        if {![leerin::pdk::allowed $model]} {
+            lappend problems "$name uses $model, which is not one of the block's devices"
+            continue
+        }
+        set parameters [dict get $device parameters]
+        set sizes {}
+        foreach key {w l} {
+            if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+                lappend problems "$name has no numeric [string toupper $key]"
+                break
+            }
+            lappend sizes [expr {[dict get $parameters $key] * 1e-6}]
+        }
+        if {[llength $sizes] != 2} {
+            continue
+        }
+        lassign $sizes w l
+        set role [expr {$model eq "sky130_fd_pr__nfet_03v3_nvt" ? "sleep" : ""}]
+        set broken [leerin::pdk::check $model $w $l $role]
+        if {$broken ne ""} {
+            lappend problems "$name $broken"
+        }
+        set count [expr {[string match *cap_mim* $model] ? 2 : 4}]
+        if {[llength [dict get $device nodes]] != $count} {
+            lappend problems "$name has [llength [dict get $device nodes]] nodes, expected $count"
+        }
+    }
+    if {[llength [dict get $data devices]] == 0} {
+        lappend problems "$cell holds no device"
+    }
+    return $problems
+}
+
+proc leerin::netlist::check_file {path cell ports} {
+    if {![file exists $path]} {
+        return -code error "no netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [check $text $cell $ports]
+}

@@ -1,0 +1,41 @@
+# ============================================================================
+# units.tcl  SPICE number suffixes
+# ============================================================================
+
+namespace eval leerin::units {
+    variable scale {
+        t 1e12  g 1e9  meg 1e6  k 1e3  m 1e-3  u 1e-6  n 1e-9  p 1e-12  f 1e-15  a 1e-18
+    }
+}
+
+# SPICE reads a trailing M as milli, so "25MHz" is refused rather than taken as 25 mHz.
+proc leerin::units::parse {text} {
+    variable scale
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$}
+    if {![regexp -nocase -- $pattern [string trim $text] -> mantissa suffix]} {
+        return -code error "not a number with a SPICE suffix: '$text'"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+proc leerin::units::format {value {unit ""}} {
+    set magnitude [expr {abs($value)}]
+    foreach {suffix factor} {T 1e12 G 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {$magnitude >= $factor * 0.999999} {
+            return "[::format %.4g [expr {$value / $factor}]]$suffix$unit"
+        }
+    }
+    return "[::format %.4g $value]$unit"
+}
+
+proc leerin::units::femto {value} {
+    return [expr {$value * 1e15}]
+}
+
+proc leerin::units::micro {value} {
+    return [expr {$value * 1e6}]
+}

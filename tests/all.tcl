@@ -1,0 +1,13 @@
+# ============================================================================
+# all.tcl  tcltest runner of leerin
+# ============================================================================
+
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+
+set scratch [file join [file dirname $here] build tcltest]
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch -file *.test -singleproc 1 -verbose {body error}
+tcltest::runAllTests

@@ -1,0 +1,104 @@
+# ============================================================================
+# netlist.test  The written ringamp netlist and its device check
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require leerin
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc problems {name {ports {VDD VSS A Y}}} {
+    global cases
+    leerin::netlist::check_file [file join $cases $name] cell $ports
+}
+
+# ----------------------------------------------------------------------------
+# The check on planted netlists
+# ----------------------------------------------------------------------------
+
+test check-1 {devices within their limits pass} -body {
+    problems netlist_good.spice
+} -result {}
+
+test check-2 {each device just past one limit} -body {
+    problems netlist_limits.spice
+} -result {{XM1 L 140nm outside 150nm to 20um} {XM2 L 340nm outside 350nm to 20um} {XM3 L 690nm outside 700nm to 900nm} {XM4 W 410nm outside 420nm to 100um} {XC1 W 1.99um outside 2um to 30um}}
+
+test check-3 {ideal element, foreign device, missing W, missing node} -body {
+    problems netlist_foreign.spice
+} -result {{R1 is an ideal element} {XM1 uses sky130_fd_pr__nfet_01v8, which is not one of the block's devices} {XM2 has no numeric W} {XM3 has 3 nodes, expected 4}}
+
+test check-4 {ports in another order} -body {
+    problems netlist_good.spice {VDD VSS Y A}
+} -result {{ports are 'VDD VSS A Y', expected 'VDD VSS Y A'}}
+
+test check-5 {a netlist cut short fails} -body {
+    problems netlist_cut.spice
+} -returnCodes error -result {.subckt cell has no .ends}
+
+test check-6 {a missing netlist or cell fails} -body {
+    list [catch {problems missing.spice} one] $one [catch {leerin::netlist::check_file [file join $cases netlist_good.spice] other {}} two] $two
+} -match glob -result {1 {no netlist at *missing.spice} 1 {no .subckt other in the netlist}}
+
+# ----------------------------------------------------------------------------
+# The netlist that size writes
+# ----------------------------------------------------------------------------
+
+set folder [file join [temporaryDirectory] written]
+file delete -force $folder
+set sized [catch {exec tclsh [file join $root bin leerin] size ringamp -stage mdac1p5 -out $folder 2>@1} output]
+
+test written-1 {size writes the folder} -body {
+    list $sized [lmap path {design.json report.md xschem/ringamp.sch xschem/ringamp.sym netlist/schematic/ringamp.spice netlist/bench/ringamp_wake.spice} {file exists [file join $folder $path]}]
+} -result {0 {1 1 1 1 1 1}}
+
+test written-2 {only the allowed devices, within their limits, in port order} -body {
+    leerin::netlist::check_file [file join $folder netlist schematic ringamp.spice] ringamp [leerin::ringamp::ports]
+} -result {}
+
+test written-3 {every device of design.json is in the netlist with its sizes} -body {
+    set design [leerin::design::load $folder ringamp test]
+    set channel [open [file join $folder netlist schematic ringamp.spice] r]
+    set data [leerin::netlist::parse [read $channel] ringamp]
+    close $channel
+    set found [dict create]
+    foreach device [dict get $data devices] {
+        dict set found [dict get $device name] [dict get $device parameters]
+    }
+    set wrong {}
+    foreach device [dict get $design devices] {
+        set name X[dict get $device name]
+        if {![dict exists $found $name]} { lappend wrong "$name missing"; continue }
+        foreach key {w l} {
+            set netlisted [expr {[dict get $found $name $key] * 1e-6}]
+            if {abs($netlisted - [dict get $device $key]) > 1e-9 * 1e-6 + 1e-4 * [dict get $device $key]} {
+                lappend wrong "$name $key"
+            }
+        }
+    }
+    list [llength [dict get $data devices]] $wrong
+} -result {54 {}}
+
+test written-4 {no ideal element and B1 only on gates and capacitor top plates} -body {
+    set channel [open [file join $folder netlist schematic ringamp.spice] r]
+    set data [leerin::netlist::parse [read $channel] ringamp]
+    close $channel
+    set places {}
+    foreach device [dict get $data devices] {
+        set nodes [dict get $device nodes]
+        set index [lsearch -exact $nodes B1]
+        if {$index < 0} { continue }
+        if {[string match *cap_mim* [dict get $device model]]} {
+            lappend places [expr {$index == 0 ? "top" : "bottom"}]
+        } elseif {$index == 1} {
+            lappend places gate
+        } else {
+            lappend places "switch [dict get $device name]"
+        }
+    }
+    lsort -unique $places
+} -result {gate {switch XMSBN_N} {switch XMSBN_P} {switch XMSBP_N} {switch XMSBP_P} top}
+
+cleanupTests
