@@ -42,6 +42,22 @@ test check-6 {a missing netlist or cell fails} -body {
     list [catch {problems missing.spice} one] $one [catch {leerin::netlist::check_file [file join $cases netlist_good.spice] other {}} two] $two
 } -match glob -result {1 {no netlist at *missing.spice} 1 {no .subckt other in the netlist}}
 
+proc sleep_of {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set data [leerin::netlist::parse [read $channel] cell]
+    close $channel
+    leerin::netlist::sleep_path $data VDD VSS EN
+}
+
+test sleep-1 {a footer on the wrong enable leaves a path} -body {
+    sleep_of sleep_leaky.spice
+} -result {XM1 XM2 XM3}
+
+test sleep-2 {footers on EN cut every path; a MIM is no path} -body {
+    sleep_of sleep_footed.spice
+} -result {}
+
 # ----------------------------------------------------------------------------
 # The netlist that size writes
 # ----------------------------------------------------------------------------
@@ -100,5 +116,12 @@ test written-4 {no ideal element and B1 only on gates and capacitor top plates} 
     }
     lsort -unique $places
 } -result {gate {switch XMSBN_N} {switch XMSBN_P} {switch XMSBP_N} {switch XMSBP_P} top}
+
+test written-5 {every supply path in power-down passes an off nfet_01v8_lvt} -body {
+    set channel [open [file join $folder netlist schematic ringamp.spice] r]
+    set data [leerin::netlist::parse [read $channel] ringamp]
+    close $channel
+    leerin::netlist::sleep_path $data VDD VSS EN
+} -result {}
 
 cleanupTests

@@ -8,7 +8,9 @@ namespace eval leerin::bench {
     # Timing of the wake bench, seconds
     # ------------------------------------------------------------------------
     # X is released before the bottom plates move (bottom-plate sampling),
-    # and the ringamp wakes 2 ns into the run.
+    # and the ringamp wakes 2 ns into the run. The print step also caps the
+    # time step; halving it to 50 ps moved settle_err_mv by 0.04 mV on the
+    # extracted ringamp at tt, and 10 ps costs seven times the CPU.
     variable timing {
         release  0.5e-9
         hold     1.0e-9
@@ -17,6 +19,7 @@ namespace eval leerin::bench {
         kick     3.0e-9
         late     0.2e-9
         early    0.5e-9
+        step     100e-12
     }
 }
 
@@ -130,6 +133,7 @@ proc leerin::bench::wake_schematic {design} {
     set open_late  [expr {$down + [dict get $timing late]}]
     set open_early [expr {$down - [dict get $timing early]}]
     set stop   [expr {$down + 2e-9}]
+    set step   [dict get $timing step]
     set code [join [list \
         ".param vcm=[format %.4g [dict get $bias vcm]] vin=0.2 b1_preset=[format %.4g [dict get $bias b1]]" \
         ".param topen=[$f $open_late]" \
@@ -137,7 +141,7 @@ proc leerin::bench::wake_schematic {design} {
         ".ic v(outp)=\{vcm - vin\} v(outn)=\{vcm + vin\} v(nextp)=\{vcm - vin\} v(nextn)=\{vcm + vin\} v(xdut.b1)=\{b1_preset\}" \
         ".control" \
         "set num_threads=1" \
-        "tran 10p [$f $stop]" \
+        "tran [$f $step] [$f $stop]" \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
         "meas tran vod_end find vod at=[$f $settle]" \
@@ -154,7 +158,7 @@ proc leerin::bench::wake_schematic {design} {
         "print settle_err_mv step_mv held_late_mv cm_mv q_wake_pc" \
         "alterparam topen=[$f $open_early]" \
         "reset" \
-        "tran 10p [$f $stop]" \
+        "tran [$f $step] [$f $stop]" \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
         "meas tran vod_open find vod at=[$f $open_early]" \

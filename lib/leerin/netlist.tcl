@@ -133,3 +133,53 @@ proc leerin::netlist::check_file {path cell ports} {
     close $channel
     return [check $text $cell $ports]
 }
+
+# ----------------------------------------------------------------------------
+# Sleep paths (architecture section 1.3, review finding R8)
+# ----------------------------------------------------------------------------
+
+# A path from the supply to ground through channels that may conduct in
+# power-down, or empty. Only an nfet_01v8_lvt whose gate is the enable
+# counts as off; every other channel is taken as on.
+proc leerin::netlist::sleep_path {data supply ground enable} {
+    set edges [dict create]
+    foreach device [dict get $data devices] {
+        set model [dict get $device model]
+        if {[string match *cap_mim* $model]} {
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source
+        if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $gate eq $enable} {
+            continue
+        }
+        dict lappend edges $drain [list $source [dict get $device name]]
+        dict lappend edges $source [list $drain [dict get $device name]]
+    }
+    set previous [dict create $supply {}]
+    set queue [list $supply]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue node]
+        if {![dict exists $edges $node]} {
+            continue
+        }
+        foreach edge [dict get $edges $node] {
+            lassign $edge next name
+            if {[dict exists $previous $next]} {
+                continue
+            }
+            dict set previous $next [list $node $name]
+            if {$next eq $ground} {
+                set path {}
+                set here $ground
+                while {$here ne $supply} {
+                    lassign [dict get $previous $here] back name
+                    set path [linsert $path 0 $name]
+                    set here $back
+                }
+                return $path
+            }
+            lappend queue $next
+        }
+    }
+    return {}
+}

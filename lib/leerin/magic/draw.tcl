@@ -1,0 +1,703 @@
+# ============================================================================
+# draw.tcl  Device placement and wiring procs for Magic
+# ============================================================================
+
+# Coordinates are Magic's internal units of 5 nm, in the current frame:
+# global x = sx * x + ox, global y = sy * y + oy.
+
+namespace eval draw {
+    variable frame   {1 1 0 0}
+    variable home    .
+    variable target  .
+    variable scratch ""
+    variable devices [dict create]
+    variable saved   {}
+
+    # Cut as Magic draws it, with its least enclosure, and each metal's pad
+    # {across along}, the along side lying on the wire.
+    variable vias {
+        via1 {cut 52 lower {metal1 52 64} upper {metal2 52 64}}
+        via2 {cut 56 lower {metal2 56 74} upper {metal3 66 66}}
+        via3 {cut 64 lower {metal3 64 76} upper {metal4 66 66}}
+    }
+
+    variable taps {
+        psub {diffusion psd contact psc}
+        nsub {diffusion nsd contact nsc}
+    }
+    variable tap_inset   24     ;# tap edge to its contacts, 0.12 um
+    variable contact     34     ;# least licon, 0.17 um
+
+    variable wire        56     ;# metal2 riser and gate column, 0.28 um
+    variable column_gap  90     ;# last contact to the gate column, 0.45 um
+    variable bar         66     ;# gate bar height, 0.33 um
+
+    variable track_width 80     ;# metal3 track, 0.4 um
+    variable track_pitch 140    ;# 0.7 um
+    variable track_first 100    ;# channel edge to the first track's centre
+    variable track_end   60     ;# metal3 beyond the outermost via, 0.3 um
+    variable track_least 200    ;# shortest track, 1 um
+    variable track_space 80     ;# end to end on one level, 0.4 um
+    variable riser       80     ;# metal4 riser, 0.4 um
+}
+
+proc draw::fail {message} {
+    return -code error -errorcode {LEERIN LAYOUT} $message
+}
+
+# ----------------------------------------------------------------------------
+# Frames
+# ----------------------------------------------------------------------------
+
+proc draw::frame {sx sy ox oy} {
+    variable frame [list $sx $sy $ox $oy]
+}
+
+proc draw::area {x1 y1 x2 y2} {
+    variable frame
+    lassign $frame sx sy ox oy
+    set a [expr {$sx * $x1 + $ox}]
+    set b [expr {$sx * $x2 + $ox}]
+    set c [expr {$sy * $y1 + $oy}]
+    set d [expr {$sy * $y2 + $oy}]
+    return [list [expr {min($a, $b)}] [expr {min($c, $d)}] \
+                 [expr {max($a, $b)}] [expr {max($c, $d)}]]
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+# Build in a scratch folder beside the views, so that no instance records a
+# path to a cell and a failed run leaves the earlier views alone.
+proc draw::begin {cell folder} {
+    variable devices [dict create]
+    variable saved   {}
+    variable home    [pwd]
+    variable target  [file normalize $folder]
+    variable scratch [file join $target .$cell.partial]
+    file delete -force $scratch
+    file mkdir $scratch
+    cd $scratch
+    units internal
+    snap internal
+    drc off
+    cellname create $cell
+    load $cell
+    frame 1 1 0 0
+}
+
+proc draw::finish {cell} {
+    variable home
+    variable target
+    variable scratch
+    load $cell
+    save $cell
+    gds write $cell.gds
+    lef write $cell.lef
+    foreach view [list $cell.mag $cell.gds $cell.lef] {
+        if {![file exists $view]} {
+            fail "Magic wrote no $view"
+        }
+    }
+    foreach path [glob *] {
+        file rename -force $path [file join $target $path]
+    }
+    abandon
+}
+
+proc draw::abandon {} {
+    variable home
+    variable scratch
+    cd $home
+    if {$scratch ne ""} {
+        file delete -force $scratch
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Paint and vias
+# ----------------------------------------------------------------------------
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values {*}[area $x1 $y1 $x2 $y2]
+    paint $layer
+}
+
+proc draw::centred {layer x y across along axis} {
+    if {$axis eq "h"} {
+        lassign [list $along $across] across along
+    }
+    set x1 [expr {$x - $across / 2}]
+    set y1 [expr {$y - $along / 2}]
+    rect $layer $x1 $y1 [expr {$x1 + $across}] [expr {$y1 + $along}]
+}
+
+proc draw::via {name x y {axis v}} {
+    variable vias
+    set spec [dict get $vias $name]
+    foreach side {lower upper} {
+        lassign [dict get $spec $side] layer across along
+        centred $layer $x $y $across $along $axis
+    }
+    set cut [dict get $spec cut]
+    centred $name $x $y $cut $cut $axis
+}
+
+# Stop the cut short of the strip's ends by a pad's overhang, which meets the
+# directional enclosure.
+proc draw::via_strip {name x y1 y2} {
+    variable vias
+    set spec  [dict get $vias $name]
+    set cut   [dict get $spec cut]
+    lassign [dict get $spec lower] lower -> along
+    set upper [lindex [dict get $spec upper] 0]
+    set end   [expr {($along - $cut) / 2}]
+    set x1    [expr {$x - $cut / 2}]
+    set x2    [expr {$x1 + $cut}]
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect $name $x1 [expr {$y1 + $end}] $x2 [expr {$y2 - $end}]
+}
+
+# ----------------------------------------------------------------------------
+# Taps and rings
+# ----------------------------------------------------------------------------
+
+# Tap strip up to metal1
+proc draw::tap {kind x1 y1 x2 y2} {
+    variable taps
+    variable tap_inset
+    variable contact
+    if {![dict exists $taps $kind]} {
+        fail "unknown tap kind $kind"
+    }
+    set least [expr {$contact + 2 * $tap_inset}]
+    if {$x2 - $x1 < $least || $y2 - $y1 < $least} {
+        fail "tap $x1 $y1 $x2 $y2 is too small for a contact"
+    }
+    rect [dict get $taps $kind diffusion] $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set inner [list [expr {$x1 + $tap_inset}] [expr {$y1 + $tap_inset}] \
+                    [expr {$x2 - $tap_inset}] [expr {$y2 - $tap_inset}]]
+    rect [dict get $taps $kind contact] {*}$inner
+    rect mcon {*}$inner
+}
+
+# Closed tap ring
+proc draw::ring {kind x1 y1 x2 y2 width} {
+    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2
+    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Labels and ports
+# ----------------------------------------------------------------------------
+
+proc draw::mark {text layer x1 y1 x2 y2} {
+    box values {*}[area $x1 $y1 $x2 $y2]
+    label $text c $layer
+}
+
+proc draw::pin {text layer x1 y1 x2 y2 index {use signal}} {
+    mark $text $layer $x1 $y1 $x2 $y2
+    port make $index
+    port use $use
+    port class inout
+}
+
+# ----------------------------------------------------------------------------
+# Device geometry
+# ----------------------------------------------------------------------------
+
+# Read the scale from each file: Magic drops the magscale line where every
+# coordinate of a cell is even in lambda.
+proc draw::read_cell {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    lassign [tech lambda] lambda internal
+    set scale [expr {$internal / $lambda}]
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> file_lambda file_units]} {
+        set scale [expr {$scale * $file_lambda / $file_units}]
+    }
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [lmap value [list $x1 $y1 $x2 $y2] {
+                expr {$value * $scale}
+            }]
+        }
+    }
+    return $layers
+}
+
+proc draw::union {rects} {
+    if {[llength $rects] == 0} {
+        fail "union of no rectangles"
+    }
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc draw::touches {rect other margin} {
+    lassign $rect x1 y1 x2 y2
+    lassign $other a b c d
+    return [expr {$a <= $x2 + $margin && $c >= $x1 - $margin &&
+                  $b <= $y2 + $margin && $d >= $y1 - $margin}]
+}
+
+proc draw::layers_of {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {
+            lappend rects {*}[dict get $layers $name]
+        }
+    }
+    return $rects
+}
+
+proc draw::all_but {layers names} {
+    set rects {}
+    dict for {name some} $layers {
+        if {$name ni $names} {
+            lappend rects {*}$some
+        }
+    }
+    return $rects
+}
+
+proc draw::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2}]
+}
+
+# Metal1 over a contact
+proc draw::metal_over {layers contact} {
+    set pieces [list $contact]
+    foreach rect [layers_of $layers {metal1 viali}] {
+        if {[touches $contact $rect 15]} {
+            lappend pieces $rect
+        }
+    }
+    return [union $pieces]
+}
+
+# Transistor geometry
+proc draw::mos_geometry {layers} {
+    set contacts [lsort -integer -index 0 \
+                      [layers_of $layers {ndiffc pdiffc mvndiffc mvpdiffc}]]
+    set gates    [layers_of $layers {polycont}]
+    set channels [layers_of $layers {nmos pmos nmoslvt pmoslvt pmoshvt nnmos mvnmos mvpmos}]
+    set active   [layers_of $layers {ndiff pdiff mvndiff mvpdiff}]
+    if {[llength $contacts] < 2 || [llength $gates] == 0 || [llength $channels] == 0} {
+        fail "the generator drew no complete transistor"
+    }
+    lassign [union [concat $contacts $active $channels]] -> dy1 -> dy2
+    set middle [expr {($dy1 + $dy2) / 2.0}]
+    set stripes {}
+    foreach contact $contacts {
+        lappend stripes [metal_over $layers $contact]
+    }
+    set above {}
+    set below {}
+    foreach gate [lsort -integer -index 0 $gates] {
+        if {[lindex $gate 1] > $middle} {
+            lappend above [metal_over $layers $gate]
+        } else {
+            lappend below [metal_over $layers $gate]
+        }
+    }
+    return [dict create bbox [union [all_but $layers {checkpaint nwell}]] \
+                diffusion [list $dy1 $dy2] stripes $stripes above $above below $below]
+}
+
+# Capacitor plates on metal4
+proc draw::mim_geometry {layers} {
+    set plate [layers_of $layers {mimcapcontact}]
+    set cuts  [layers_of $layers {via3}]
+    if {[llength $plate] == 0 || [llength $cuts] == 0} {
+        fail "the generator drew no complete MIM capacitor"
+    }
+    set bottom [list [union $cuts]]
+    foreach rect [layers_of $layers {metal4}] {
+        if {[touches [lindex $bottom 0] $rect 0]} {
+            lappend bottom $rect
+        }
+    }
+    return [dict create bbox [union [all_but $layers {checkpaint}]] \
+                top [union $plate] bottom [union $bottom]]
+}
+
+proc draw::shift_rect {rect x y} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
+proc draw::shifted {geometry x y} {
+    dict for {key value} $geometry {
+        switch -- $key {
+            stripes - above - below {
+                dict set geometry $key [lmap rect $value {shift_rect $rect $x $y}]
+            }
+            diffusion {
+                dict set geometry $key [lmap edge $value {expr {$edge + $y}}]
+            }
+            default {
+                dict set geometry $key [shift_rect $value $x $y]
+            }
+        }
+    }
+    return $geometry
+}
+
+# ----------------------------------------------------------------------------
+# Device placement
+# ----------------------------------------------------------------------------
+
+proc draw::same {a b} {
+    return [expr {abs(double($a) - double($b)) < 1e-9}]
+}
+
+# Check the sizes before gencell: the generators clamp a bad size with only
+# a message.
+proc draw::device_make {name model parameters} {
+    variable devices
+    variable saved
+    if {[info commands ::sky130::${model}_defaults] eq ""} {
+        fail "$name: no Magic generator for $model"
+    }
+    set wanted  [dict merge [::sky130::${model}_defaults] $parameters]
+    set checked [::sky130::${model}_check $wanted]
+    foreach key {w l nf} {
+        if {[dict exists $wanted $key] &&
+            ![same [dict get $wanted $key] [dict get $checked $key]]} {
+            fail "$name: the generator refuses $key = [dict get $wanted $key]"
+        }
+    }
+
+    # Generate each device at its own place: Magic refuses a cell on an exact
+    # copy of itself.
+    set place [expr {-100000 * ([dict size $devices] + 1)}]
+    box values $place $place $place $place
+    if {[catch {magic::gencell sky130::$model $name {*}$wanted} message]} {
+        fail "$name: gencell failed: $message"
+    }
+    set cell [instance list celldef $name]
+    if {$cell eq ""} {
+        fail "$name: gencell placed no instance"
+    }
+
+    # Save each cell once: devices of the same sizes share it.
+    if {$cell ni $saved} {
+        writeall force $cell
+        if {![file exists $cell.mag]} {
+            fail "$name: Magic did not save $cell"
+        }
+        lappend saved $cell
+    }
+    set layers [read_cell $cell.mag]
+    if {[string match *cap_mim* $model]} {
+        set geometry [mim_geometry $layers]
+    } else {
+        set geometry [mos_geometry $layers]
+        set count [llength [dict get $geometry stripes]]
+        if {$count != [dict get $wanted nf] + 1} {
+            fail "$name: $count diffusion contacts for nf = [dict get $wanted nf]"
+        }
+    }
+    # Keep the painted extent: Magic places and selects by it, ignoring the
+    # generator's FIXED_BBOX.
+    dict set devices $name [union [all_but $layers {checkpaint}]]
+    return $geometry
+}
+
+# Device origin to a point of the frame
+proc draw::device_place {name x y} {
+    variable frame
+    variable devices
+    lassign $frame sx sy
+    lassign [dict get $devices $name] x1 y1 x2 y2
+    select clear
+    select cell $name
+    if {$sx < 0} {
+        sideways
+    }
+    if {$sy < 0} {
+        upsidedown
+    }
+    lassign [select bbox] bx1 by1
+    lassign [area [expr {$x + $x1}] [expr {$y + $y1}] \
+                  [expr {$x + $x2}] [expr {$y + $y2}]] gx1 gy1
+    set dx [expr {$gx1 - $bx1}]
+    set dy [expr {$gy1 - $by1}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# Transistor wiring
+# ----------------------------------------------------------------------------
+
+proc draw::gate_column {geometry} {
+    variable column_gap
+    return [expr {[centre [lindex [dict get $geometry stripes] end]] + $column_gap}]
+}
+
+# Transistor with its gate wiring
+proc draw::mos_core {geometry} {
+    variable wire
+    variable bar
+    lassign [dict get $geometry bbox] x1 y1 x2 y2
+    set x2 [expr {max($x2, [gate_column $geometry] + $wire / 2)}]
+    foreach pad [dict get $geometry above] {
+        set y2 [expr {max($y2, [lindex $pad 1] + $bar)}]
+    }
+    foreach pad [dict get $geometry below] {
+        set y1 [expr {min($y1, [lindex $pad 3] - $bar)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc draw::contact_nets {geometry drain source} {
+    set nets {}
+    foreach stripe [dict get $geometry stripes] {
+        lappend nets [expr {[llength $nets] % 2 ? $source : $drain}]
+    }
+    return $nets
+}
+
+# Channel pins {net x} of a transistor
+proc draw::mos_pins {geometry nets rail} {
+    lassign $nets drain gate source
+    if {$gate eq $rail} {
+        fail "a gate on the rail $rail is drawn only on dummies"
+    }
+    set pins [list [list $gate [gate_column $geometry]]]
+    foreach stripe [dict get $geometry stripes] net [contact_nets $geometry $drain $source] {
+        if {$net ne $rail} {
+            lappend pins [list $net [centre $stripe]]
+        }
+    }
+    return $pins
+}
+
+# Transistor wiring up to the channel edge and down to the rail
+proc draw::mos_wire {geometry nets rail rail_y top} {
+    variable wire
+    variable bar
+    lassign $nets drain gate source
+    set half [expr {$wire / 2}]
+    set gx   [gate_column $geometry]
+
+    # gate bars and column
+    set pads [dict get $geometry above]
+    if {[llength $pads] == 0} {
+        fail "a transistor has no gate contact on its channel side"
+    }
+    lassign [union $pads] x1 y1
+    set bar_top [expr {$y1 + $bar}]
+    rect metal1 $x1 $y1 [expr {$gx + $half}] $bar_top
+    # Join the gate contacts below too: the generator alternates them between
+    # the sides of fingers shorter than 0.26 um.
+    set pads [dict get $geometry below]
+    if {[llength $pads] > 0} {
+        lassign [union $pads] x1 -> -> y2
+        rect metal1 $x1 [expr {$y2 - $bar}] [expr {$gx + $half}] $y2
+        rect metal1 [expr {$gx - $half}] [expr {$y2 - $bar}] [expr {$gx + $half}] $bar_top
+    }
+
+    # gate pin
+    set gate_y [expr {$y1 + $bar / 2}]
+    via via1 $gx $gate_y
+    rect metal2 [expr {$gx - $half}] $gate_y [expr {$gx + $half}] $top
+
+    # drain and source contacts
+    foreach stripe [dict get $geometry stripes] net [contact_nets $geometry $drain $source] {
+        lassign $stripe -> sy1 -> sy2
+        set x [centre $stripe]
+        via_strip via1 $x $sy1 $sy2
+        if {$net eq $rail} {
+            rect metal2 [expr {$x - $half}] $rail_y [expr {$x + $half}] $sy2
+            via via1 $x $rail_y
+        } else {
+            rect metal2 [expr {$x - $half}] $sy1 [expr {$x + $half}] $top
+        }
+    }
+}
+
+# Dummy tied to its rail
+proc draw::mos_tie {geometry rail_y} {
+    set pieces [concat [dict get $geometry stripes] [dict get $geometry above] \
+                    [dict get $geometry below]]
+    lassign [union $pieces] x1 -> x2 y2
+    rect metal1 $x1 $rail_y $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+
+# Track spans over pins {net x ...}
+proc draw::spans {pins} {
+    variable track_end
+    variable track_least
+    set reach [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        dict lappend reach $net $x
+    }
+    set spans [dict create]
+    dict for {net xs} $reach {
+        set xs [lsort -integer $xs]
+        set x1 [expr {[lindex $xs 0] - $track_end}]
+        set x2 [expr {[lindex $xs end] + $track_end}]
+        set short [expr {max(0, $track_least - ($x2 - $x1))}]
+        set x1 [expr {$x1 - ($short + 1) / 2}]
+        set x2 [expr {$x2 + ($short + 1) / 2}]
+        dict set spans $net [list $x1 $x2]
+    }
+    return $spans
+}
+
+proc draw::overlaps {span others margin} {
+    lassign $span x1 x2
+    foreach other $others {
+        lassign $other a b
+        if {$a < $x2 + $margin && $b > $x1 - $margin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Put a group of nets on one level where their spans fit side by side, which
+# keeps mirrored nets on mirrored tracks.
+proc draw::levels {spans groups} {
+    variable track_space
+    set listed [concat {*}$groups]
+    foreach net [dict keys $spans] {
+        if {$net ni $listed} {
+            lappend groups [list $net]
+        }
+    }
+    set entries {}
+    foreach group $groups {
+        set members [lmap net $group {
+            if {![dict exists $spans $net]} continue
+            set net
+        }]
+        set seen {}
+        set apart 1
+        foreach net $members {
+            if {[overlaps [dict get $spans $net] $seen $track_space]} {
+                set apart 0
+            }
+            lappend seen [dict get $spans $net]
+        }
+        if {$apart && [llength $members] > 0} {
+            set left [lindex [lsort -integer -index 0 $seen] 0 0]
+            lappend entries [list $left $members]
+        } else {
+            foreach net $members {
+                lappend entries [list [lindex [dict get $spans $net] 0] [list $net]]
+            }
+        }
+    }
+    set taken [dict create]
+    set level [dict create]
+    foreach entry [lsort -integer -index 0 $entries] {
+        set members [lindex $entry 1]
+        for {set k 0} {1} {incr k} {
+            set used [expr {[dict exists $taken $k] ? [dict get $taken $k] : {}}]
+            set free 1
+            foreach net $members {
+                if {[overlaps [dict get $spans $net] $used $track_space]} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        foreach net $members {
+            dict lappend taken $k [dict get $spans $net]
+            dict set level $net $k
+        }
+    }
+    return $level
+}
+
+proc draw::level_count {level} {
+    set count 0
+    foreach k [dict values $level] {
+        set count [expr {max($count, $k + 1)}]
+    }
+    return $count
+}
+
+# Track centres beyond a channel edge
+proc draw::track_ys {level edge direction} {
+    variable track_first
+    variable track_pitch
+    set track [dict create]
+    dict for {net k} $level {
+        dict set track $net [expr {$edge + $direction * ($track_first + $k * $track_pitch)}]
+    }
+    return $track
+}
+
+# Channel tracks and risers {net layer x from}
+proc draw::channel {pins spans track} {
+    variable wire
+    variable riser
+    variable track_width
+    frame 1 1 0 0
+    dict for {net y} $track {
+        lassign [dict get $spans $net] x1 x2
+        set half [expr {$track_width / 2}]
+        rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+    foreach pin $pins {
+        lassign $pin net layer x from
+        set y [dict get $track $net]
+        switch -- $layer {
+            metal2 {
+                set half [expr {$wire / 2}]
+                rect metal2 [expr {$x - $half}] [expr {min($y, $from)}] \
+                    [expr {$x + $half}] [expr {max($y, $from)}]
+                via via2 $x $y v
+            }
+            metal4 {
+                set half [expr {$riser / 2}]
+                rect metal4 [expr {$x - $half}] [expr {min($y, $from)}] \
+                    [expr {$x + $half}] [expr {max($y, $from)}]
+                via via3 $x $y h
+            }
+            jumper {
+                via via3 $x $y h
+            }
+            default {
+                fail "a channel pin on $layer"
+            }
+        }
+    }
+}

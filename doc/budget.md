@@ -1,0 +1,43 @@
+# Simulation Budget
+
+## 1. Runs of a whole sign-off
+
+The table below counts the simulations of one `signoff run` from the locked
+specification table, with the faults of the architecture's sign-off section.
+A bench run prints every figure of its bench, so rows that share a bench
+share its runs. A row with `samples` runs at the typical corner only: a
+probe configuration with three corners and a row of three samples ran three
+runs, all at tt (signoff 1.6c). The cost per run is the architecture's
+budget, except where a measured figure exists.
+
+| Item | Runs | Basis | CPU per run | CPU |
+|------|------|-------|-------------|-----|
+| residue (sdr, settling, current, sdr_stretch) | 7 | seven corners | 120 s budget | 14 min |
+| residue_fft (thd_fft) | 1 | tt | 120 s budget | 2 min |
+| sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 2 min |
+| sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
+| cycling (drift) | 14 | seven corners, two B1 starts | 90 s budget | 21 min |
+| offset | 40 | 40 samples at tt | 15 s budget | 10 min |
+| bootsw_thd and bootsw_ron | 14 | seven corners each | 20 s estimate | 5 min |
+| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 120 s budget | 14 min |
+| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 90 s budget | 21 min |
+| faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
+| fault ktc_units (own test) | 0 | no simulation | - | - |
+| Total | 105 | | | 89 min |
+
+Model loading is part of each run's cost. The 105 runs load the models 105
+times.
+
+## 2. Against the budget
+
+The count gives 89 CPU minutes against the 80 of the architecture's budget
+table, before tcltest. The two faults that rerun a whole row cost 35 of
+them. On 2 cores, signoff alone takes about 45 min of wall time beside
+tcltest, inside the 55 min of `make test` only if the per-run costs hold.
+
+The per-run costs of the residue and cycling benches are budgets, not
+measurements, since neither bench is built. The first measured figure is the
+cost per simulated conversion of the ringamp alone on its extracted netlist
+(First Look at the Ringamp, section 4). The count is taken again when the
+residue bench exists (step 3). Until then the overrun stands in the reasons
+of the two fault rows of `signoff/pending`.
