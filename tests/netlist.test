@@ -124,4 +124,5 @@ test written-5 {every supply path in power-down passes an off nfet_01v8_lvt} -bo
     leerin::netlist::sleep_path $data VDD VSS EN
 } -result {}
 
+file delete -force $folder
 cleanupTests

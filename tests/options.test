@@ -44,8 +44,8 @@ test units-3 {garbled numbers are refused} -body {
 } -result {1 1 1 1 1 1 1}
 
 test units-4 {format puts the suffix back} -body {
-    list [leerin::units::format 2e-13 F] [leerin::units::format 2.5e7 Hz] [leerin::units::format 3.5e-7 m]
-} -result {200fF 25megHz 350nm}
+    list [leerin::units::format 2e-13 F] [leerin::units::format 2.5e7 Hz] [leerin::units::format 3.5e-7 m] [leerin::units::format 5.1e7]
+} -result {200fF 25MHz 350nm 51meg}
 
 # ----------------------------------------------------------------------------
 # Error messages: one line naming the option and the range, exit 2

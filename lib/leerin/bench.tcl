@@ -164,7 +164,8 @@ proc leerin::bench::wake_schematic {design} {
         "meas tran vod_open find vod at=[$f $open_early]" \
         "meas tran vnext_early find vnext at=[$f $after]" \
         "let held_early_mv = 1000 * (vnext_early - vod_open)" \
-        "print held_early_mv" \
+        "let hold_error_mv = abs(held_early_mv)" \
+        "print held_early_mv hold_error_mv" \
         ".endc"] \n]
     set escaped [string map [list "\{" "\\\{" "\}" "\\\}" "\"" "\\\""] $code]
     lappend lines "C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=\"$escaped\"}"

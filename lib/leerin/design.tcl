@@ -214,7 +214,7 @@ proc leerin::design::report {design} {
     lappend lines "| B1 preset | [$f [dict get $bias b1] V] |"
     lappend lines ""
     lappend lines "## 2. Offset" ""
-    lappend lines "The input stage is sized for offset first. The Pelgrom constant of an inverter trip point is fitted to the 40-seed inverter-pair runs of the plan's review (Design Review of the leerin Plan, section 1, finding R7), and the table below gives the numbers used." ""
+    lappend lines "The input stage is sized for offset first. The Pelgrom constant of an inverter trip point is fitted to the 40-seed inverter-pair runs of finding R7 (Design Review of the leerin Plan, section 1), and the table below gives the numbers used." ""
     lappend lines "| Quantity | Value |" "|---|---|"
     lappend lines "| Pelgrom constant of the trip point | [format %.2f [expr {$leerin::ringamp::pelgrom * 1e9}]] mV.um |"
     lappend lines "| Offset target, 3 sigma, input-referred | 8.5 mV |"

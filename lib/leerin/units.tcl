@@ -26,6 +26,10 @@ proc leerin::units::format {value {unit ""}} {
     set magnitude [expr {abs($value)}]
     foreach {suffix factor} {T 1e12 G 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
         if {$magnitude >= $factor * 0.999999} {
+            # With a unit, mega reads as M (25MHz); bare numbers keep SPICE's meg.
+            if {$suffix eq "meg" && $unit ne ""} {
+                set suffix M
+            }
             return "[::format %.4g [expr {$value / $factor}]]$suffix$unit"
         }
     }

@@ -31,13 +31,25 @@ times.
 ## 2. Against the budget
 
 The count gives 89 CPU minutes against the 80 of the architecture's budget
-table, before tcltest. The two faults that rerun a whole row cost 35 of
-them. On 2 cores, signoff alone takes about 45 min of wall time beside
-tcltest, inside the 55 min of `make test` only if the per-run costs hold.
+table, before tcltest, if the per-run budgets hold. The two faults that
+rerun a whole row cost 35 of them.
 
-The per-run costs of the residue and cycling benches are budgets, not
-measurements, since neither bench is built. The first measured figure is the
-cost per simulated conversion of the ringamp alone on its extracted netlist
-(First Look at the Ringamp, section 4). The count is taken again when the
-residue bench exists (step 3). Until then the overrun stands in the reasons
-of the two fault rows of `signoff/pending`.
+The per-run budgets do not hold. The ringamp alone costs about 10 CPU
+seconds per simulated 40 ns conversion on its R/C-extracted netlist (First
+Look at the Ringamp, section 4). The table below puts that figure into the
+two long benches, the ringamp alone, before the MDAC's switches and
+capacitors are added.
+
+| Bench | Conversions per run | CPU per run | Runs, faults included | CPU |
+|-------|--------------------:|------------:|----------------------:|----:|
+| residue | 72 | 12 min | 15 | 180 min |
+| cycling | 100 | 17 min | 28 | 467 min |
+
+A whole sign-off on R/C-extracted netlists would thus take over ten CPU
+hours, against 80 minutes. The cost is in the resistors: the same bench on
+the capacitance-only extraction (`parasitics = "c"`) took 1.6 s in place of
+15 s at tt and gave a `step_mv` of 19.8 in place of 18.7 (a probe copy of
+the configuration, 2026-12-19, commit c34a8bd). Whether the long benches run
+on "c" extraction, fewer conversions or more cores is decided with the
+residue bench in step 3; until then the overrun stands in the reasons of the
+residue, drift and fault rows of `signoff/pending`.
