@@ -5,8 +5,8 @@ Design review of the ringamp MDAC plan
 1. Findings
 ===========
 
-The plan's review (Design Review of the leerin Plan, section 1) gave findings
-R1 to R11. A second reading of the plan and the specification gave four more
+The architecture's review (Design Review of the leerin Plan, section 1) gave findings
+R1 to R11. A second reading of the architecture and the specification gave four more
 cases, of which three held and stand here as R12 to R14. The table below
 records each finding as the project's own, with the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
@@ -142,12 +142,13 @@ row of ``signoff/pending`` that keeps it open.
 2. Runs behind the new cases
 ============================
 
-The case of R12 was run on the wake bench at tt (First Look at the Ringamp,
+The case of R12 was run on the wake bench at every corner (First Look at the Ringamp,
 section 2). The case of R13 was run with ``doc/probes/bottom_plate.spice`` at
 tt: one side of the sampling network, 400 fF, an ideal-bootstrapped
 nfet_01v8_lvt input switch of 10/0.15 um and an nfet_01v8_lvt X switch of
-2/0.15 um with a 1.8 V gate. The table below gives the X voltage after the
-bottom plates move to VCM, against the ideal 1.2 V - VIN.
+2/0.15 um with a 1.8 V gate (ngspice 45, run of 2026-12-19 at commit
+c34a8bd). The table below gives the X voltage after the bottom plates move
+to VCM, against the ideal 1.2 V - VIN.
 
 .. list-table::
    :header-rows: 1

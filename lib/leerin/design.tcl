@@ -79,6 +79,9 @@ proc leerin::design::claim {folder kind option} {
     if {$found eq $kind} {
         return
     }
+    if {$found eq "unreadable"} {
+        leerin::cli::fail "$option $folder holds an unreadable design.json; allowed: a new folder or a $kind design folder"
+    }
     if {$found ne ""} {
         leerin::cli::fail "$option $folder holds a $found design; allowed: a new folder or a $kind design folder"
     }
@@ -93,7 +96,7 @@ proc leerin::design::load {folder kind command} {
     }
     set found [kind_of $folder]
     if {$found ne $kind} {
-        set what [expr {$found eq "" ? "no design.json" : "a $found design"}]
+        set what [expr {$found eq "" ? "no design.json" : ($found eq "unreadable" ? "an unreadable design.json" : "a $found design")}]
         leerin::cli::fail "$command: $folder holds $what; allowed: a folder written by leerin size $kind"
     }
     set channel [open [file join $folder design.json] r]

@@ -24,7 +24,7 @@ namespace eval leerin::ringamp {
     }
 
     # Pelgrom constant of an inverter's trip point, V.m. Fitted to the three
-    # 40-seed inverter-pair runs of the plan's review (finding R7):
+    # 40-seed inverter-pair runs of review finding R7:
     # 1/0.15 with 2/0.35 gave 51 mV, 2/0.3 with 4/0.35 gave 20 mV and
     # 4/0.5 with 8/0.5 gave 11.4 mV (3 sigma of the pair difference). The two
     # larger pairs give 6.7 and 6.6 mV.um; the shortest pair is left out.

@@ -53,3 +53,11 @@ the configuration, 2026-12-19, commit c34a8bd). Whether the long benches run
 on "c" extraction, fewer conversions or more cores is decided with the
 residue bench in step 3; until then the overrun stands in the reasons of the
 residue, drift and fault rows of `signoff/pending`.
+
+## 3. Wall time of CI
+
+`.ci/run` on a clean clone with an empty HOME took 30 s of wall time, of
+which `make test` took 26 s and used 2 min 11 s of CPU (run of 2026-12-19 at
+commit 88bb726, on this machine's 8 cores). Its
+sign-off simulates only the wake bench, seven extracted runs for the stretch
+row `next_stage_hold`.
