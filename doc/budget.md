@@ -56,8 +56,14 @@ residue, drift and fault rows of `signoff/pending`.
 
 ## 3. Wall time of CI
 
-`.ci/run` on a clean clone with an empty HOME took 30 s of wall time, of
-which `make test` took 26 s and used 2 min 11 s of CPU (run of 2026-12-19 at
-commit 88bb726, on this machine's 8 cores). Its
-sign-off simulates only the wake bench, seven extracted runs for the stretch
-row `next_stage_hold`.
+The table below gives the wall time of `.ci/run` on a clean clone with an
+empty HOME, run on 2026-12-19 at commit 526d0c5 on this machine. The 2-core
+run was held to two cores with `taskset -c 0,1`.
+
+| Cores | `.ci/run` | `make test` | CPU |
+|------:|----------:|------------:|----:|
+| 8 | 32 s | 28 s | 2 min 22 s |
+| 2 | 72 s | 68 s | 2 min 4 s |
+
+Its sign-off simulates only the wake bench, seven extracted runs for the
+stretch row `next_stage_hold`.
