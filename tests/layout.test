@@ -6,17 +6,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require leerin
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set folder [file join [temporaryDirectory] layout]
 file delete -force $folder
-exec tclsh [file join $root bin leerin] size ringamp -stage mdac1p5 -out $folder
-
-proc leerin_layout {path} {
-    global root
-    set code [catch {exec tclsh [file join $root bin leerin] layout $path 2>@1} output]
-    set lines [lsearch -all -inline -not [split [string trim $output] \n] {child process exited abnormally}]
-    return [list $code [lindex $lines end]]
-}
+leerin_run size ringamp -stage mdac1p5 -out $folder
 
 proc edit_design {path script} {
     set channel [open [file join $path design.json] r]
@@ -29,7 +22,7 @@ proc edit_design {path script} {
 }
 
 test layout-1 {layout writes the three views} -body {
-    set result [leerin_layout $folder]
+    set result [leerin_run layout $folder]
     list [lindex $result 0] [lmap view {ringamp.mag ringamp.gds ringamp.lef} {file exists [file join $folder layout $view]}]
 } -result {0 {1 1 1}}
 
@@ -41,15 +34,15 @@ test layout-2 {a device without its width fails and keeps the earlier views} -se
     edit_design $broken {regsub {"w"\s*:\s*[0-9.eE+-]+,} $text ""}
     after 1100
 } -body {
-    set result [leerin_layout $broken]
+    set result [leerin_run layout $broken]
     list [lindex $result 0] [expr {[file mtime [file join $broken layout ringamp.gds]] == $before}]
 } -result {1 1}
 
 test layout-3 {a garbled design.json fails before magic runs} -setup {
     edit_design $broken {string range $text 0 200}
 } -body {
-    leerin_layout $broken
-} -result [list 1 "leerin: layout: [file join [temporaryDirectory] broken] holds an unreadable design.json; allowed: a folder written by leerin size ringamp"]
+    leerin_run layout $broken
+} -result [list 2 "leerin: layout: [file join [temporaryDirectory] broken] holds an unreadable design.json; allowed: a folder written by leerin size ringamp"]
 
 file delete -force $folder $broken
 cleanupTests

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require leerin
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set cases [file join $root tests cases]
 
 proc problems {name {ports {VDD VSS A Y}}} {
@@ -64,21 +64,25 @@ test sleep-2 {footers on EN cut every path; a MIM is no path} -body {
 
 set folder [file join [temporaryDirectory] written]
 file delete -force $folder
-set sized [catch {exec tclsh [file join $root bin leerin] size ringamp -stage mdac1p5 -out $folder 2>@1} output]
+set sized [lindex [leerin_run size ringamp -stage mdac1p5 -out $folder] 0]
+set written [file join $folder netlist schematic ringamp.spice]
+set data {}
+if {[file exists $written]} {
+    set channel [open $written r]
+    set data [leerin::netlist::parse [read $channel] ringamp]
+    close $channel
+}
 
 test written-1 {size writes the folder} -body {
     list $sized [lmap path {design.json report.md xschem/ringamp.sch xschem/ringamp.sym netlist/schematic/ringamp.spice netlist/bench/ringamp_wake.spice} {file exists [file join $folder $path]}]
 } -result {0 {1 1 1 1 1 1}}
 
 test written-2 {only the allowed devices, within their limits, in port order} -body {
-    leerin::netlist::check_file [file join $folder netlist schematic ringamp.spice] ringamp [leerin::ringamp::ports]
+    leerin::netlist::check_file $written ringamp [leerin::ringamp::ports]
 } -result {}
 
 test written-3 {every device of design.json is in the netlist with its sizes} -body {
     set design [leerin::design::load $folder ringamp test]
-    set channel [open [file join $folder netlist schematic ringamp.spice] r]
-    set data [leerin::netlist::parse [read $channel] ringamp]
-    close $channel
     set found [dict create]
     foreach device [dict get $data devices] {
         dict set found [dict get $device name] [dict get $device parameters]
@@ -97,10 +101,7 @@ test written-3 {every device of design.json is in the netlist with its sizes} -b
     list [llength [dict get $data devices]] $wrong
 } -result {54 {}}
 
-test written-4 {no ideal element and B1 only on gates and capacitor top plates} -body {
-    set channel [open [file join $folder netlist schematic ringamp.spice] r]
-    set data [leerin::netlist::parse [read $channel] ringamp]
-    close $channel
+test written-4 {B1 only on gates, capacitor top plates and its switches} -body {
     set places {}
     foreach device [dict get $data devices] {
         set nodes [dict get $device nodes]
@@ -118,9 +119,6 @@ test written-4 {no ideal element and B1 only on gates and capacitor top plates} 
 } -result {gate {switch XMSBN_N} {switch XMSBN_P} {switch XMSBP_N} {switch XMSBP_P} top}
 
 test written-5 {every supply path in power-down passes an off nfet_01v8_lvt} -body {
-    set channel [open [file join $folder netlist schematic ringamp.spice] r]
-    set data [leerin::netlist::parse [read $channel] ringamp]
-    close $channel
     leerin::netlist::sleep_path $data VDD VSS EN
 } -result {}
 

@@ -6,21 +6,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require leerin
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set scratch [makeDirectory options]
-
-# Run leerin; returns exit code and the last line of standard error.
-proc leerin_run {args} {
-    global root
-    set code [catch {exec tclsh [file join $root bin leerin] {*}$args 2>@1} output options]
-    set status 0
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 2]
-        if {$status eq ""} { set status 1 }
-    }
-    set lines [lsearch -all -inline -not [split [string trim $output] \n] {child process exited abnormally}]
-    return [list $status [lindex $lines end]]
-}
 
 proc size_with {args} {
     global scratch

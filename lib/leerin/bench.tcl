@@ -60,15 +60,7 @@ proc leerin::bench::wake_schematic {design} {
     set f {leerin::units::format}
 
     # ringamp symbol pins
-    set pins {}
-    set left {}
-    set right {}
-    foreach port [dict get $design ports] {
-        if {$port in $leerin::xschem::outputs} { lappend right $port } else { lappend left $port }
-    }
-    foreach port $left  { dict set pins $port [list -100 [expr {[lsearch $left $port] * 20}]] }
-    foreach port $right { dict set pins $port [list 100 [expr {[lsearch $right $port] * 20}]] }
-    dict set leerin::xschem::pins ringamp.sym $pins
+    dict set leerin::xschem::pins ringamp.sym [leerin::xschem::symbol_pins [dict get $design ports]]
 
     set lines [leerin::xschem::header]
     set connections [dict create VDD vdd VSS 0 INP xp INN xn OUTP outp OUTN outn EN en ENB enb \

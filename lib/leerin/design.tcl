@@ -129,11 +129,7 @@ proc leerin::design::ringamp {options} {
     set result [leerin::ringamp::size $options]
     set devices [leerin::ringamp::devices [dict get $result sizes]]
     foreach device $devices {
-        if {[dict get $device model] eq "sky130_fd_pr__cap_mim_m3_1"} {
-            set broken [leerin::pdk::check [dict get $device model] [dict get $device w] [dict get $device l]]
-        } else {
-            set broken [leerin::pdk::check [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device role]]
-        }
+        set broken [leerin::pdk::check [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device role]]
         if {$broken ne ""} {
             leerin::cli::fail "sizing gave [dict get $device name] with $broken; the options ask for a device out of its limits"
         }

@@ -35,11 +35,3 @@ proc leerin::units::format {value {unit ""}} {
     }
     return "[::format %.4g $value]$unit"
 }
-
-proc leerin::units::femto {value} {
-    return [expr {$value * 1e15}]
-}
-
-proc leerin::units::micro {value} {
-    return [expr {$value * 1e6}]
-}

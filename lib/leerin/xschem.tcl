@@ -87,29 +87,39 @@ proc leerin::xschem::ringamp_schematic {design} {
     return "[join $lines \n]\n"
 }
 
+# Pin offsets of the ringamp symbol: outputs on the right, the rest on the left.
+proc leerin::xschem::symbol_pins {ports} {
+    variable outputs
+    set pins [dict create]
+    set rows [dict create -100 0 100 0]
+    foreach port $ports {
+        set x [expr {$port in $outputs ? 100 : -100}]
+        dict set pins $port [list $x [expr {[dict get $rows $x] * 20}]]
+        dict incr rows $x
+    }
+    return $pins
+}
+
 proc leerin::xschem::ringamp_symbol {design} {
     variable inputs
     variable outputs
-    set left {}
-    set right {}
-    foreach port [dict get $design ports] {
-        if {$port in $outputs} { lappend right $port } else { lappend left $port }
+    set pins [symbol_pins [dict get $design ports]]
+    set lowest 0
+    dict for {port place} $pins {
+        set lowest [expr {max($lowest, [lindex $place 1])}]
     }
-    set height [expr {max([llength $left], [llength $right]) * 20 + 20}]
+    set height [expr {$lowest + 40}]
     set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}"]
     lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
     lappend lines "V {}" "S {}" "E {}"
     lappend lines "B 4 -80 -20 80 [expr {$height - 20}] {}"
     set pinlines {}
-    foreach port [dict get $design ports] {
-        if {$port in $right} {
-            set y [expr {[lsearch $right $port] * 20}]
-            set x 100
+    dict for {port place} $pins {
+        lassign $place x y
+        if {$x > 0} {
             set line "L 4 80 $y 100 $y {}"
             set text "T {$port} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}"
         } else {
-            set y [expr {[lsearch $left $port] * 20}]
-            set x -100
             set line "L 4 -100 $y -80 $y {}"
             set text "T {$port} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}"
         }
