@@ -28,19 +28,25 @@ row of ``signoff/pending`` that keeps it open.
        3 kohm at ss and -40 C, which loads X; a native X switch leaks into X.
      - The MDAC's mid-rail switches get gates boosted towards 1.8 V inside
        the cell, and no native sits on X or an output. The ringamp's own
-       switches (C_SMALL) are minimum lvt transmission gates on an 11 fF
-       capacitor and carry no signal.
-     - Open, step 3 (MDAC cell); on-resistances at ss and -40 C enter the
-       sizing report in step 4. Pending rows ``mdac1p5:*:mdac1p5*``.
+       C_SMALL switches are transmission gates whose nfet gates a booster
+       in each half lifts above VDD (R19).
+     - Open, step 3 (MDAC cell). The C_SMALL switches' on-resistances at ss
+       and -40 C stand in the sizing report, and test ``cmloop-9`` holds
+       one of them to a single-device run. Pending rows
+       ``mdac1p5:*:mdac1p5*``.
    * - R2
      - high
      - B1 has no DC path, so an operating point puts it anywhere; a dropped
        ``.ic`` on an unlabelled net lets the drift row pass by luck.
-     - B1 is labelled on metal in the ringamp's top cell. The wake bench
-       presets it with ``.ic`` without ``uic`` to the value that ``size``
-       writes into ``design.json``.
-     - Ringamp layout labels (signoff lvs of ringamp). The cycling deck and
-       the 50 mV preset test are step 5, row ``mdac1p5:spec:drift``.
+     - B1 and VB1REF are labelled on metal in the ringamp's top cell. The
+       benches preset both with ``.ic`` without ``uic`` to the values that
+       ``size`` writes into ``design.json``, and the wake bench runs 25
+       warm-up cycles first. The ringamp cycling deck builds its figure
+       from v(B1) just after the start.
+     - Ringamp layout labels (signoff lvs of ringamp); test ``cmloop-7``,
+       where a dropped preset voids the cycling run. The MDAC's cycling
+       deck and the 50 mV preset test are step 5, row
+       ``mdac1p5:spec:drift``.
    * - R3
      - high
      - A committed datasheet with measured results can never equal a fresh
@@ -88,8 +94,10 @@ row of ``signoff/pending`` that keeps it open.
        Its native branch has L of 0.9 um and its gate VBN is held at ground
        in power-down.
      - Test ``written-5`` (no supply path in power-down in the written
-       netlist) with its planted cases ``sleep-1`` and ``sleep-2``. The
-       leakage row is step 5, row ``mdac1p5:spec:leakage``.
+       netlist, which ``size`` also refuses) with its planted cases
+       ``sleep-1`` to ``sleep-5``. A pfet on ENB with L of 1 um counts as
+       off, as the boosters' drivers need. The leakage row is step 5, row
+       ``mdac1p5:spec:leakage``.
    * - R9
      - medium
      - The full ``check`` sweep takes over 80 min on 2 cores.
@@ -187,3 +195,95 @@ corners and a row of three samples ran three runs, all at tt. The offset row
 therefore costs 40 runs, and the case is wrong. Its request to recount the
 runs from the locked table, faults included, was carried out, and the count
 stands in Simulation Budget, section 1.
+
+4. Findings of the ringamp repair
+=================================
+
+The first cut showed two faults that the plan had not caught, and a review
+of the revised plan added more (Design Review of the leerin Plan, section 3).
+The table below records them in the form of section 1. R16 and the layout
+parts of R20 and R21 belong to the compact layout, the next repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - high
+     - The first cut's output common mode sat -94 to +289 mV from VCM after
+       extraction. Each half's feedback pins its X to its trip point, so B1
+       moves the output only through a trip-point shift, and a C_SMALL loop
+       referred to VCM leaves the corner's B1 shift over one plus the lever.
+     - VB1REF comes from a replica of one first-stage half held on the
+       stage-2 trip point by an amplifier, so it follows the B1 that each
+       corner needs.
+     - Own row ``ringamp_drift`` on the ringamp cycling bench, both rails,
+       seven corners (Common-Mode Path of the Ringamp, sections 4 and 5).
+   * - R16
+     - high
+     - After extraction the first cut settles at no corner; wiring adds
+       about 36 fF to each stage-1 output.
+     - Compact layout with a wiring model in the sizing.
+     - Open, the next repair; row ``mdac1p5:spec:settling``.
+   * - R17
+     - high
+     - Tail devices in the first stage, to raise the lever, cut the input
+       current about five times at ss and -40 C.
+     - No tails. The input sources stay on the rails through the footers,
+       and accuracy comes from the replica.
+     - The wake bench at ss_cold (Common-Mode Path of the Ringamp,
+       section 4).
+   * - R18
+     - high
+     - A replica sampled onto C_SMALL in power-down would have to run in
+       sleep, at 48 to 90 times the leakage row; a whole first-cut half as
+       replica has no drive inside its dead zone.
+     - The replica runs from wake-up to power-down. A switch samples its
+       output onto C_HOLD at power-down and C_SMALL reads C_HOLD in sleep.
+       Its stage 2 is a trip reference with no dead zone, so an amplifier
+       drives VB1REF. The replica's footers are on EN.
+     - Tests ``sleep-3`` (a replica footed on another line conducts) and
+       ``written-5``; the replica current in the charge per wake (sizing
+       report, section 4) and in the study (section 6).
+   * - R19
+     - high
+     - Minimum lvt transmission gates for C_SMALL give 29 to 46 ns at ss
+       and -40 C, and the loop does not converge in 100 cycles. Widening
+       them instead puts the charge of a fast corner onto B1.
+     - The nfets of the C_SMALL switches take gates that a booster in each
+       half lifts above VDD; a pfet beside each handles the upper levels.
+       The sizing report lists their on-resistance at ss and -40 C, the
+       time constant and the charge they leave on B1.
+     - Tests ``cmloop-8`` (booster level) and ``cmloop-9`` (on-resistance);
+       the cycling bench at ss_cold from each rail.
+   * - R20
+     - high
+     - At 1.18 s per conversion a 100-cycle run costs 120 s for the ringamp
+       alone, and a whole sign-off passes the 2-core CI budget.
+     - KLU in the configuration's spice table. The repaired ringamp on its
+       first layout costs about 6 CPU-s per conversion on R/C extraction,
+       so it is judged on C-only extraction until the compact layout; the
+       count is redone in Simulation Budget, section 2.
+     - Simulation Budget; CI wall time held to 2 cores in each landing's
+       note.
+   * - R21
+     - medium
+     - Sizing from the last extraction makes a clean build depend on a
+       developer's tree.
+     - The sizing carries fixed wiring allowances in its source. The gate
+       boosters' allowances are fitted to the extraction of this layout;
+       the per-node model and its test against each fresh extraction come
+       with the compact layout.
+     - Sizing report, section 3; the per-node model in the next repair.
+   * - R22
+     - medium
+     - A lever read with B1 preset by ``.ic`` is about half the true one,
+       because C_FB carries part of the output's move back onto B1.
+     - The lever is read with B1 forced by a source, the fixed point with
+       VB1REF forced by a source.
+     - Tests ``cmloop-2`` to ``cmloop-6``.

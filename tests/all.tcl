@@ -9,5 +9,6 @@ lappend auto_path [file join [file dirname $here] lib]
 
 set scratch [file join [file dirname $here] build tcltest]
 file mkdir $scratch
-tcltest::configure -testdir $here -tmpdir $scratch -file *.test -singleproc 1 -verbose {body error}
+set files [expr {[llength $argv] > 0 ? [lindex $argv 0] : "*.test"}]
+tcltest::configure -testdir $here -tmpdir $scratch -file $files -singleproc 1 -verbose {body error}
 tcltest::runAllTests

@@ -111,6 +111,104 @@ test equations-14 {devices per half mirror each other} -body {
         dict lappend halves [dict get $device half] [list [regsub {_[PN]$} [dict get $device name] ""] [dict get $device w] [dict get $device l]]
     }
     list [llength $devices] [expr {[dict get $halves P] eq [dict get $halves N]}] [llength [dict get $halves ""]]
-} -result {54 1 4}
+} -result {90 1 24}
+
+# ----------------------------------------------------------------------------
+# Common-mode hand model
+# ----------------------------------------------------------------------------
+
+# 0.5 * 420 uA/V2 * 0.3^2 = 18.9 uA; 420 uA/V2 * (0.3 - 0.05) * 0.1 = 10.5 uA
+test cmodel-1 {square law in saturation, triode and cut-off} -body {
+    list [near [leerin::ringamp::square_law 210e-6 0.46 1e-6 0.5e-6 0.76 0.5] 18.9e-6 1e-6] \
+         [near [leerin::ringamp::square_law 210e-6 0.46 1e-6 0.5e-6 0.76 0.1] 10.5e-6 1e-6] \
+         [leerin::ringamp::square_law 210e-6 0.46 1e-6 0.5e-6 0.40 0.5]
+} -result {1 1 0.0}
+
+# 75 / (75 + 107) = 0.4121
+test cmodel-2 {share of the sample kept against C_HOLD} -body {
+    near [leerin::ringamp::hold_share 107e-15 75e-15] 0.41209 1e-4
+} -result 1
+
+# held 66.8 / 2.26 + 100.6 = 130.16 fF, moved 106.8 * 0.41 * 0.985 = 43.13 fF, 130.16 / 173.29
+test cmodel-3 {contraction of one power cycle} -body {
+    near [leerin::ringamp::contraction 66.8e-15 100.6e-15 106.8e-15 1.26 0.41 0.985] 0.75111 1e-4
+} -result 1
+
+# 8 mV halves three times to 1 mV; a hair more needs a fourth cycle
+test cmodel-4 {cycles at the edge of the tolerance, in both signs} -body {
+    list [leerin::ringamp::cycles 0.5 8e-3 1e-3] [leerin::ringamp::cycles 0.5 8.01e-3 1e-3] \
+         [leerin::ringamp::cycles 0.5 -8.01e-3 1e-3] [leerin::ringamp::cycles 0.5 0.9e-3 1e-3]
+} -result {3 4 4 0}
+
+test cmodel-5 {a loop that does not contract fails} -body {
+    list [catch {leerin::ringamp::cycles 1.0 8e-3 1e-3}] [catch {leerin::ringamp::cycles 0.0 8e-3 1e-3}] \
+         [catch {leerin::ringamp::cycles 1.2 8e-3 1e-3}]
+} -result {1 1 1}
+
+# B1 = (0.6 + 0.65) / 2 = 0.625, error = -(0.625 - 0.65) = +25 mV; an offset of 10 mV moves B1 by 5 mV
+test cmodel-6 {fixed point of the C_SMALL loop, VB1REF on both sides of B1*} -body {
+    lassign [leerin::ringamp::fixed_point 0.6 0.65 1.0] b1 error
+    lassign [leerin::ringamp::fixed_point 0.7 0.65 1.0] b1_high error_high
+    lassign [leerin::ringamp::fixed_point 0.6 0.65 1.0 0.01] b1_offset error_offset
+    list [near $b1 0.625 1e-9] [near $error 0.025 1e-9] [near $b1_high 0.675 1e-9] [near $error_high -0.025 1e-9] \
+         [near $b1_offset 0.63 1e-9] [near $error_offset 0.02 1e-9]
+} -result {1 1 1 1 1 1}
+
+# 1.2 V * (40 + 9) fF / (20 + 9 + 9) fF = 1.5474 V, and back
+test cmodel-7 {booster level and the capacitor for a level} -body {
+    list [near [leerin::ringamp::boost_level 1.2 20e-15 9e-15 9e-15] 1.54737 1e-5] \
+         [near [leerin::ringamp::boost_capacitor 1.2 1.54737 9e-15 9e-15] 20e-15 1e-4] \
+         [catch {leerin::ringamp::boost_capacitor 1.2 2.4 9e-15 9e-15}] \
+         [expr {[leerin::ringamp::boost_capacitor 1.2 2.39 9e-15 9e-15] > 0}]
+} -result {1 1 1 1}
+
+# table points 346.1 and 138.8 uS at 0.6 and 0.7 V with the gate at 1.6 V; sqrt of their product halfway
+test cmodel-8 {switch conductance from the table} -body {
+    list [near [leerin::pdk::switch_conductance n 1e-6 0.6 1.6] 346.1e-6 1e-6] \
+         [near [leerin::pdk::switch_conductance n 1e-6 0.65 1.6] [expr {sqrt(346.1 * 138.8) * 1e-6}] 1e-6] \
+         [near [leerin::pdk::switch_conductance p 0.5e-6 0.8] [expr {25.68e-6 / 2}] 1e-6]
+} -result {1 1 1}
+
+test cmodel-9 {a level just outside the conductance table fails} -body {
+    list [catch {leerin::pdk::switch_conductance n 1e-6 0.91 1.6}] [catch {leerin::pdk::switch_conductance n 1e-6 0.29 1.6}] \
+         [catch {leerin::pdk::switch_conductance n 1e-6 0.6 1.81}] [catch {leerin::pdk::switch_conductance p 1e-6 0.905}]
+} -result {1 1 1 1}
+
+# qn = 8.5e-3 * 0.063 um2 * (1.56 - 0.6 - 0.46) = 0.26775 fC, qp = 8.5e-3 * 0.147 um2 * (0.6 - 0.40) = 0.2499 fC;
+# at 0.9 V, qp = 0.62475 fC and qn = 0.1071 fC
+test cmodel-10 {channel charge of a transmission gate, holes positive} -body {
+    list [near [leerin::ringamp::channel_charge 0.42e-6 0.15e-6 0.42e-6 0.35e-6 0.6 1.56] -1.785e-17 1e-3] \
+         [near [leerin::ringamp::channel_charge 0.42e-6 0.15e-6 0.42e-6 0.35e-6 0.9 1.56] 5.1765e-16 1e-3]
+} -result {1 1}
+
+test cmodel-11 {B1* puts node A on the stage-2 trip, and the lever is near cshare/beta} -body {
+    set result [leerin::ringamp::size $defaults]
+    set sizes [dict get $result sizes]
+    set derived [dict get $result derived]
+    set b1star [dict get $derived b1star]
+    list [expr {abs([leerin::ringamp::node_a $sizes 1.2 0.6 $b1star] - [leerin::ringamp::trip_stage2 $sizes 1.2]) < 1e-3}] \
+         [near [dict get $derived lever] [expr {0.5 / [dict get $derived beta]}] 0.1]
+} -result {1 1}
+
+# The tail current through the triode footer equals the pair's at the solved tail voltage.
+test cmodel-12 {replica current: scaled stage, trip reference and amplifier} -body {
+    set process $leerin::ringamp::process
+    set kn [dict get $process kn]
+    set vtn [dict get $process vtn]
+    set total [leerin::ringamp::replica_current 40e-6 0.25 0.61 0.42e-6 0.15e-6 0.42e-6 1.8e-6 2e-6 0.5e-6 1.2]
+    set reference [expr {0.5 * $kn * 0.42 / 0.15 * (0.61 - $vtn)**2}]
+    set amplifier [expr {$total - 10e-6 - $reference}]
+    set beta [expr {$kn * 0.42 / 1.8}]
+    set tail [expr {(1.2 - $vtn) - sqrt((1.2 - $vtn)**2 - 2.0 * $amplifier / $beta)}]
+    set pair [expr {$kn * 2.0 / 0.5 * (0.61 - $tail - $vtn)**2}]
+    list [expr {$amplifier > 0}] [near $pair $amplifier 1e-3]
+} -result {1 1}
+
+test cmodel-13 {the sizing meets its contraction, time constant and boost targets} -body {
+    set derived [dict get [leerin::ringamp::size $defaults] derived]
+    list [expr {abs([dict get $derived contraction] - 0.75) < 0.02}] \
+         [expr {[dict get $derived tau_switch] <= 4e-9}] \
+         [expr {abs([dict get $derived gate_a] - 1.6) < 0.05}]
+} -result {1 1 1}
 
 cleanupTests

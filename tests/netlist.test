@@ -47,7 +47,7 @@ proc sleep_of {name} {
     set channel [open [file join $cases $name] r]
     set data [leerin::netlist::parse [read $channel] cell]
     close $channel
-    leerin::netlist::sleep_path $data VDD VSS EN
+    leerin::netlist::sleep_path $data VDD VSS EN ENB
 }
 
 test sleep-1 {a footer on the wrong enable leaves a path} -body {
@@ -57,6 +57,18 @@ test sleep-1 {a footer on the wrong enable leaves a path} -body {
 test sleep-2 {footers on EN cut every path; a MIM is no path} -body {
     sleep_of sleep_footed.spice
 } -result {}
+
+test sleep-3 {a replica footed on another line conducts in power-down} -body {
+    sleep_of sleep_replica.spice
+} -result {XMREPIP XMREPIN XMREPF}
+
+test sleep-4 {a driver pfet on ENB 10 nm short of the standoff length counts as on} -body {
+    sleep_of sleep_standoff.spice
+} -result {XMBOOSTS XMDRIVESP XMDRIVESN}
+
+test sleep-5 {a pfet on ENB without a numeric length fails} -body {
+    sleep_of sleep_garbled.spice
+} -returnCodes error -result {XM1 has no numeric L}
 
 # ----------------------------------------------------------------------------
 # The netlist that size writes
@@ -74,8 +86,8 @@ if {[file exists $written]} {
 }
 
 test written-1 {size writes the folder} -body {
-    list $sized [lmap path {design.json report.md xschem/ringamp.sch xschem/ringamp.sym netlist/schematic/ringamp.spice netlist/bench/ringamp_wake.spice} {file exists [file join $folder $path]}]
-} -result {0 {1 1 1 1 1 1}}
+    list $sized [lmap path {design.json report.md xschem/ringamp.sch xschem/ringamp.sym netlist/schematic/ringamp.spice netlist/bench/ringamp_wake.spice netlist/bench/ringamp_cycling.spice} {file exists [file join $folder $path]}]
+} -result {0 {1 1 1 1 1 1 1}}
 
 test written-2 {only the allowed devices, within their limits, in port order} -body {
     leerin::netlist::check_file $written ringamp [leerin::ringamp::ports]
@@ -99,7 +111,7 @@ test written-3 {every device of design.json is in the netlist with its sizes} -b
         }
     }
     list [llength [dict get $data devices]] $wrong
-} -result {54 {}}
+} -result {90 {}}
 
 test written-4 {B1 only on gates, capacitor top plates and its switches} -body {
     set places {}
@@ -118,8 +130,8 @@ test written-4 {B1 only on gates, capacitor top plates and its switches} -body {
     lsort -unique $places
 } -result {gate {switch XMSBN_N} {switch XMSBN_P} {switch XMSBP_N} {switch XMSBP_P} top}
 
-test written-5 {every supply path in power-down passes an off nfet_01v8_lvt} -body {
-    leerin::netlist::sleep_path $data VDD VSS EN
+test written-5 {every supply path in power-down passes a channel held off} -body {
+    leerin::netlist::sleep_path $data VDD VSS EN ENB
 } -result {}
 
 file delete -force $folder

@@ -1,62 +1,146 @@
 # ============================================================================
-# bench.tcl  Wake-up bench of the ringamp in a gain-of-2 loop
+# bench.tcl  Power-cycled benches of the ringamp in a gain-of-2 loop
 # ============================================================================
 
 namespace eval leerin::bench {
 
     # ------------------------------------------------------------------------
-    # Timing of the wake bench, seconds
+    # Timing within one conversion period
     # ------------------------------------------------------------------------
-    # X is released before the bottom plates move (bottom-plate sampling),
-    # and the ringamp wakes 2 ns into the run. The print step also caps the
-    # time step; halving it to 50 ps moved settle_err_mv by 0.04 mV on the
-    # extracted ringamp at tt, and 10 ps costs seven times the CPU.
+    # Shares of the period follow the 15, 1, 4, 1, 18, 1 ns split at 25 MS/s.
+    # X opens before the input switches (bottom-plate sampling). The print
+    # step also caps the time step; halving it to 50 ps moved settle_err_mv
+    # by 0.04 mV on the extracted first cut at tt, and 10 ps costs seven
+    # times the CPU.
     variable timing {
-        release  0.5e-9
-        hold     1.0e-9
-        wake     2.0e-9
+        release  0.375
+        hold     0.4
+        wake     0.525
+        plates   0.5e-9
         edge     0.05e-9
+        clock    0.1e-9
         kick     3.0e-9
         late     0.2e-9
         early    0.5e-9
         step     100e-12
     }
+
+    # ------------------------------------------------------------------------
+    # Cycle counts
+    # ------------------------------------------------------------------------
+    # Warm-up lets B1 converge from the predicted value at every corner.
+    variable counts {
+        warmup     25
+        cycling    100
+        drift_from 91
+    }
+
+    # Full-scale step of the measured cycles, differential volts
+    variable step_input 0.2
 }
 
+# Times in ns to 1 ps, so that a long train keeps its points in order.
 proc leerin::bench::pwl {points} {
     set text "pwl("
+    set last -1.0
     foreach {time value} $points {
-        if {[string is double -strict $time]} {
-            set time [leerin::units::format $time]
+        if {$time <= $last} {
+            return -code error "pwl time [format %.4g $time] does not follow [format %.4g $last]"
         }
-        append text "$time $value "
+        set last $time
+        set digits [string trimright [string trimright [format %.3f [expr {$time * 1e9}]] 0] .]
+        append text "${digits}n $value "
     }
     return "[string trimright $text])"
 }
 
-# Switch control, closed between two times.
-proc leerin::bench::window {from to} {
+# ----------------------------------------------------------------------------
+# Stimulus over many cycles
+# ----------------------------------------------------------------------------
+
+# Times of one conversion, from the start of its period.
+proc leerin::bench::times {design} {
     variable timing
-    set edge [dict get $timing edge]
+    set period  [dict get $design derived period]
+    set amplify [dict get $design derived amplify]
+    set wake    [expr {[dict get $timing wake] * $period}]
+    return [dict create \
+        period  $period \
+        release [expr {[dict get $timing release] * $period}] \
+        hold    [expr {[dict get $timing hold] * $period}] \
+        wake    $wake \
+        down    [expr {$wake + $amplify}] \
+        connect [expr {$wake + [dict get $timing kick]}]]
+}
+
+# Switch control closed from a time to a time in every cycle; an open time
+# per cycle may replace the fixed one.
+proc leerin::bench::train {design count from to {opens {}}} {
+    variable timing
+    set edge   [dict get $timing edge]
+    set period [dict get $design derived period]
     set points {0 0}
-    if {$from <= 0} {
-        set points {0 1}
-    } else {
-        lappend points $from 0 [expr {$from + $edge}] 1
-    }
-    if {$to ne ""} {
-        lappend points $to 1 [expr {$to + $edge}] 0
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set start [expr {$cycle * $period}]
+        set open $to
+        if {[llength $opens] > 0} {
+            set open [lindex $opens $cycle]
+        }
+        if {$from <= 0 && $cycle == 0} {
+            set points {0 1}
+        } else {
+            lappend points [expr {$start + $from}] 0 [expr {$start + $from + $edge}] 1
+        }
+        lappend points [expr {$start + $open}] 1 [expr {$start + $open + $edge}] 0
     }
     return [pwl $points]
 }
 
-proc leerin::bench::wake_schematic {design} {
+# Clock high from wake to power-down in every cycle.
+proc leerin::bench::clock {design count low high} {
     variable timing
-    dict with timing {}
-    set bias [dict get $design bias]
-    set amplify [dict get $design derived amplify]
-    set cs [dict get $design options cs]
-    set down [expr {$wake + $amplify}]
+    set rise [dict get $timing clock]
+    set times [times $design]
+    set points [list 0 $low]
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set start [expr {$cycle * [dict get $times period]}]
+        set up    [expr {$start + [dict get $times wake]}]
+        set down  [expr {$start + [dict get $times down]}]
+        lappend points $up $low [expr {$up + $rise}] $high $down $high [expr {$down + $rise}] $low
+    }
+    return [pwl $points]
+}
+
+# A level that changes at the start of each cycle.
+proc leerin::bench::levels {design values} {
+    variable timing
+    set rise [dict get $timing clock]
+    set period [dict get $design derived period]
+    set points [list 0 [lindex $values 0]]
+    for {set cycle 1} {$cycle < [llength $values]} {incr cycle} {
+        set start [expr {$cycle * $period}]
+        lappend points $start [lindex $values $cycle-1] [expr {$start + $rise}] [lindex $values $cycle]
+    }
+    return [pwl $points]
+}
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+# Ringamp in the flip-around loop with the switched copy of the next stage.
+# Each cycle names its differential input, the next stage's previous
+# differential level and the time its sampling ends.
+proc leerin::bench::loop_schematic {design inputs previous opens code} {
+    variable timing
+    set bias   [dict get $design bias]
+    set vcm    [format %.4g [dict get $bias vcm]]
+    set cs     [dict get $design options cs]
+    set count  [llength $inputs]
+    set times  [times $design]
+    set period [dict get $times period]
+    set plates [expr {[dict get $times release] + [dict get $timing plates]}]
+    set reset_end [expr {[dict get $times connect] - [dict get $timing plates]}]
     set f {leerin::units::format}
 
     # ringamp symbol pins
@@ -64,35 +148,42 @@ proc leerin::bench::wake_schematic {design} {
 
     set lines [leerin::xschem::header]
     set connections [dict create VDD vdd VSS 0 INP xp INN xn OUTP outp OUTN outn EN en ENB enb \
-        VBN vbn VBP vbp VCM vcm VB1REF vcm]
+        VBN vbn VBP vbp VCM vcm]
     lappend lines {*}[leerin::xschem::instance ringamp.sym 0 0 "name=xdut" $connections]
 
-    # supplies and bias
+    # supplies, clocks and inputs
+    set plus  [lmap value $inputs   {format %.4g [expr {$vcm + $value / 2.0}]}]
+    set minus [lmap value $inputs   {format %.4g [expr {$vcm - $value / 2.0}]}]
+    set held  [lmap value $previous {format %.4g [expr {$vcm + $value / 2.0}]}]
+    set heldn [lmap value $previous {format %.4g [expr {$vcm - $value / 2.0}]}]
     set x -600
     foreach {name net value} [list \
-        V1 vdd "\{vdd\}" \
-        V2 vcm [format %.4g [dict get $bias vcm]] \
-        V3 vbp [format %.4g [dict get $bias vbp]] \
-        V4 vbn [pwl [list 0 0 $wake 0 [expr {$wake + 0.1e-9}] [format %.4g [dict get $bias vbn]] \
-                     $down [format %.4g [dict get $bias vbn]] [expr {$down + 0.1e-9}] 0]] \
-        V5 en  [pwl [list 0 0 $wake 0 [expr {$wake + 0.1e-9}] "\{vdd\}" $down "\{vdd\}" [expr {$down + 0.1e-9}] 0]] \
-        V6 enb [pwl [list 0 "\{vdd\}" $wake "\{vdd\}" [expr {$wake + 0.1e-9}] 0 $down 0 [expr {$down + 0.1e-9}] "\{vdd\}"]] \
-        V7 inp "\{vcm + vin / 2\}" \
-        V8 inn "\{vcm - vin / 2\}" \
-        V9 sx  [window 0 $release] \
-        V10 sb [window 0 $hold] \
-        V11 sa [window $hold ""] \
-        V12 sh [window $hold $wake] \
-        V13 fl [window $wake ""] \
-        V14 nx [pwl [list 0 0 [expr {$wake + $kick}] 0 [expr {$wake + $kick + $edge}] 1 \
-                      "\{topen\}" 1 "\{topen + [$f $edge]\}" 0]]] {
+        V1  vdd   "\{vdd\}" \
+        V2  vcm   $vcm \
+        V3  vbp   [format %.4g [dict get $bias vbp]] \
+        V4  vbn   [clock $design $count 0 [format %.4g [dict get $bias vbn]]] \
+        V5  en    [clock $design $count 0 "\{vdd\}"] \
+        V6  enb   [clock $design $count "\{vdd\}" 0] \
+        V7  inp   [levels $design $plus] \
+        V8  inn   [levels $design $minus] \
+        V9  sx    [train $design $count 0 [dict get $times release]] \
+        V10 sb    [train $design $count 0 $plates] \
+        V11 sa    [train $design $count [dict get $times hold] [expr {$period - [dict get $timing plates]}]] \
+        V12 sh    [train $design $count [dict get $times hold] [dict get $times wake]] \
+        V13 fl    [train $design $count [expr {[dict get $times wake] + [dict get $timing edge]}] \
+                       [expr {$period - [dict get $timing plates]}]] \
+        V14 nx    [train $design $count [dict get $times connect] {} $opens] \
+        V15 rs    [train $design $count [dict get $timing plates] $reset_end] \
+        V16 prevp [levels $design $held] \
+        V17 prevn [levels $design $heldn] \
+        V18 start "\{b1_start\}"] {
         set value [string map [list "\{" "\\\{" "\}" "\\\}"] $value]
         lappend lines {*}[leerin::xschem::instance vsource.sym $x 0 "name=$name value=\"$value\"" \
             [dict create p $net m 0]]
         incr x -100
     }
 
-    # switched capacitors of each side
+    # switched capacitors of each side and the next stage's copy
     set x 300
     foreach side {p n} {
         set switches [list \
@@ -102,7 +193,8 @@ proc leerin::bench::wake_schematic {design} {
             S${side}4 bf$side in$side sb \
             S${side}5 bf$side vcm sh \
             S${side}6 bf$side out$side fl \
-            S${side}7 next$side out$side nx]
+            S${side}7 next$side out$side nx \
+            S${side}8 next$side prev$side rs]
         foreach {name plus minus control} $switches {
             lappend lines {*}[leerin::xschem::instance switch_ngspice.sym $x 300 \
                 "name=$name model=swi" [dict create P $plus M $minus CP $control CM 0]]
@@ -118,52 +210,145 @@ proc leerin::bench::wake_schematic {design} {
         }
     }
 
-    # measurements
-    set settle [expr {$down}]
-    set before [expr {$down - 3e-9}]
-    set after  [expr {$down + 1e-9}]
-    set open_late  [expr {$down + [dict get $timing late]}]
-    set open_early [expr {$down - [dict get $timing early]}]
-    set stop   [expr {$down + 2e-9}]
-    set step   [dict get $timing step]
-    set code [join [list \
-        ".param vcm=[format %.4g [dict get $bias vcm]] vin=0.2 b1_preset=[format %.4g [dict get $bias b1]]" \
-        ".param topen=[$f $open_late]" \
-        ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e12" \
-        ".ic v(outp)=\{vcm - vin\} v(outn)=\{vcm + vin\} v(nextp)=\{vcm - vin\} v(nextn)=\{vcm + vin\} v(xdut.b1)=\{b1_preset\}" \
-        ".control" \
-        "set num_threads=1" \
-        "tran [$f $step] [$f $stop]" \
-        "let vod = v(outp) - v(outn)" \
-        "let vnext = v(nextp) - v(nextn)" \
-        "meas tran vod_end find vod at=[$f $settle]" \
-        "meas tran vod_before find vod at=[$f $before]" \
-        "meas tran vnext_late find vnext at=[$f $after]" \
-        "meas tran vcm_end find v(outp) at=[$f $settle]" \
-        "meas tran vcm_endn find v(outn) at=[$f $settle]" \
-        "meas tran charge integ i(v1) from=[$f $wake] to=[$f $settle]" \
-        "let settle_err_mv = 1000 * (vod_end - 2 * 0.2)" \
-        "let step_mv = 1000 * (vod_end - vod_before)" \
-        "let held_late_mv = 1000 * (vnext_late - vod_end)" \
-        "let cm_mv = 1000 * ((vcm_end + vcm_endn) / 2 - [format %.4g [dict get $bias vcm]])" \
-        "let q_wake_pc = -1e12 * charge" \
-        "print settle_err_mv step_mv held_late_mv cm_mv q_wake_pc" \
-        "alterparam topen=[$f $open_early]" \
-        "reset" \
-        "tran [$f $step] [$f $stop]" \
-        "let vod = v(outp) - v(outn)" \
-        "let vnext = v(nextp) - v(nextn)" \
-        "meas tran vod_open find vod at=[$f $open_early]" \
-        "meas tran vnext_early find vnext at=[$f $after]" \
-        "let held_early_mv = 1000 * (vnext_early - vod_open)" \
-        "let hold_error_mv = abs(held_early_mv)" \
-        "print held_early_mv hold_error_mv" \
-        ".endc"] \n]
     set escaped [string map [list "\{" "\\\{" "\}" "\\\}" "\"" "\\\""] $code]
     lappend lines "C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=\"$escaped\"}"
     return "[join $lines \n]\n"
 }
 
-proc leerin::bench::write_wake {folder design} {
+# Presets and the parameters every deck shares.
+proc leerin::bench::preamble {design b1} {
+    set bias [dict get $design bias]
+    set vcm  [format %.4g [dict get $bias vcm]]
+    return [list \
+        ".param vcm=$vcm b1_start=$b1" \
+        ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e12" \
+        ".ic v(outp)=$vcm v(outn)=$vcm v(nextp)=$vcm v(nextn)=$vcm v(xdut.b1)=\{b1_start\} v(xdut.vb1ref)=[format %.4g [dict get $bias vb1ref]]"]
+}
+
+# Control lines that read the output common mode and B1 at the end of every
+# amplify phase, and the largest error over the last cycles.
+proc leerin::bench::cycle_reader {design count from {extra {}}} {
+    variable timing
+    set times  [times $design]
+    set step   [dict get $timing step]
+    set period [dict get $times period]
+    set down   [dict get $times down]
+    return [list \
+        "let ocm = (v(outp) + v(outn)) / 2" \
+        "let b1 = v(xdut.b1)" \
+        "linearize ocm b1 $extra" \
+        "let worst = 0" \
+        "let cycle = 1" \
+        "while cycle le $count" \
+        "  let index = floor(((cycle - 1) * [format %.6g $period] + [format %.6g $down]) / [format %.6g $step] + 0.5)" \
+        "  if index ge length(ocm)" \
+        "    echo error: cycle \$&cycle lies beyond the simulated time" \
+        "    let cycle = 1 / 0" \
+        "  end" \
+        "  let cm_mv = 1000 * (ocm\[index\] - [format %.4g [dict get $design bias vcm]])" \
+        "  let b1_v = b1\[index\]" \
+        "  echo cycle \$&cycle cm_mv \$&cm_mv b1 \$&b1_v" \
+        "  if cycle ge $from" \
+        "    if abs(cm_mv) gt worst" \
+        "      let worst = abs(cm_mv)" \
+        "    end" \
+        "  end" \
+        "  let cycle = cycle + 1" \
+        "end"]
+}
+
+# ----------------------------------------------------------------------------
+# Wake bench
+# ----------------------------------------------------------------------------
+
+# Warm-up cycles at mid-scale, then a full-scale step read with the next
+# stage opening late, and the opposite step with it opening early.
+proc leerin::bench::wake_schematic {design} {
+    variable timing
+    variable counts
+    variable step_input
+    set warm   [dict get $counts warmup]
+    set times  [times $design]
+    set period [dict get $times period]
+    set down   [dict get $times down]
+    set f {leerin::units::format}
+
+    set inputs   [concat [lrepeat $warm 0] [list $step_input -$step_input]]
+    set previous [concat [lrepeat $warm [expr {-2.0 * $step_input}]] \
+                      [list [expr {-2.0 * $step_input}] [expr {2.0 * $step_input}]]]
+    set opens    [concat [lrepeat $warm [expr {$down - [dict get $timing early]}]] \
+                      [list [expr {$down + [dict get $timing late]}] [expr {$down - [dict get $timing early]}]]]
+    set count [llength $inputs]
+
+    set late   [expr {$warm * $period}]
+    set early  [expr {($warm + 1) * $period}]
+    set end    [expr {$late + $down}]
+    set before [expr {$end - 3e-9}]
+    set after  [expr {$end + 1e-9}]
+    set wake   [expr {$late + [dict get $times wake]}]
+    set open   [expr {$early + $down - [dict get $timing early]}]
+    set after2 [expr {$early + $down + 1e-9}]
+    set target [expr {2.0 * $step_input}]
+    set vcm    [format %.4g [dict get $design bias vcm]]
+    set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] [list \
+        ".control" \
+        "set num_threads=1" \
+        "tran [$f [dict get $timing step]] [$f [expr {$count * $period}]]" \
+        "let vod = v(outp) - v(outn)" \
+        "let vnext = v(nextp) - v(nextn)" \
+        "meas tran vod_end find vod at=[$f $end]" \
+        "meas tran vod_before find vod at=[$f $before]" \
+        "meas tran vnext_late find vnext at=[$f $after]" \
+        "meas tran vcm_end find v(outp) at=[$f $end]" \
+        "meas tran vcm_endn find v(outn) at=[$f $end]" \
+        "meas tran charge integ i(v1) from=[$f $wake] to=[$f $end]" \
+        "meas tran vod_open find vod at=[$f $open]" \
+        "meas tran vnext_early find vnext at=[$f $after2]" \
+        "let settle_err_mv = 1000 * (vod_end - [format %.4g $target])" \
+        "let step_mv = 1000 * (vod_end - vod_before)" \
+        "let held_late_mv = 1000 * (vnext_late - vod_end)" \
+        "let cm_mv = 1000 * ((vcm_end + vcm_endn) / 2 - $vcm)" \
+        "let q_wake_pc = -1e12 * charge" \
+        "let held_early_mv = 1000 * (vnext_early - vod_open)" \
+        "let hold_error_mv = abs(held_early_mv)" \
+        "print settle_err_mv step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
+        ".endc"]] \n]
+    return [loop_schematic $design $inputs $previous $opens $code]
+}
+
+# ----------------------------------------------------------------------------
+# Cycling bench
+# ----------------------------------------------------------------------------
+
+# Mid-scale power cycles from a B1 start; the figure is built from v(B1)
+# just after the start, so a preset that did not take voids the run.
+proc leerin::bench::cycling_schematic {design} {
+    variable timing
+    variable counts
+    variable step_input
+    set count  [dict get $counts cycling]
+    set times  [times $design]
+    set period [dict get $times period]
+    set f {leerin::units::format}
+
+    set inputs   [lrepeat $count 0]
+    set previous [lrepeat $count [expr {-2.0 * $step_input}]]
+    set opens    [lrepeat $count [expr {[dict get $times down] - [dict get $timing early]}]]
+    set code [join [concat [preamble $design 0] [list \
+        ".control" \
+        "set num_threads=1" \
+        "tran [$f [dict get $timing step]] [$f [expr {$count * $period}]]" \
+        "let asked = v(start)"] \
+        [cycle_reader $design $count [dict get $counts drift_from] asked] [list \
+        "let b1_at_start = b1\[1\]" \
+        "let took = abs(b1_at_start - asked\[0\]) lt 0.05" \
+        "let ocm_drift_mv = worst / took" \
+        "print ocm_drift_mv b1_at_start" \
+        ".endc"]] \n]
+    return [loop_schematic $design $inputs $previous $opens $code]
+}
+
+proc leerin::bench::write {folder design} {
     leerin::design::put [file join $folder xschem ringamp_wake.sch] [wake_schematic $design]
+    leerin::design::put [file join $folder xschem ringamp_cycling.sch] [cycling_schematic $design]
 }

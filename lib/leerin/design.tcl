@@ -163,13 +163,18 @@ proc leerin::design::write {folder design} {
         put [file join $fresh design.json] "[encode $design]\n"
         put [file join $fresh report.md] [report $design]
         leerin::xschem::write_ringamp $fresh $design
-        leerin::bench::write_wake $fresh $design
+        leerin::bench::write $fresh $design
         leerin::xschem::netlist $fresh ringamp netlist/schematic/ringamp.spice
         leerin::xschem::netlist $fresh ringamp_wake netlist/bench/ringamp_wake.spice
-        set problems [leerin::netlist::check_file [file join $fresh netlist schematic ringamp.spice] \
-            ringamp [dict get $design ports]]
+        leerin::xschem::netlist $fresh ringamp_cycling netlist/bench/ringamp_cycling.spice
+        set written [file join $fresh netlist schematic ringamp.spice]
+        set problems [leerin::netlist::check_file $written ringamp [dict get $design ports]]
         if {[llength $problems] > 0} {
             return -code error "the ringamp netlist breaks the device rules: [join $problems {; }]"
+        }
+        set path [leerin::netlist::sleep_path_file $written ringamp]
+        if {[llength $path] > 0} {
+            return -code error "the ringamp conducts from VDD to VSS in power-down through [join $path {, }]"
         }
     } message options]} {
         file delete -force $fresh
@@ -210,7 +215,6 @@ proc leerin::design::report {design} {
     lappend lines "| Effective load | [$f [dict get $derived cload] F] |"
     lappend lines "| Dead-zone resistor, native branch | [$f [dict get $derived rnative] Ohm] |"
     lappend lines "| Bias VBN, VBP | [$f [dict get $bias vbn] V], [$f [dict get $bias vbp] V] |"
-    lappend lines "| B1 preset | [$f [dict get $bias b1] V] |"
     lappend lines ""
     lappend lines "## 2. Offset" ""
     lappend lines "The input stage is sized for offset first. The Pelgrom constant of an inverter trip point is fitted to the 40-seed inverter-pair runs of finding R7 (Design Review of the leerin Plan, section 1), and the table below gives the numbers used." ""
@@ -223,16 +227,18 @@ proc leerin::design::report {design} {
     lappend lines ""
     lappend lines "The second stage and the diode loads add their own mismatch divided by the stage-1 gain. This estimate leaves them out, so the offset row is measured by its bench and not by this figure."
     lappend lines ""
-    lappend lines "## 3. Predictions" ""
+    lappend lines "## 3. Common-mode path" ""
+    lappend lines [common_mode_text $design]
+    lappend lines "## 4. Predictions" ""
     lappend lines "The table below gives the first-cut predictions. They are not yet held to ngspice." ""
     lappend lines "| Prediction | Value |" "|---|---|"
     lappend lines "| Average supply current | [$f [dict get $predictions iavg] A] |"
-    lappend lines "| Charge per wake | [$f [dict get $predictions charge] C] |"
+    lappend lines "| Charge per wake, replica included | [$f [dict get $predictions charge] C] |"
     lappend lines "| Output slew rate | [format %.3f [expr {[dict get $predictions slew] * 1e-9}]] V/ns |"
     lappend lines "| Settling time to 1 mV | [$f [dict get $predictions settle] s] |"
     lappend lines "| Sampled kT/C noise, differential, input-referred | [format %.1f [expr {[dict get $predictions noise] * 1e6}]] uV rms |"
     lappend lines ""
-    lappend lines "## 4. Devices" ""
+    lappend lines "## 5. Devices" ""
     lappend lines "The table below lists every device with its use." ""
     lappend lines "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"
     foreach device [dict get $design devices] {
@@ -241,7 +247,82 @@ proc leerin::design::report {design} {
         lappend lines "| [dict get $device name] | $model | [format %.2f [expr {[dict get $device w] * 1e6}]] | [format %.2f [expr {[dict get $device l] * 1e6}]] | $nf | [dict get $device role] |"
     }
     lappend lines ""
-    lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages and switches at L of 0.35 um or more, and every pfet has an off nfet below it in sleep. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB and C_SMALL."
+    lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches, the replica and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages, the switches and the gate drivers at L of 0.35 um or more. Every pfet has an off nfet on EN below it in sleep, except the two gate-driver pfets, which stand off their boosted line with L of 1 um and their gate on ENB or EN. The booster pfets sit in n-wells of their own, tied to the boosted line. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB, C_SMALL, C_HOLD and the booster capacitors."
+    lappend lines ""
+    return [join $lines \n]
+}
+
+# Common-mode path of the sizing report
+proc leerin::design::common_mode_text {design} {
+    set sizes   [dict get $design sizes]
+    set derived [dict get $design derived]
+    set bias    [dict get $design bias]
+    set choices $leerin::ringamp::choices
+    set f {leerin::units::format}
+    set fF {apply {{value} {format %.1f [expr {$value * 1e15}]}}}
+    set mV {apply {{value} {format %.1f [expr {$value * 1e3}]}}}
+    set lines {}
+    lappend lines "B1 has no DC path. Once per power cycle C_SMALL samples VB1REF minus VCM in power-down and shares it with B1 and the output in amplify, so B1 minus the output common mode settles to VB1REF minus VCM. VB1REF comes from a replica of one first-stage half with its input at VCM, which an amplifier holds on the stage-2 trip point in amplify only. A switch samples it onto C_HOLD at power-down. A booster lifts the nfet gates of the C_SMALL switches above VDD, and a pfet beside each nfet passes the upper levels." ""
+    lappend lines "The table below gives the loop from square-law models at tt, with the switch resistances of the table that follows." ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| B1 that centres the output, B1* | [format %.3f [dict get $derived b1star]] V |"
+    lappend lines "| Lever L = -dVout,cm/dB1 | [format %.2f [dict get $derived lever]] |"
+    lappend lines "| C_FB per side | [{*}$fF [dict get $derived cfb]] fF |"
+    lappend lines "| C_SMALL per side | [{*}$fF [dict get $derived csmall]] fF |"
+    lappend lines "| C_HOLD | [{*}$fF [dict get $derived chold]] fF |"
+    lappend lines "| Gate capacitance on B1 | [{*}$fF [dict get $derived cgate]] fF |"
+    lappend lines "| Share of the sample kept against C_HOLD | [format %.2f [dict get $derived hold_share]] |"
+    lappend lines "| Share settled in both phases | [format %.3f [dict get $derived settled]] |"
+    lappend lines "| Error left after one power cycle | [format %.3f [dict get $derived contraction]] |"
+    lappend lines "| Power cycles from 50 mV off the fixed point to within 1 mV of the output | [leerin::ringamp::cycles [dict get $derived contraction] [expr {0.05 * [dict get $derived lever]}] 1e-3] |"
+    lappend lines "| Charge that the switches leave on B1 per cycle | [format %.3f [expr {[dict get $derived injected] * 1e15}]] fC |"
+    lappend lines "| Offset of B1 minus the output that it causes | [{*}$mV [dict get $derived offset_u]] mV |"
+    lappend lines "| B1 at the fixed point, VB1REF at B1*, the benches' preset | [format %.3f [dict get $bias b1]] V |"
+    lappend lines "| Output common-mode error at the fixed point | [{*}$mV [dict get $derived cm_error]] mV |"
+    lappend lines ""
+    lappend lines "The square law places B1* where the first stage, with X at VCM, drives node A to the stage-2 trip point. It leaves out the kick that wake-up gives node X and the dead zone of stage 2, so the benches settle B1 in warm-up cycles and the cycling bench measures the loop."
+    lappend lines ""
+    lappend lines "The table below lists the C_SMALL switches of one side. The resistances are at ss and -40 C from single-device ngspice runs, with B1 and VB1REF at B1*, the output anywhere in its full-scale range, and the gate line at its predicted level. The channel charge is the square law at tt, without body effect, holes counted positive. Half of it stays on its node at turn-off; the switches on CT reach B1, while the output and VCM absorb the charge of the switches on CB."
+    lappend lines ""
+    lappend lines "| Switch | Between | Closed in | nfet gate | W n / p (um) | R at ss, -40 C (kOhm) | Channel charge (fC) |" "|---|---|---|---|---|---|---|"
+    set b1star [dict get $derived b1star]
+    set vcm    [dict get $bias vcm]
+    set swing  [dict get $derived swing]
+    set wm     [dict get $choices w_min]
+    set lsn    [dict get $choices l_switch_n]
+    set lsp    [dict get $choices l_switch_p]
+    set wbp    [dict get $sizes wbp]
+    set high   [expr {$vcm + $swing / 2.0}]
+    foreach {name between phase line wp level} [list         MSBN/MSBP "CT and B1"     amplify GATEA $wm  $b1star         MSON/MSOP "CB and OUT"    amplify GATEA $wbp $high         MSRN/MSRP "CT and VB1REF" power-down GATES $wm $b1star         MSVN/MSVP "CB and VCM"    power-down GATES $wbp $vcm] {
+        set gate [dict get $derived [expr {$line eq "GATEA" ? "gate_a" : "gate_s"}]]
+        set resistance [leerin::ringamp::switch_resistance $wm $wp $level $gate]
+        set charge [leerin::ringamp::channel_charge $wm $lsn $wp $lsp $level $gate]
+        lappend lines "| $name | $between | $phase | $line | [format %.2f [expr {$wm * 1e6}]] / [format %.2f [expr {$wp * 1e6}]] | [format %.1f [expr {$resistance / 1e3}]] at [format %.2f $level] V | [format %.3f [expr {$charge * 1e15}]] |"
+    }
+    lappend lines ""
+    lappend lines "The slowest pair of switches with C_SMALL gives a time constant of [format %.2f [expr {[dict get $derived tau_switch] * 1e9}]] ns at ss and -40 C, against a limit of [format %.0f [expr {[dict get $choices tau_limit] * 1e9}]] ns. Where the limit does not hold over the output range, the sizing widens the pfets on CB, whose charge does not reach B1."
+    lappend lines ""
+    lappend lines "In amplify C_SMALL and C_FB load each output with [{*}$fF [expr {[dict get $derived csmall] + [dict get $derived cfb]}]] fF that the effective load of section 1 leaves out, so the output stage keeps the first cut's sizes."
+    lappend lines ""
+    lappend lines "The table below gives the gate boosters, one pair in each half beside its switches. A capacitor on EN (or ENB) lifts a node precharged to VDD, and a pfet driver in that node's own n-well passes it to the gate line. The level follows from sharing the capacitor with the node and the line. The device allowances are fitted to the schematic at tt and the wiring allowances to the R/C extraction of the layout, so the schematic, which has no wiring, lifts the lines higher than the layout does."
+    lappend lines ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| Booster capacitor, each line | [{*}$fF [dict get $derived cboost]] fF |"
+    lappend lines "| Devices on the boosted node | [{*}$fF [dict get $choices boost_parasite]] fF |"
+    lappend lines "| Wiring on the boosted node | [{*}$fF [dict get $choices boost_wiring]] fF |"
+    lappend lines "| Devices on each gate line, besides the two switch gates | [{*}$fF [dict get $choices gate_parasite]] fF |"
+    lappend lines "| Wiring on each gate line | [{*}$fF [dict get $choices gate_wiring]] fF |"
+    lappend lines "| GATEA in amplify and GATES in power-down, with wiring | [format %.2f [dict get $derived gate_a]] V |"
+    lappend lines "| The same on the schematic, without wiring | [format %.2f [dict get $derived gate_bare]] V |"
+    lappend lines ""
+    lappend lines "The table below gives the replica. It runs from wake-up to power-down, so its current enters the charge per wake."
+    lappend lines ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| Scale against one first-stage half | [format %.2f [dict get $choices replica_scale]] |"
+    lappend lines "| Footer against its scaled share of MT | [format %.2f [dict get $choices replica_footer]] |"
+    lappend lines "| Trip reference, pfet against half of M2P | [format %.2f [dict get $choices trip_pfet]] |"
+    lappend lines "| Stage-2 trip point, square law at tt | [format %.3f [dict get $derived trip2]] V |"
+    lappend lines "| Replica current in amplify | [$f [dict get $derived irep] A] |"
     lappend lines ""
     return [join $lines \n]
 }

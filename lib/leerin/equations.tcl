@@ -49,7 +49,25 @@ namespace eval leerin::ringamp {
         gain_stage2     5.0
         footer_drop     0.02
         feedback_share  0.25
-        small_share     0.05
+        contraction     0.75
+        hold_ratio      0.7
+        gate_share      0.6667
+        boost_parasite  9e-15
+        gate_parasite   5.8e-15
+        boost_wiring    15e-15
+        gate_wiring     11e-15
+        boost_target    1.6
+        replica_scale   0.25
+        replica_footer  0.75
+        trip_pfet       1.1
+        w_ota_input     2.0e-6
+        l_ota_input     0.5e-6
+        w_ota_load      2.0e-6
+        l_tail          1.8e-6
+        l_driver_n      0.5e-6
+        w_driver_p      0.84e-6
+        tau_limit       4e-9
+        w_sample_n      2.0e-6
         mim_density     2.0e-3
         mim_perimeter   0.38e-9
         l_input         0.5e-6
@@ -67,6 +85,7 @@ namespace eval leerin::ringamp {
         w_cm            1.0e-6
         l_switch_n      0.15e-6
         l_switch_p      0.35e-6
+        l_standoff      1.0e-6
         w_min           0.42e-6
         grid            0.01e-6
     }
@@ -147,6 +166,171 @@ proc leerin::ringamp::ktc_noise {cs cf} {
     variable process
     dict with process {}
     return [expr {sqrt(2.0 * $boltzmann * $kelvin / ($cs + $cf))}]
+}
+
+
+# ----------------------------------------------------------------------------
+# Common-mode path
+# ----------------------------------------------------------------------------
+
+# Drain current, square law with a sharp pinch-off; pfet voltages as magnitudes.
+proc leerin::ringamp::square_law {k vt width length vgs vds} {
+    set overdrive [expr {$vgs - $vt}]
+    if {$overdrive <= 0} {
+        return 0.0
+    }
+    set beta [expr {$k * $width / $length}]
+    if {$vds >= $overdrive} {
+        return [expr {0.5 * $beta * $overdrive**2}]
+    }
+    return [expr {$beta * ($overdrive - 0.5 * $vds) * $vds}]
+}
+
+# Node A of one first-stage half, input X and bias B1, by bisection.
+proc leerin::ringamp::node_a {sizes vdd x b1} {
+    variable process
+    dict with process {}
+    dict with sizes {}
+    set pull [list [list $w1p $l1 $x] [list $w1pc $l1 $b1]]
+    set push [list [list $w1n $l1 $x] [list $w1nc $l1 $b1]]
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < 60} {incr step} {
+        set a [expr {($low + $high) / 2.0}]
+        set up [square_law $kp $vtp $wdp $ldp [expr {$vdd - $a}] [expr {$vdd - $a}]]
+        foreach device $pull {
+            lassign $device w l g
+            set up [expr {$up + [square_law $kp $vtp $w $l [expr {$vdd - $g}] [expr {$vdd - $a}]]}]
+        }
+        set down [square_law $kn $vtn $wdn $ldn $a $a]
+        foreach device $push {
+            lassign $device w l g
+            set down [expr {$down + [square_law $kn $vtn $w $l $g $a]}]
+        }
+        if {$up > $down} {
+            set low $a
+        } else {
+            set high $a
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Stage-2 trip: the A at which M2P and M2N carry equal currents.
+proc leerin::ringamp::trip_stage2 {sizes vdd} {
+    variable process
+    dict with process {}
+    dict with sizes {}
+    set ratio [expr {($kp * $w2p / $l2p) / ($kn * $w2n / $l2n)}]
+    set root [expr {sqrt($ratio)}]
+    return [expr {($vtn + $root * ($vdd - $vtp)) / (1.0 + $root)}]
+}
+
+# B1 that puts node A on the stage-2 trip with X at VCM (B1*).
+proc leerin::ringamp::b1_balance {sizes vdd x} {
+    set target [trip_stage2 $sizes $vdd]
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < 60} {incr step} {
+        set b1 [expr {($low + $high) / 2.0}]
+        if {[node_a $sizes $vdd $x $b1] > $target} {
+            set low $b1
+        } else {
+            set high $b1
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Lever L = -dVout,cm/dB1: the trip shift that B1 makes, over beta.
+proc leerin::ringamp::lever {sizes vdd x b1 beta} {
+    set step 1e-3
+    set a0 [node_a $sizes $vdd $x $b1]
+    set by_b1 [expr {([node_a $sizes $vdd $x [expr {$b1 + $step}]] - $a0) / $step}]
+    set by_x  [expr {([node_a $sizes $vdd [expr {$x + $step}] $b1] - $a0) / $step}]
+    return [expr {($by_b1 / $by_x) / $beta}]
+}
+
+# Share of C_SMALL's charge that survives the sleep sharing with C_HOLD.
+proc leerin::ringamp::hold_share {csmall_total chold} {
+    return [expr {$chold / ($chold + $csmall_total)}]
+}
+
+# Contraction of the common-mode error in one power cycle.
+proc leerin::ringamp::contraction {cgate cfb_total csmall_total lever share settled} {
+    set held [expr {$cgate / (1.0 + $lever) + $cfb_total}]
+    set moved [expr {$csmall_total * $share * $settled}]
+    return [expr {$held / ($held + $moved)}]
+}
+
+# Power cycles until an error shrinks below a tolerance.
+proc leerin::ringamp::cycles {contraction error tolerance} {
+    if {$contraction <= 0 || $contraction >= 1} {
+        return -code error "contraction [format %.3g $contraction] per cycle does not converge"
+    }
+    if {abs($error) <= $tolerance} {
+        return 0
+    }
+    return [expr {int(ceil(log(abs($error) / $tolerance) / log(1.0 / $contraction) - 1e-9))}]
+}
+
+# Fixed point of the C_SMALL loop: B1 and the output common-mode error.
+# An offset is the charge injected per cycle over the charge-moving C_SMALL.
+proc leerin::ringamp::fixed_point {vb1ref b1star lever {offset 0.0}} {
+    set b1 [expr {($vb1ref + $lever * $b1star + $offset) / (1.0 + $lever)}]
+    set error [expr {-$lever * ($b1 - $b1star)}]
+    return [list $b1 $error]
+}
+
+# Boosted gate level after the booster capacitor shares with the gate line.
+proc leerin::ringamp::boost_level {vdd cboost parasite gate} {
+    return [expr {$vdd * (2.0 * $cboost + $parasite) / ($cboost + $parasite + $gate)}]
+}
+
+# Booster capacitor for a target gate level.
+proc leerin::ringamp::boost_capacitor {vdd target parasite gate} {
+    if {$target >= 2.0 * $vdd} {
+        return -code error "a gate level of $target V needs more than twice the supply"
+    }
+    return [expr {($target * ($parasite + $gate) - $vdd * $parasite) / (2.0 * $vdd - $target)}]
+}
+
+# Transmission gate on-resistance at ss and -40 C, nfet gate boosted.
+proc leerin::ringamp::switch_resistance {wn wp node gate} {
+    set conductance [expr {[leerin::pdk::switch_conductance n $wn $node $gate]
+                           + [leerin::pdk::switch_conductance p $wp $node]}]
+    return [expr {1.0 / $conductance}]
+}
+
+# Replica current: the scaled first stage, the trip reference at its trip
+# and the amplifier, whose tail in triode sits below the input pair.
+proc leerin::ringamp::replica_current {i1 scale trip wtn ltn wtail ltail winput linput vdd} {
+    variable process
+    dict with process {}
+    set reference [expr {0.5 * $kn * $wtn / $ltn * ($trip - $vtn)**2}]
+    set low 0.0
+    set high [expr {$trip - $vtn}]
+    for {set step 0} {$step < 60} {incr step} {
+        set tail [expr {($low + $high) / 2.0}]
+        set through [expr {$kn * $wtail / $ltail * ($vdd - $vtn - 0.5 * $tail) * $tail}]
+        set pair [expr {$kn * $winput / $linput * max(0.0, $trip - $tail - $vtn)**2}]
+        if {$through < $pair} {
+            set low $tail
+        } else {
+            set high $tail
+        }
+    }
+    set amplifier [expr {$kn * $wtail / $ltail * ($vdd - $vtn - 0.5 * $tail) * $tail}]
+    return [expr {$scale * $i1 + $reference + $amplifier}]
+}
+
+# Channel charge of a switch at a node level, tt square law; holes count positive.
+proc leerin::ringamp::channel_charge {wn ln wp lp node gate} {
+    variable process
+    dict with process {}
+    set qn [expr {$cox * $wn * $ln * max(0.0, $gate - $node - $vtn)}]
+    set qp [expr {$cox * $wp * $lp * max(0.0, $node - $vtp)}]
+    return [expr {$qp - $qn}]
 }
 
 # ----------------------------------------------------------------------------
@@ -242,17 +426,95 @@ proc leerin::ringamp::size {options} {
     set lcm     [dict get $choices l_cm]
     set wf1     [snap [expr {4.0 * $wcm / $lcm * 0.15e-6}]]
 
-    # common-mode capacitors
-    set cfb     [expr {[dict get $choices feedback_share] * $cs}]
-    set csmall  [expr {[dict get $choices small_share] * $cs}]
-    set sidefb  [mim_side $cfb]
-    set sidesm  [mim_side $csmall]
+    # fast common-mode loop
+    set sidefb  [mim_side [expr {[dict get $choices feedback_share] * $cs}]]
+    set cfb     [mim_value $sidefb]
 
-    # B1 preset: inputs at VCM and the common-mode devices balance node A
-    set b1      [expr {$vcm + (1.0 + $cshare) * ($trip1 - $vcm) / $cshare}]
+    # B1* and the lever, square law at tt
+    set stage   [dict create w1n $w1n w1p $w1p l1 $l1 w1nc $w1nc w1pc $w1pc \
+                     wdn $wdn ldn $ldn wdp $wdp ldp $ldp w2n $w2n l2n $l2n w2p $w2p l2p $l2p]
+    set b1star  [b1_balance $stage $vdd $vcm]
+    set lever   [lever $stage $vdd $vcm $b1star $beta]
+
+    # C_SMALL and C_HOLD for the contraction target
+    set ratio_h [dict get $choices hold_ratio]
+    set cgate   [expr {2.0 * [dict get $choices gate_share] * $cox * ($w1pc + $w1nc) * $l1}]
+    set held    [expr {$cgate / (1.0 + $lever) + 2.0 * $cfb}]
+    set share0  [expr {$ratio_h / (1.0 + $ratio_h)}]
+    set moved   [expr {$held * (1.0 / [dict get $choices contraction] - 1.0) / $share0}]
+    set sidesm  [mim_side [expr {$moved / 2.0}]]
+    set csmall  [mim_value $sidesm]
+    set sidehold [mim_side [expr {$ratio_h * 2.0 * $csmall}]]
+    set chold   [mim_value $sidehold]
+    set share   [hold_share [expr {2.0 * $csmall}] $chold]
+
+    # gate booster, one capacitor size for both gate lines
+    set wm      [dict get $choices w_min]
+    set lsn     [dict get $choices l_switch_n]
+    set lsp     [dict get $choices l_switch_p]
+    set onegate [expr {$cox * $wm * $lsn}]
+    set line    [expr {2.0 * $onegate + [dict get $choices gate_parasite]}]
+    set parasite [dict get $choices boost_parasite]
+    set wired_line [expr {$line + [dict get $choices gate_wiring]}]
+    set wired_parasite [expr {$parasite + [dict get $choices boost_wiring]}]
+    set sideboost [mim_side [boost_capacitor $vdd [dict get $choices boost_target] $wired_parasite $wired_line]]
+    set cboost  [mim_value $sideboost]
+    set gate_a  [boost_level $vdd $cboost $wired_parasite $wired_line]
+    set gate_s  $gate_a
+    set gate_bare [boost_level $vdd $cboost $parasite $line]
+
+    # C_SMALL switches: minimum on the B1 side, output-side pfets widened
+    # until the time constant at ss and -40 C meets its limit, with B1 at B1*
+    set limit   [dict get $choices tau_limit]
+    set outputs {}
+    for {set level [expr {$vcm - $swing / 2.0}]} {$level <= $vcm + $swing / 2.0 + 1e-9} {set level [expr {$level + 0.05}]} {
+        lappend outputs $level
+    }
+    set wbp     $wm
+    for {set pass 0} {$pass < 500} {incr pass} {
+        set top_r [switch_resistance $wm $wm $b1star $gate_a]
+        set worst 0.0
+        foreach out $outputs {
+            set worst [expr {max($worst, ($top_r + [switch_resistance $wm $wbp $out $gate_a]) * $csmall)}]
+        }
+        set sleep_r [expr {[switch_resistance $wm $wm $b1star $gate_s] + [switch_resistance $wm $wbp $vcm $gate_s]}]
+        set worst [expr {max($worst, $sleep_r * $csmall)}]
+        if {$worst <= $limit} break
+        set wbp [snap [expr {$wbp + 0.02e-6}]]
+    }
+    if {$worst > $limit} {
+        return -code error "no output-side switch width meets the C_SMALL time constant"
+    }
+    set tau_switch $worst
+    set settled [expr {(1.0 - exp(-$amplify / $tau_switch)) * (1.0 - exp(-($period - $amplify) / $tau_switch))}]
+
+    # sample switch onto C_HOLD, closed in amplify on EN
+    set wsample [dict get $choices w_sample_n]
+
+    # charge reaching B1 per cycle: half of each B1-side switch's channel at B1*, both halves
+    set charge_b1 [channel_charge $wm $lsn $wm $lsp $b1star $gate_a]
+    set charge_ref [channel_charge $wm $lsn $wm $lsp $b1star $gate_s]
+    set injected [expr {2.0 * 0.5 * ($charge_b1 + $charge_ref)}]
+    set offset_u [expr {-$injected / (2.0 * $csmall * $share * $settled)}]
+    set rho     [contraction $cgate [expr {2.0 * $cfb}] [expr {2.0 * $csmall}] $lever $share $settled]
+
+    # replica of one first-stage half, scaled, with a stage-2 trip reference
+    set k       [dict get $choices replica_scale]
+    set replica [dict create \
+        wq1p [snap [expr {$k * $w1p}]]  wq1n [snap [expr {$k * $w1n}]] \
+        wqcp [snap [expr {$k * $w1pc}]] wqcn [snap [expr {$k * $w1nc}]] \
+        wqdp [snap [expr {$k * $wdp}]]  wqdn [snap [expr {$k * $wdn}]] \
+        wqf  [snap [expr {$k * $wt / 2.0 * [dict get $choices replica_footer]}]] \
+        wtp  [snap [expr {$w2p / 2.0 * [dict get $choices trip_pfet]}]] \
+        wtn  [snap [expr {$w2n / 2.0}]]  wtf [snap [expr {$wf2 / 2.0}]]]
+    set vb1ref  $b1star
+    lassign [fixed_point $vb1ref $b1star $lever $offset_u] b1 cm_error
 
     # predictions
-    set charge  [expr {(2.0 * $i1 + 2.0 * $i2) * $amplify + 2.0 * $cload * $swing}]
+    set trip2   [trip_stage2 $stage $vdd]
+    set irep    [replica_current $i1 $k $trip2 [dict get $replica wtn] $l2n $wm \
+                     [dict get $choices l_tail] [dict get $choices w_ota_input] [dict get $choices l_ota_input] $vdd]
+    set charge  [expr {(2.0 * $i1 + 2.0 * $i2 + $irep) * $amplify + 2.0 * $cload * $swing}]
     set iavg    [expr {$charge / $period}]
     set slew    [expr {$islew / $cload}]
     set quiet   [expr {[dict get $choices deadzone_share] * $islew}]
@@ -268,14 +530,18 @@ proc leerin::ringamp::size {options} {
         wrn $wrn  lrn $lrn  wrp $wrp  lrp $lrp \
         w3n $w3n  l3n $l3n  w3p $w3p  l3p $l3p \
         wt $wt  wf2 $wf2  wf3 $wf3  wcm $wcm  lcm $lcm  wf1 $wf1 \
-        sidefb $sidefb  sidesm $sidesm]
-    set bias [dict create vbn $vbn vbp $vbp b1 $b1 vcm $vcm vb1ref $vcm]
+        wbp $wbp  wsample $wsample  sidefb $sidefb  sidesm $sidesm  sidehold $sidehold  sideboost $sideboost]
+    set sizes [dict merge $sizes $replica]
+    set bias [dict create vbn $vbn vbp $vbp b1 $b1 vcm $vcm vb1ref $vb1ref]
     set derived [dict create \
         period $period  amplify $amplify  window $window \
         beta $beta  cx $cx  cin $cin  cload $cload  swing $swing \
         sigma_x $sigma_a  area_a $area_a  ratio $ratio  trip $trip1 \
         rnative $rnative  deadzone $deadzone  i1 $i1  i2 $i2  islew $islew \
-        cfb [mim_value $sidefb]  csmall [mim_value $sidesm]]
+        cfb $cfb  csmall $csmall  chold $chold  cboost $cboost  cgate $cgate \
+        b1star $b1star  lever $lever  hold_share $share  settled $settled  tau_switch $tau_switch \
+        gate_a $gate_a  gate_s $gate_s  gate_bare $gate_bare  charge_b1 $charge_b1  charge_ref $charge_ref  injected $injected  offset_u $offset_u \
+        contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2]
     set predictions [dict create \
         iavg $iavg  charge $charge  slew $slew  settle $settle  noise $noise  offset $offset]
     return [dict create sizes $sizes bias $bias derived $derived predictions $predictions]
@@ -291,15 +557,21 @@ proc leerin::ringamp::devices {sizes} {
     set nv sky130_fd_pr__nfet_03v3_nvt
     set c  sky130_fd_pr__cap_mim_m3_1
     dict with sizes {}
-    set sn [dict get $leerin::ringamp::choices l_switch_n]
-    set sp [dict get $leerin::ringamp::choices l_switch_p]
-    set wm [dict get $leerin::ringamp::choices w_min]
+    set choices $leerin::ringamp::choices
+    set sn [dict get $choices l_switch_n]
+    set sp [dict get $choices l_switch_p]
+    set wm [dict get $choices w_min]
+    set ls [dict get $choices l_standoff]
     set list {}
+
+    # halves
     foreach half {P N} {
         set in  IN$half;  set out OUT$half;  set a A$half
         set bp  BP$half;  set bn  BN$half
         set f2  F2$half;  set f3  F3$half
         set cb  CB$half;  set ct  CT$half
+        set ba  BOOSTA$half;  set bs  BOOSTS$half
+        set ga  GATEA$half;   set gs  GATES$half
         foreach {name model w l d g s b role} [list \
             M1P  $p  $w1p  $l1   $a   $in  VDD  VDD  input \
             M1N  $n  $w1n  $l1   $a   $in  S1   VSS  input \
@@ -316,14 +588,20 @@ proc leerin::ringamp::devices {sizes} {
             M3P  $p  $w3p  $l3p  $out $bp  VDD  VDD  output \
             M3N  $n  $w3n  $l3n  $out $bn  $f3  VSS  output \
             MF3  $n  $wf3  0.15e-6 $f3 EN  VSS  VSS  footer \
-            MSON $n  $wm   $sn   $cb  EN   $out VSS  switch \
-            MSOP $p  $wm   $sp   $cb  ENB  $out VDD  switch \
-            MSVN $n  $wm   $sn   $cb  ENB  VCM  VSS  switch \
-            MSVP $p  $wm   $sp   $cb  EN   VCM  VDD  switch \
-            MSBN $n  $wm   $sn   $ct  EN   B1   VSS  switch \
-            MSBP $p  $wm   $sp   $ct  ENB  B1   VDD  switch \
-            MSRN $n  $wm   $sn   $ct  ENB  VB1REF VSS switch \
-            MSRP $p  $wm   $sp   $ct  EN   VB1REF VDD switch] {
+            MSBN $n  $wm   $sn   $ct  $ga  B1   VSS  "C_SMALL switch" \
+            MSBP $p  $wm   $sp   $ct  ENB  B1   VDD  "C_SMALL switch" \
+            MSON $n  $wm   $sn   $cb  $ga  $out VSS  "C_SMALL switch" \
+            MSOP $p  $wbp  $sp   $cb  ENB  $out VDD  "C_SMALL switch" \
+            MSRN $n  $wm   $sn   $ct  $gs  VB1REF VSS "C_SMALL switch" \
+            MSRP $p  $wm   $sp   $ct  EN   VB1REF VDD "C_SMALL switch" \
+            MSVN $n  $wm   $sn   $cb  $gs  VCM  VSS  "C_SMALL switch" \
+            MSVP $p  $wbp  $sp   $cb  EN   VCM  VDD  "C_SMALL switch" \
+            MBOOSTA  $p $wm $ls  VDD $ga $ba $ba "booster precharge" \
+            MBOOSTS  $p $wm $ls  VDD $gs $bs $bs "booster precharge" \
+            MDRIVEAP $p [dict get $choices w_driver_p] $ls $ga ENB $ba $ba "gate driver" \
+            MDRIVEAN $n $wm [dict get $choices l_driver_n] $ga ENB VSS VSS "gate driver" \
+            MDRIVESP $p [dict get $choices w_driver_p] $ls $gs EN $bs $bs "gate driver" \
+            MDRIVESN $n $wm [dict get $choices l_driver_n] $gs EN VSS VSS "gate driver"] {
             lappend list [dict create name ${name}_$half model $model w $w l $l \
                 nf [fingers $w] d $d g $g s $s b $b half $half role $role]
         }
@@ -331,22 +609,49 @@ proc leerin::ringamp::devices {sizes} {
             c0 B1 c1 $out half $half role "fast common-mode loop"]
         lappend list [dict create name CSM_$half model $c w $sidesm l $sidesm \
             c0 $ct c1 $cb half $half role "slow common-mode loop"]
+        lappend list [dict create name CBOOSTA_$half model $c w $sideboost l $sideboost \
+            c0 $ba c1 EN half $half role "gate booster"]
+        lappend list [dict create name CBOOSTS_$half model $c w $sideboost l $sideboost \
+            c0 $bs c1 ENB half $half role "gate booster"]
     }
+
+    # shared devices
     foreach {name model w l d g s b role} [list \
-        MT   $n $wt  0.15e-6 S1 EN   VSS VSS footer \
-        MCM1 $n $wcm $lcm    S1 OUTP F1  VSS "third common-mode loop" \
-        MCM2 $n $wcm $lcm    S1 OUTN F1  VSS "third common-mode loop" \
-        MF1  $n $wf1 0.15e-6 F1 EN   VSS VSS footer] {
+        MT        $n $wt  0.15e-6 S1 EN   VSS VSS footer \
+        MCM1      $n $wcm $lcm    S1 OUTP F1  VSS "third common-mode loop" \
+        MCM2      $n $wcm $lcm    S1 OUTN F1  VSS "third common-mode loop" \
+        MF1       $n $wf1 0.15e-6 F1 EN   VSS VSS footer \
+        MSAMPLEN  $n $wsample $sn VB1LIVE EN VB1REF VSS "sample switch" \
+        MSAMPLEP  $p $wm  $sp  VB1LIVE ENB VB1REF VDD "sample switch" \
+        MREPIP    $p $wq1p $l1  AREP VCM VDD VDD "replica" \
+        MREPIN    $n $wq1n $l1  AREP VCM SREP VSS "replica" \
+        MREPCP    $p $wqcp $l1  AREP VB1LIVE VDD VDD "replica" \
+        MREPCN    $n $wqcn $l1  AREP VB1LIVE SREP VSS "replica" \
+        MREPDP    $p $wqdp $ldp AREP AREP VDD VDD "replica" \
+        MREPDN    $n $wqdn $ldn AREP AREP SREP VSS "replica" \
+        MREPF     $n $wqf 0.15e-6 SREP EN VSS VSS footer \
+        MTRIPP    $p $wtp $l2p  TRIP TRIP VDD VDD "trip reference" \
+        MTRIPN    $n $wtn $l2n  TRIP TRIP FTRIP VSS "trip reference" \
+        MTRIPF    $n $wtf 0.15e-6 FTRIP EN VSS VSS footer \
+        MOTAIN    $n [dict get $choices w_ota_input] [dict get $choices l_ota_input] OTAM AREP OTAT VSS "replica amplifier" \
+        MOTAREF   $n [dict get $choices w_ota_input] [dict get $choices l_ota_input] OTAX TRIP OTAT VSS "replica amplifier" \
+        MOTACAS   $n $wm  $sn  VB1LIVE EN OTAX VSS "replica amplifier" \
+        MOTALOAD  $p [dict get $choices w_ota_load] $ls OTAM OTAM VDD VDD "replica amplifier" \
+        MOTAOUT   $p [dict get $choices w_ota_load] $ls VB1LIVE OTAM VDD VDD "replica amplifier" \
+        MOTACLAMP $p $wm  $sp  OTAM EN VDD VDD "power-down clamp" \
+        MOTATAIL  $n $wm  [dict get $choices l_tail] OTAT EN VSS VSS footer] {
         lappend list [dict create name $name model $model w $w l $l \
             nf [fingers $w] d $d g $g s $s b $b half "" role $role]
     }
+    lappend list [dict create name CHOLD model $c w $sidehold l $sidehold \
+        c0 VB1REF c1 VSS half "" role "reference hold"]
     return $list
 }
 
 proc leerin::ringamp::ports {} {
-    return {VDD VSS INP INN OUTP OUTN EN ENB VBN VBP VCM VB1REF}
+    return {VDD VSS INP INN OUTP OUTN EN ENB VBN VBP VCM}
 }
 
 proc leerin::ringamp::labels {} {
-    return {B1}
+    return {B1 VB1REF}
 }

@@ -124,24 +124,50 @@ proc leerin::netlist::check {text cell ports} {
     return $problems
 }
 
-proc leerin::netlist::check_file {path cell ports} {
+proc leerin::netlist::read_file {path} {
     if {![file exists $path]} {
         return -code error "no netlist at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return [check $text $cell $ports]
+    return $text
+}
+
+proc leerin::netlist::check_file {path cell ports} {
+    return [check [read_file $path] $cell $ports]
+}
+
+proc leerin::netlist::sleep_path_file {path cell} {
+    return [sleep_path [parse [read_file $path] $cell] VDD VSS EN ENB]
 }
 
 # ----------------------------------------------------------------------------
 # Sleep paths (architecture section 1.3, review finding R8)
 # ----------------------------------------------------------------------------
 
+# A channel that power-down holds off: an nfet_01v8_lvt on the enable, or
+# a pfet_01v8_lvt on its complement long enough to stand off the supply.
+proc leerin::netlist::off_in_sleep {device enable disable} {
+    set model [dict get $device model]
+    set gate [lindex [dict get $device nodes] 1]
+    if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $gate eq $enable} {
+        return 1
+    }
+    if {$model eq "sky130_fd_pr__pfet_01v8_lvt" && $gate eq $disable} {
+        set parameters [dict get $device parameters]
+        if {![dict exists $parameters l] || ![string is double -strict [dict get $parameters l]]} {
+            return -code error "[dict get $device name] has no numeric L"
+        }
+        return [expr {[dict get $parameters l] * 1e-6 >= $leerin::pdk::standoff_lmin - 1e-12}]
+    }
+    return 0
+}
+
 # A path from the supply to ground through channels that may conduct in
-# power-down, or empty. Only an nfet_01v8_lvt whose gate is the enable
-# counts as off; every other channel is taken as on.
-proc leerin::netlist::sleep_path {data supply ground enable} {
+# power-down, or empty. Every channel that off_in_sleep does not hold off
+# is taken as on.
+proc leerin::netlist::sleep_path {data supply ground enable disable} {
     set edges [dict create]
     foreach device [dict get $data devices] {
         set model [dict get $device model]
@@ -149,7 +175,7 @@ proc leerin::netlist::sleep_path {data supply ground enable} {
             continue
         }
         lassign [dict get $device nodes] drain gate source
-        if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $gate eq $enable} {
+        if {[off_in_sleep $device $enable $disable]} {
             continue
         }
         dict lappend edges $drain [list $source [dict get $device name]]

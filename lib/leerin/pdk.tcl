@@ -20,6 +20,26 @@ namespace eval leerin::pdk {
     # native in a sleep path: length and worst gate-source voltage
     variable sleep_native_lmin   0.7e-6
     variable sleep_native_vgsmax -0.4
+
+    # ------------------------------------------------------------------------
+    # Switch conductance at ss and -40 C, uS per um of width
+    # ------------------------------------------------------------------------
+    # Single devices in ngspice 45, 10 mV across the channel, body at ground
+    # for the nfet and at 1.2 V for the pfet. Rows are the node voltage; the
+    # nfet columns are the gate voltage, the pfet gate is at 0 V.
+    variable switch_gates {1.2 1.4 1.5 1.6 1.7 1.8}
+    variable switch_nfet {
+        0.3 {209.8  587.6  751.9  898.1  1027   1140}
+        0.4 {43.96  383.6  568.5  734.6  882.2  1012}
+        0.5 {2.556  170.5  364.1  550.8  718.6  867.6}
+        0.6 {0.0722 28.75  153.8  346.1  534.4  703.8}
+        0.7 {0.0017 1.428  23.46  138.8  329.4  519.2}
+        0.8 {1.2e-4 0.0393 1.098  19.28  125.5  313.9}
+        0.9 {9.3e-5 0.0010 0.0302 0.8602 15.98  113.6}
+    }
+    variable switch_pfet {
+        0.3 1.26e-4  0.4 0.002663  0.5 0.08569  0.6 1.134  0.7 8.402  0.8 25.68  0.9 47.52
+    }
 }
 
 proc leerin::pdk::root {} {
@@ -85,4 +105,44 @@ proc leerin::pdk::check {model w l {role ""}} {
         return "W [leerin::units::format $w m] outside [leerin::units::format $wlow m] to [leerin::units::format $whigh m]"
     }
     return ""
+}
+
+# ----------------------------------------------------------------------------
+# Switch conductance at ss and -40 C
+# ----------------------------------------------------------------------------
+
+# Interpolate log(g) linearly; the table's ends are its limits.
+proc leerin::pdk::log_between {x xs gs} {
+    set last [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs 0] - 1e-9 || $x > [lindex $xs $last] + 1e-9} {
+        return -code error "[format %.3g $x] V lies outside the conductance table ([lindex $xs 0] to [lindex $xs $last] V)"
+    }
+    for {set index 0} {$index < $last} {incr index} {
+        if {$x <= [lindex $xs $index+1] + 1e-9} {
+            break
+        }
+    }
+    set index [expr {min($index, $last - 1)}]
+    lassign [lrange $xs $index $index+1] x1 x2
+    lassign [lrange $gs $index $index+1] g1 g2
+    set share [expr {($x - $x1) / ($x2 - $x1)}]
+    return [expr {exp(log($g1) + $share * (log($g2) - log($g1)))}]
+}
+
+# Conductance in siemens of a minimum-length switch of width W at ss and -40 C.
+proc leerin::pdk::switch_conductance {polarity width node {gate 0}} {
+    variable switch_gates
+    variable switch_nfet
+    variable switch_pfet
+    if {$polarity eq "p"} {
+        set per_um [log_between $node [dict keys $switch_pfet] [dict values $switch_pfet]]
+    } else {
+        set rows [dict keys $switch_nfet]
+        set column {}
+        foreach row $rows {
+            lappend column [log_between $gate $switch_gates [dict get $switch_nfet $row]]
+        }
+        set per_um [log_between $node $rows $column]
+    }
+    return [expr {$per_um * 1e-6 * $width / 1e-6}]
 }

@@ -24,7 +24,7 @@ namespace eval leerin::xschem {
         sky130_fd_pr__cap_mim_m3_1  sky130_fd_pr/cap_mim_m3_1.sym
     }
 
-    variable inputs  {INP INN EN ENB VBN VBP VCM VB1REF}
+    variable inputs  {INP INN EN ENB VBN VBP VCM}
     variable outputs {OUTP OUTN}
 }
 

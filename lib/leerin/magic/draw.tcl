@@ -188,6 +188,29 @@ proc draw::tap {kind x1 y1 x2 y2} {
     rect mcon {*}$inner
 }
 
+# N-tap with its metal2 pin up to the channel edge
+proc draw::tap_riser {x1 y1 x2 y2 top} {
+    variable wire
+    variable vias
+    tap nsub $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {$y2 - [lindex [dict get $vias via1 lower] 2] / 2}]
+    set half [expr {$wire / 2}]
+    via via1 $x $y
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $top
+}
+
+# Via stack from metal4 down to metal1
+proc draw::stack {x y} {
+    variable track_width
+    variable track_least
+    # Widen the metal3 pads to a track: together they fall short of met3.6.
+    centred metal3 $x $y $track_width $track_least h
+    foreach name {via3 via2 via1} {
+        via $name $x $y h
+    }
+}
+
 # Closed tap ring
 proc draw::ring {kind x1 y1 x2 y2 width} {
     tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]

@@ -9,10 +9,11 @@ namespace eval ringamp {
     variable supply VDD
     variable ground VSS
 
+    # A device in an n-well may take another body on an n-well island.
     variable models {
-        sky130_fd_pr__pfet_01v8_lvt {band pmos  body VDD}
-        sky130_fd_pr__nfet_01v8_lvt {band nmos  body VSS}
-        sky130_fd_pr__nfet_03v3_nvt {band thick body VSS}
+        sky130_fd_pr__pfet_01v8_lvt {band pmos  body VDD  nwell 1}
+        sky130_fd_pr__nfet_01v8_lvt {band nmos  body VSS  nwell 0}
+        sky130_fd_pr__nfet_03v3_nvt {band thick body VSS  nwell 0}
         sky130_fd_pr__cap_mim_m3_1  {band caps}
     }
 
@@ -26,7 +27,10 @@ namespace eval ringamp {
     variable rail_height 160
     variable tap_inset   30     ;# rail edge to its tap
     variable row_margin  60     ;# p-type rail beyond its row ends
-    variable well_margin 60     ;# n-well beyond the p-type rail
+    variable well_margin 60     ;# n-well beyond the p-type rail and its row
+    variable well_space  254    ;# n-wells at different potentials, 1.27 um
+    variable tap_width   100    ;# island tap, 0.5 um
+    variable tap_length  160    ;# 0.8 um
     variable edge_gap    80     ;# highest device core to the channel edge
     variable channel_gap 200    ;# between the two channels' nearest tracks
     variable cap_gap     400    ;# between capacitors, and above the n-well
@@ -118,8 +122,10 @@ proc ringamp::read_design {path} {
             fail "$name: nf = [dict get $device nf] is not a whole number"
         }
         set body [dict get $models $model body]
-        if {[dict get $device b] ne $body} {
-            fail "$name: body [dict get $device b], but this layout ties it to $body"
+        set own  [dict get $device b]
+        if {$own ne $body &&
+            (![dict get $models $model nwell] || $own in [list $supply $ground])} {
+            fail "$name: body $own, but this layout ties it to $body"
         }
         set drawn [expr {[finger $device] * [dict get $device nf]}]
         set error [expr {abs($drawn / [dict get $device w] - 1)}]
@@ -236,14 +242,29 @@ proc ringamp::leaning {design device} {
 # Rows
 # ----------------------------------------------------------------------------
 
-# Slots left to right from x
+# Core to core, wider between n-wells apart
+proc ringamp::spacing {one other gap} {
+    variable well_space
+    variable well_margin
+    set a [dict get $one well]
+    set b [dict get $other well]
+    if {$a ne $b && $a ne "" && $b ne ""} {
+        return [expr {max($gap, $well_space + 2 * $well_margin)}]
+    }
+    return $gap
+}
+
+# Slots left to right from x, to the last one's right edge
 proc ringamp::lay {slotsVar x gap} {
     upvar $slotsVar slots
     set laid {}
     foreach slot $slots {
+        if {[llength $laid] > 0} {
+            incr x [spacing [lindex $laid end] $slot $gap]
+        }
         lassign [dict get $slot core] x1 -> x2
         dict set slot x [expr {$x - $x1}]
-        set x [expr {$x - $x1 + $x2 + $gap}]
+        set x [expr {$x - $x1 + $x2}]
         lappend laid $slot
     }
     set slots $laid
@@ -251,20 +272,26 @@ proc ringamp::lay {slotsVar x gap} {
 }
 
 proc ringamp::width_of {slots gap} {
-    set width 0
-    foreach slot $slots {
-        lassign [dict get $slot core] x1 -> x2
-        incr width [expr {$x2 - $x1 + $gap}]
-    }
-    return [expr {max(0, $width - $gap)}]
+    return [lay slots 0 $gap]
 }
 
 # Shared slots centred, halves mirrored outwards
 proc ringamp::arrange {centreVar rightVar leftVar gap} {
     upvar $centreVar centre $rightVar right $leftVar left
-    set start [lay centre [expr {-[width_of $centre $gap] / 2}] $gap]
+    set width [width_of $centre $gap]
+    set edge  [lay centre [expr {-$width / 2}] $gap]
     if {[llength $centre] == 0} {
         set start [expr {$gap / 2}]
+    } else {
+        # Open both joints to the wider one, which keeps the halves mirrored.
+        set joint $gap
+        foreach inner [list [lindex $centre end] [lindex $centre 0]] \
+                outer [list [lindex $right 0] [lindex $left 0]] {
+            if {$outer ne ""} {
+                set joint [expr {max($joint, [spacing $inner $outer $gap])}]
+            }
+        }
+        set start [expr {max($edge, $width - $edge) + $joint}]
     }
     set end [lay right $start $gap]
     lay left $start $gap
@@ -275,7 +302,7 @@ proc ringamp::arrange {centreVar rightVar leftVar gap} {
 }
 
 # Transistor on its diffusion bottom
-proc ringamp::make_mos {name model parameters role row nets} {
+proc ringamp::make_mos {name model parameters role row nets well} {
     set geometry [draw::device_make $name $model $parameters]
     set lift [expr {-[lindex [dict get $geometry diffusion] 0]}]
     set geometry [draw::shifted $geometry 0 $lift]
@@ -284,28 +311,88 @@ proc ringamp::make_mos {name model parameters role row nets} {
     } else {
         set core [draw::mos_core $geometry]
     }
-    return [dict create name $name role $role row $row nets $nets \
+    return [dict create name $name role $role row $row nets $nets well $well \
                 lift $lift geometry $geometry core $core]
 }
 
+# N-well of a transistor, named by its body
+proc ringamp::well_of {model body} {
+    variable models
+    if {[dict get $models $model nwell]} {
+        return $body
+    }
+    return ""
+}
+
 proc ringamp::make_device {device row} {
+    set model [dict get $device model]
     set parameters [list w [finger $device] l [dict get $device l] \
                         nf [dict get $device nf] guard 0 topc 1 botc 0]
-    return [make_mos [dict get $device name] [dict get $device model] \
-                $parameters device $row [nets_of $device]]
+    return [make_mos [dict get $device name] $model $parameters device $row \
+                [nets_of $device] [well_of $model [dict get $device b]]]
 }
 
 # Dummy finger twin of its neighbour's
 proc ringamp::make_dummy {name neighbour row} {
+    variable models
+    set model [dict get $neighbour model]
     set parameters [list w [finger $neighbour] l [dict get $neighbour l] \
                         nf 1 guard 0 topc 1 botc 0]
-    return [make_mos $name [dict get $neighbour model] $parameters dummy $row {}]
+    return [make_mos $name $model $parameters dummy $row {} \
+                [well_of $model [dict get $models $model body]]]
+}
+
+# N-tap of an island, wired as a pin of its body net
+proc ringamp::make_tap {net row} {
+    variable tap_width
+    variable tap_length
+    set core [list 0 0 $tap_width $tap_length]
+    return [dict create name TAP_$net role tap row $row nets [list $net] well $net \
+                lift 0 geometry [dict create bbox $core] core $core]
+}
+
+# Devices of one island side by side, at the first one's place
+proc ringamp::gather {devices} {
+    variable models
+    set gathered {}
+    set islands {}
+    foreach device $devices {
+        set body [dict get $device b]
+        if {$body eq [dict get $models [dict get $device model] body]} {
+            lappend gathered $device
+        } elseif {$body ni $islands} {
+            lappend islands $body
+            foreach other $devices {
+                if {[dict get $other b] eq $body} {
+                    lappend gathered $other
+                }
+            }
+        }
+    }
+    return $gathered
+}
+
+# Transistor slots, each island led by its tap
+proc ringamp::row_slots {devices row} {
+    variable supply
+    set slots {}
+    set well ""
+    foreach device $devices {
+        set slot [make_device $device $row]
+        set next [dict get $slot well]
+        if {$next ne $well && $next ni [list "" $supply]} {
+            lappend slots [make_tap $next $row]
+        }
+        set well $next
+        lappend slots $slot
+    }
+    return $slots
 }
 
 # Half row with its end dummy
 proc ringamp::half_row {design band half beside} {
-    set list [members $design $band $half]
-    set slots [lmap device $list {make_device $device thin}]
+    set list [gather [members $design $band $half]]
+    set slots [row_slots $list thin]
     if {[llength $list] > 0} {
         set beside [lindex $list end]
     }
@@ -321,12 +408,12 @@ proc ringamp::make_band {design band} {
     foreach device [members $design $band ""] {
         lappend shared [list [leaning $design $device] $device]
     }
-    set shared [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]
+    set shared [gather [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]]
     if {[llength $shared] + [llength [members $design $band P]] == 0} {
         fail "band $band has no transistor"
     }
 
-    set centre [lmap device $shared {make_device $device thin}]
+    set centre [row_slots $shared thin]
     set right  [half_row $design $band P [lindex $shared end]]
     set left   [half_row $design $band N [lindex $shared 0]]
     set end [arrange centre right left $gap]
@@ -338,7 +425,7 @@ proc ringamp::make_band {design band} {
     if {[llength [members $design thick ""]] > 0} {
         fail "a shared 3.3 V device has no place beside the shared 1.8 V devices"
     }
-    set start [expr {$end - $gap + $thick_gap}]
+    set start [expr {$end + $thick_gap}]
     foreach side {P N} mirror {1 -1} {
         set list [members $design thick $side]
         if {[llength $list] == 0} {
@@ -397,7 +484,14 @@ proc ringamp::in_row {slots row} {
 proc ringamp::band_pins {slots rail} {
     set pins {}
     foreach slot $slots {
-        if {[dict get $slot role] eq "dummy"} {
+        set role [dict get $slot role]
+        if {$role eq "dummy"} {
+            continue
+        }
+        if {$role eq "tap"} {
+            set net [lindex [dict get $slot nets] 0]
+            set x [expr {[dict get $slot x] + [draw::centre [dict get $slot core]]}]
+            lappend pins [list $net [expr {[dict get $slot side] * $x}]]
             continue
         }
         set geometry [draw::shifted [dict get $slot geometry] [dict get $slot x] 0]
@@ -414,6 +508,11 @@ proc ringamp::draw_band {slots extent rail origin flip} {
     foreach slot $slots {
         draw::frame [dict get $slot side] $flip 0 $origin
         set x [dict get $slot x]
+        if {[dict get $slot role] eq "tap"} {
+            lassign [dict get $slot core] x1 y1 x2 y2
+            draw::tap_riser [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 [dict get $extent edge]
+            continue
+        }
         draw::device_place [dict get $slot name] $x [dict get $slot lift]
         set geometry [draw::shifted [dict get $slot geometry] $x 0]
         if {[dict get $slot role] eq "dummy"} {
@@ -425,15 +524,34 @@ proc ringamp::draw_band {slots extent rail origin flip} {
     }
 }
 
-# Rail with a tap under the row
-proc ringamp::draw_rail {slots extent origin flip kind x1 x2} {
+# Rail with taps {x1 x2} under the row
+proc ringamp::draw_rail {extent origin flip kind x1 x2 taps} {
     variable tap_inset
     draw::frame 1 $flip 0 $origin
     set bottom [dict get $extent rail_bottom]
     set top    [dict get $extent rail_top]
     draw::rect metal1 $x1 $bottom $x2 $top
-    lassign [span_of $slots] a b
-    draw::tap $kind $a [expr {$bottom + $tap_inset}] $b [expr {$top - $tap_inset}]
+    foreach tap $taps {
+        lassign $tap a b
+        draw::tap $kind $a [expr {$bottom + $tap_inset}] $b [expr {$top - $tap_inset}]
+    }
+}
+
+# Runs {well x1 x2} of neighbouring slots in one n-well
+proc ringamp::runs {slots} {
+    set pieces [lmap slot $slots {
+        list [dict get $slot well] {*}[span_of [list $slot]]
+    }]
+    set runs {}
+    foreach piece [lsort -integer -index 1 $pieces] {
+        lassign $piece well a b
+        if {[llength $runs] > 0 && [lindex $runs end 0] eq $well} {
+            lset runs end 2 [expr {max([lindex $runs end 2], $b)}]
+        } else {
+            lappend runs $piece
+        }
+    }
+    return $runs
 }
 
 # ----------------------------------------------------------------------------
@@ -446,7 +564,7 @@ proc ringamp::make_cap {device} {
                       [list w [dict get $device w] l [dict get $device l]]]
     set lift [expr {-[lindex [dict get $geometry bbox] 1]}]
     set geometry [draw::shifted $geometry 0 $lift]
-    return [dict create name $name lift $lift geometry $geometry \
+    return [dict create name $name lift $lift geometry $geometry well "" \
                 core [dict get $geometry bbox] nets [nets_of $device]]
 }
 
@@ -526,6 +644,12 @@ proc ringamp::jumper_x {a b taken floor} {
 proc ringamp::jumpers {upper lower groups taken} {
     variable riser_pitch
     set above [lmap pin $upper {lindex $pin 0}]
+    set listed [concat {*}$groups]
+    foreach net [lsort -unique $above] {
+        if {$net ni $listed} {
+            lappend groups [list $net]
+        }
+    }
     set placed {}
     foreach group $groups {
         set members [lmap net $group {
@@ -620,6 +744,8 @@ proc ringamp::main {} {
     set upper_pins [band_pins $upper $supply]
     set lower_pins [band_pins $lower $ground]
     set cap_pins   [cap_pins $caps]
+    set grounded   [lsearch -all -inline -exact -index 0 $cap_pins $ground]
+    set cap_pins   [lsearch -all -inline -exact -not -index 0 $cap_pins $ground]
     foreach pin [concat $upper_pins $lower_pins $cap_pins] {
         if {[lindex $pin 0] in [list $supply $ground]} {
             fail "[lindex $pin 0] reaches a channel, where no track meets its rail"
@@ -665,15 +791,25 @@ proc ringamp::main {} {
             [expr {$x + $half}] [dict get $upper_tracks $net]
     }
 
-    # p-type rail and n-well
+    # p-type rail and n-wells
     lassign [span_of $upper] px1 px2
     set px1 [expr {$px1 - $row_margin}]
     set px2 [expr {$px2 + $row_margin}]
-    draw_rail $upper $upper_extent $upper_origin -1 nsub $px1 $px2
+    set runs [runs $upper]
+    set taps [lmap run $runs {
+        if {[lindex $run 0] ne $supply} continue
+        lrange $run 1 2
+    }]
+    draw_rail $upper_extent $upper_origin -1 nsub $px1 $px2 $taps
+    lset runs 0 1 $px1
+    lset runs end 2 $px2
     draw::frame 1 -1 0 $upper_origin
-    draw::rect nwell [expr {$px1 - $well_margin}] \
-        [expr {[dict get $upper_extent rail_bottom] - $well_margin}] \
-        [expr {$px2 + $well_margin}] [dict get $upper_extent high]
+    foreach run $runs {
+        lassign $run -> x1 x2
+        draw::rect nwell [expr {$x1 - $well_margin}] \
+            [expr {[dict get $upper_extent rail_bottom] - $well_margin}] \
+            [expr {$x2 + $well_margin}] [dict get $upper_extent high]
+    }
 
     # guard ring and n-type rail
     select top cell
@@ -690,8 +826,18 @@ proc ringamp::main {} {
     # Leave the 3.3 V rows to the ring's tap: a rail tap merged with their
     # thick-oxide marker leaves notches narrower than hvi.2a, where Magic
     # widened the devices' own markers to the least width.
-    draw_rail [in_row $lower thin] $lower_extent 0 1 psub \
-        [expr {$rx1 + $ring_width / 2}] [expr {$rx2 - $ring_width / 2}]
+    draw_rail $lower_extent 0 1 psub [expr {$rx1 + $ring_width / 2}] \
+        [expr {$rx2 - $ring_width / 2}] [list [span_of [in_row $lower thin]]]
+
+    # grounded plates up to the ring
+    set ring_y [expr {$ry2 - $ring_width / 2}]
+    set half [expr {$draw::riser / 2}]
+    foreach pin $grounded {
+        lassign $pin -> x y
+        draw::rect metal4 [expr {$x - $half}] [expr {$cap_origin + $y}] \
+            [expr {$x + $half}] $ring_y
+        draw::stack $x $ring_y
+    }
 
     # labels and ports
     set index 0

@@ -40,7 +40,7 @@ The table below lists the commands built so far.
 
 | Command | Result |
 |---------|--------|
-| `bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out build/ra1` | Sizes the ringamp and writes `design.json`, `report.md`, the xschem schematic and symbol, the netlist and the wake bench |
+| `bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out build/ra1` | Sizes the ringamp and writes `design.json`, `report.md`, the xschem schematic and symbol, the netlist, and the wake and cycling benches |
 | `bin/leerin layout build/ra1` | Draws the ringamp with Magic and writes `.mag`, GDS and LEF under `layout/` |
 
 Values take SPICE suffixes. An error names the option and its allowed range
