@@ -266,7 +266,7 @@ parts of R20 and R21 belong to the compact layout, the next repair.
      - At 1.18 s per conversion a 100-cycle run costs 120 s for the ringamp
        alone, and a whole sign-off passes the 2-core CI budget.
      - KLU in the configuration's spice table. The repaired ringamp on its
-       first layout costs about 6 CPU-s per conversion on R/C extraction,
+       first layout costs about 5 CPU-s per conversion on R/C extraction,
        so it is judged on C-only extraction until the compact layout; the
        count is redone in Simulation Budget, section 2.
      - Simulation Budget; CI wall time held to 2 cores in each landing's

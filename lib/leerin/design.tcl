@@ -247,7 +247,7 @@ proc leerin::design::report {design} {
         lappend lines "| [dict get $device name] | $model | [format %.2f [expr {[dict get $device w] * 1e6}]] | [format %.2f [expr {[dict get $device l] * 1e6}]] | $nf | [dict get $device role] |"
     }
     lappend lines ""
-    lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches, the replica and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages, the switches and the gate drivers at L of 0.35 um or more. Every pfet has an off nfet on EN below it in sleep, except the two gate-driver pfets, which stand off their boosted line with L of 1 um and their gate on ENB or EN. The booster pfets sit in n-wells of their own, tied to the boosted line. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB, C_SMALL, C_HOLD and the booster capacitors."
+    lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches, the replica and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages, the switches and the gate drivers at L of 0.35 um or more. Every pfet has an off nfet on EN below it in sleep, except the two gate-driver pfets on ENB, which stand off their boosted line with L of 1 um. The booster pfets sit in n-wells of their own, tied to the boosted line. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB, C_SMALL, C_HOLD and the booster capacitors."
     lappend lines ""
     return [join $lines \n]
 }
@@ -262,7 +262,7 @@ proc leerin::design::common_mode_text {design} {
     set fF {apply {{value} {format %.1f [expr {$value * 1e15}]}}}
     set mV {apply {{value} {format %.1f [expr {$value * 1e3}]}}}
     set lines {}
-    lappend lines "B1 has no DC path. Once per power cycle C_SMALL samples VB1REF minus VCM in power-down and shares it with B1 and the output in amplify, so B1 minus the output common mode settles to VB1REF minus VCM. VB1REF comes from a replica of one first-stage half with its input at VCM, which an amplifier holds on the stage-2 trip point in amplify only. A switch samples it onto C_HOLD at power-down. A booster lifts the nfet gates of the C_SMALL switches above VDD, and a pfet beside each nfet passes the upper levels." ""
+    lappend lines "B1 has no DC path. Once per power cycle C_SMALL samples VB1REF minus VCM in power-down and shares it with B1 and the output in amplify, so B1 minus the output common mode settles to VB1REF minus VCM. VB1REF comes from a replica of one first-stage half with its input at VCM, which an amplifier holds on the stage-2 trip point in amplify only. A switch samples it onto C_HOLD at power-down. Boosters in each half lift the nfet gates of the C_SMALL switches above VDD, and a pfet beside each nfet passes the upper levels." ""
     lappend lines "The table below gives the loop from square-law models at tt, with the switch resistances of the table that follows." ""
     lappend lines "| Quantity | Value |" "|---|---|"
     lappend lines "| B1 that centres the output, B1* | [format %.3f [dict get $derived b1star]] V |"

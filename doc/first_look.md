@@ -2,6 +2,10 @@
 
 ## 1. Bench
 
+This page records the first cut, commit c34a8bd. The common-mode repair since
+gave the wake bench 25 warm-up cycles and the full conversion timing, and
+Common-Mode Path of the Ringamp, section 3, describes it as it is now.
+
 The wake bench `ringamp_wake` places the ringamp in a capacitive gain-of-2
 loop and wakes it from power-down. `leerin size` writes it as an xschem
 schematic and netlists it, and `signoff sim` runs it on the schematic or on

@@ -1,0 +1,236 @@
+# Common-Mode Path of the Ringamp
+
+## 1. Function
+
+B1 is the floating gate node of the common-mode devices MCP and MCN in both
+halves of the first stage. Each half's feedback through Cf pins its X to
+that half's trip point, so B1 moves the output common mode only by shifting
+the trip point, and the output moves by that shift over beta. The lever
+L = -dVout,cm/dB1 lies between 1 and 2. The B1 that centres the output, B1*, moves by
+about 450 mV across the seven corners, and no DC path reaches B1.
+
+The repair sets VB1REF inside the cell from a replica of one first-stage
+half, so that the C_SMALL loop ties B1 to the B1* of the corner rather than
+to VCM. The table below lists the parts of the common-mode path. Every part
+is made from VDD, VCM, EN and ENB; VB1REF is no longer a port.
+
+| Part | Devices | Runs in | Purpose |
+|------|---------|---------|---------|
+| C_FB | one MIM per side, B1 to the output | always | Fast loop: couples each cycle's common-mode step onto B1 |
+| C_SMALL | one MIM per side, CT to CB | once a cycle | Slow loop: samples VB1REF minus VCM in power-down, shares it with B1 and the output in amplify |
+| C_SMALL switches | four transmission gates per side | amplify or power-down | Boosted nfet gates for mid-rail levels, a pfet beside each for the upper levels |
+| Gate boosters | two per side: MIM, precharge pfet, pfet and nfet driver | both phases | Lift the nfet gate lines GATEA and GATES above VDD |
+| Replica | quarter of a first-stage half with its input at VCM | amplify | Gives the B1 that puts its node A on the stage-2 trip point |
+| Trip reference | self-biased inverter, half of stage 2 | amplify | Gives the stage-2 trip point |
+| Replica amplifier | five-transistor amplifier with a cascode on EN | amplify | Drives VB1LIVE until the replica's node A meets the trip point |
+| Sample switch and C_HOLD | transmission gate, MIM to VSS | closes in amplify | Holds VB1REF through power-down |
+
+The replica, its reference and its amplifier have footers on EN, so they
+draw no current in power-down. The sample switch opens on the falling EN
+before the footers cut off, so the replica's power-down does not reach
+C_HOLD.
+
+## 2. Loop model
+
+In steady state C_SMALL transfers no charge, so B1 minus the output common
+mode equals VB1REF minus VCM, plus an offset from the charge that the
+switches leave on B1 each cycle. With the lever L this gives the fixed point
+
+    B1 = (VB1REF + L B1* + offset) / (1 + L)
+    Vout,cm - VCM = -L (B1 - B1*)
+
+so a replica error VB1REF - B1* reaches the output reduced by L/(1+L). Each
+power cycle leaves a share of the common-mode error
+
+    rho = C_a / (C_a + 2 C_SMALL h s),   C_a = C_gate / (1 + L) + 2 C_FB
+
+where C_gate is the gate capacitance of MCP and MCN on B1, h the share of
+the sample that survives sharing with C_HOLD, and s the share that the
+switches settle in both phases. The number of cycles to bring an error e
+below 1 mV is ln(e / 1 mV) / ln(1 / rho). `leerin size` evaluates these at
+tt with square-law devices and lists the results in its report (section 3);
+it sizes C_SMALL for rho = 0.75.
+
+The tests of `tests/cmloop.test` hold the model to ngspice on the schematic
+at tt. The table below gives their run of 2026-12-19 at commit f5b5729.
+
+| Quantity | Hand model | ngspice |
+|----------|-----------:|--------:|
+| Lever, B1 forced by a source 25 mV either side | 1.28 | 1.26 |
+| Cycles to within 1 mV of the output from 50 mV off | 15 | 15 |
+| B1 with VB1REF forced 60 mV below B1* | 0.622 V | 0.619 V |
+| B1 with VB1REF forced at B1* | 0.648 V | 0.647 V |
+| B1 with VB1REF forced 60 mV above B1* | 0.674 V | 0.674 V |
+| Output common mode with VB1REF forced 60 mV below B1* | +32.6 mV | +34.1 mV |
+| Output common mode with VB1REF forced 60 mV above B1* | -34.7 mV | -33.4 mV |
+
+The model uses the B1* that the forced runs find, 0.647 V. The square-law
+B1* of the sizing report is 46 mV lower, because it leaves out the kick that
+wake-up gives node X and the dead zone of stage 2.
+
+## 3. Benches
+
+Both benches put the ringamp in the flip-around loop of the first-look wake
+bench, with Cs = Cf = 200 fF per side and the ideal switched copy of the
+next stage, and run whole conversions with the split of the architecture's
+timing table. The table below gives the events within each 40 ns period.
+
+| Event | Time in the period |
+|-------|-------------------:|
+| Sampling starts, X at VCM, bottom plates at VIN, next stage reset to its previous level | 0 ns |
+| X released | 15 ns |
+| Input switches open | 15.5 ns |
+| Bottom plates to VCM | 16 ns |
+| Wake-up, Cf flips to the output | 21 ns |
+| Next stage connects | 24 ns |
+| Next stage opens | 38.5 ns |
+| Power-down | 39 ns |
+
+The cycling bench `ringamp_cycling` runs 100 conversions at mid-scale, with
+the next stage holding a full-scale opposite level each time. B1 starts at
+0 V or at 1.2 V through `.ic`, without `uic`, as signoff's `at` sets it.
+The bench prints `ocm_drift_mv`, the largest distance of the output common
+mode from VCM at power-down over cycles 91 to 100. It divides that figure
+by a flag that v(B1) just after the start lies within 50 mV of the preset,
+so a preset that did not take voids the run (test `cmloop-7`).
+
+The wake bench `ringamp_wake` presets B1 and VB1REF to the values of the
+sizing report, runs 25 warm-up conversions at mid-scale, then a full-scale
+step read with the next stage opening 0.2 ns after power-down and the
+opposite step with it opening 0.5 ns before. It prints the first-look
+figures from those two conversions.
+
+## 4. First cut and repair on the schematic
+
+The table below compares the first cut, commit 2e5a335, with the repair,
+commit f5b5729, at the seven corners on the schematic netlist. It comes
+from `doc/study/common_mode.tcl`, run of 2026-12-19, which runs the repair's
+cycling bench around both cells; the first cut keeps VB1REF tied to VCM.
+B1* and the lever come from two 6-cycle runs with B1 forced 25 mV either
+side of where the free run settles. The replica current is the mean supply
+current of the replica's pfets over the last amplify phase.
+
+| Corner | Design | B1* (V) | Lever | VB1REF (V) | B1 after 100 cycles (V) | Output CM error (mV) | Worst of cycles 91 to 100, from 0 V / 1.2 V (mV) | Cycles to 1 mV, 50 mV off / from 0 V | Replica current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | first cut | 0.645 | 1.10 | 0.600 | 0.623 | 25.7 | 25.7 / 25.7 | 6 / 40 | 0 |
+| tt | repair | 0.647 | 1.26 | 0.660 | 0.655 | -8.6 | 8.6 / 8.6 | 15 / 28 | 21.9 |
+| ss_cold | first cut | 0.435 | 1.39 | 0.600 | 0.497 | -109.2 | 109.2 / 111.9 | 52 / 89 | 0 |
+| ss_cold | repair | 0.446 | 1.74 | 0.469 | 0.471 | -2.7 | 2.7 / 2.7 | 18 / 25 | 6.5 |
+| ss_hot | first cut | 0.660 | 1.06 | 0.600 | 0.630 | 32.8 | 32.8 / 32.8 | 12 / 38 | 0 |
+| ss_hot | repair | 0.661 | 1.23 | 0.678 | 0.670 | -9.5 | 9.5 / 9.5 | 17 / 30 | 18.5 |
+| ff_cold | first cut | 0.624 | 1.15 | 0.600 | 0.613 | 14.8 | 14.8 / 14.8 | 6 / 44 | 0 |
+| ff_cold | repair | 0.626 | 1.30 | 0.636 | 0.634 | -7.4 | 7.4 / 7.4 | 14 / 28 | 23.6 |
+| ff_hot | first cut | 0.840 | 1.22 | 0.600 | 0.726 | 140.6 | 140.6 / 140.6 | 23 / 46 | 0 |
+| ff_hot | repair | 0.833 | 1.50 | 0.813 | 0.826 | 11.7 | 11.7 / 11.7 | 20 / 29 | 50.2 |
+| sf | first cut | 0.393 | 0.92 | 0.600 | 0.504 | -102.1 | 102.1 / 102.1 | 24 / 40 | 0 |
+| sf | repair | 0.398 | 1.01 | 0.413 | 0.410 | -12.0 | 12.0 / 12.0 | 17 / 21 | 17.3 |
+| fs | first cut | 0.856 | 1.33 | 0.600 | 0.741 | 154.2 | 154.2 / 154.2 | 26 / 42 | 0 |
+| fs | repair | 0.841 | 1.87 | 0.857 | 0.847 | -9.6 | 9.6 / 9.6 | 21 / 28 | 33.3 |
+
+On the schematic the repair holds the output common mode within 20 mV of
+VCM at every corner from both rails, against up to 154 mV for the first
+cut. The replica tracks B1* within 23 mV at ss_cold and within 20 mV at the
+other corners, near the design target of 20 mV. The loop converges within
+30 cycles from either rail, where the first cut's slow switches needed up to
+89. B1 settles within 13 mV of VB1REF, and the output errors lean negative
+at six corners of seven. The levers of 1.0 to 1.9 leave 50 % to
+65 % of a replica error at the output.
+
+The replica's footer width and trip reference were chosen with 30-cycle runs
+from B1* at the seven corners; the pair kept leaves the largest error at
+ff_hot and sf, which move in opposite directions with the footer.
+
+## 5. After extraction
+
+The table below gives `ocm_drift_mv` of the signoff run of 2026-12-19 at
+commit f5b5729, on C-only extraction of the first layout (section 7 and
+Simulation Budget, section 2). The sign comes from the same deck started
+at B1 = 0.6 V, which settles to the same output.
+
+| Corner | From 0 V (mV) | From 1.2 V (mV) | Sign | B1 minus VB1REF (mV) |
+|--------|--------------:|----------------:|-----:|---------------------:|
+| tt | 5.30 | 5.30 | - | +44.9 |
+| ss_cold | 9.93 | 9.93 | - | +34.9 |
+| ss_hot | 45.22 | 45.22 | - | +19.8 |
+| ff_cold | 26.19 | 26.19 | - | +34.8 |
+| ff_hot | 21.79 | 21.79 | - | +43.7 |
+| sf | 5.98 | 5.98 | + | +62.5 |
+| fs | 46.97 | 46.97 | - | +14.1 |
+
+The loop still converges from both rails at every corner, but the row of at
+most 20 mV misses at ss_hot, ff_cold, ff_hot and fs, with the worst at fs.
+The cause lies in the layout, not in the replica. On the schematic B1 sits
+about 10 mV below VB1REF; after extraction it sits 14 to 63 mV above it, so
+the layout adds charge to B1 each cycle. Two probes on the extracted deck
+located part of it:
+
+- Removing the 25 fF of wiring capacitance between the clock and booster
+  lines (EN, ENB, GATEA, GATES and the boosted nodes) and the nodes B1, CT,
+  CB and VB1REF moved the output common mode by +16 mV at tt, +28 mV at
+  ff_cold, +14 mV at ff_hot, +16 mV at fs, +3 mV at ss_hot, +6 mV at sf and
+  +8 mV at ss_cold.
+- B1 carries 52 fF of wiring capacitance, 11 fF of it to the A nodes and
+  9 fF to the outputs, nets that swing between power-down and amplify. Such a kick reaches B1
+  while CT shares it in amplify, and the share on CT is lost when CT returns
+  to VB1REF. This mechanism was not probed on its own.
+
+The compact layout of the next repair must shield B1, CT and CB from the
+clock and booster lines and from the A nodes and the outputs, and the replica's
+own nodes must then be matched to the amplifier's after extraction. The row
+stays a stretch row until it is met on the extracted ringamp.
+
+## 6. Gate boosters
+
+The booster capacitor is sized with wiring allowances fitted to the R/C
+extraction of this layout, so that the gate lines reach about 1.6 V after
+extraction. The schematic has no wiring, and there the lines reach about
+2.0 V, above the 1.8 V rating of the 01v8 devices; the sizing report gives
+both levels. The channel charge of the boosted nfets grows with the level,
+which is one reason the schematic and the extracted netlist leave different
+charge on B1. The compact layout changes the wiring, so the allowances must
+be fitted again there, and a level that does not depend on the wiring (a
+clamp or a regulated booster) is the better fix.
+
+## 7. Currents, power-down, offset and noise
+
+The replica runs only in amplify, and its current appears in the table of
+section 4. The sizing report's square-law estimate at tt is 21.7 uA against
+21.9 uA in the study run. At ff_hot the replica draws 50 uA during amplify,
+about 23 uA averaged over the period.
+
+The table below gives the supply current after one wake-up and 300 ns of
+power-down at 27 C, from the study run of section 4. The booster and
+replica columns are the currents of their pfets on VDD; every other path of
+the repair is the first cut's.
+
+| Corner at 27 C | First cut (nA) | Repair (nA) | Repair, boosters (nA) | Repair, replica (nA) |
+|---|---|---|---|---|
+| ff | 4.46 | 6.90 | 0.648 | 1.530 |
+| fs | 19.24 | 24.92 | 3.175 | 2.482 |
+
+The repair adds about 2.4 nA at ff and 5.7 nA at fs, within the 50 nA of the
+leakage row. The sleep-path check of `leerin size` passes: every path from
+VDD to VSS in power-down crosses an nfet on EN or a pfet of L = 1 um on ENB.
+
+The change adds no differential offset or noise to first order: both halves'
+C_SMALL plates on the CT side meet on B1, and the plates on the CB side
+meet the driven outputs, so only the common mode sees their charge. The
+common mode does see two new terms, estimated by hand and not simulated.
+The mismatch of the replica, its trip reference and its amplifier's input
+pair gives about 11 mV rms on VB1REF, from the Pelgrom constant of 6.6 mV.um
+for a trip point and an assumed 5 mV.um for a threshold, so about 6 mV rms on the
+output common mode. The kT/C noise of C_SMALL on B1 is about 0.2 mV rms, or
+0.1 mV rms at the output. The offset bench of step 5 measures the mismatch
+term; widening the replica amplifier's input pair would cut it.
+
+## 8. Open items
+
+The table below lists what this repair leaves open and where it is tracked.
+
+| Item | Tracked by |
+|------|------------|
+| Drift row missed after extraction at ss_hot, ff_cold, ff_hot and fs | stretch row `ringamp_drift`; `mdac1p5:spec:drift` |
+| Booster level depends on wiring, 2.0 V on the schematic | this page, section 6; the compact layout |
+| Ringamp judged on C-only extraction | Simulation Budget, section 2; `mdac1p5:spec:drift` |
+| C_SMALL and C_FB load each output, and the output stage is not resized for them | sizing report, section 3; the next repair's speed sizing |
+| VBN and VBP still come from ports until the charge-sharing DACs are drawn | `leerin:cell:charge_sharing_dac` |
