@@ -199,10 +199,11 @@ stands in Simulation Budget, section 1.
 4. Findings of the ringamp repair
 =================================
 
-The first cut showed two faults that the plan had not caught, and a review
-of the revised plan added more (Design Review of the leerin Plan, section 3).
-The table below records them in the form of section 1. R16 and the layout
-parts of R20 and R21 belong to the compact layout, the next repair.
+The first cut showed two faults that the architecture had not caught, and a
+review of the revised plan added more (Design Review of the leerin Plan,
+section 3). The table below records them in the form of section 1. R16 and
+the layout parts of R20 and R21 belong to the compact layout, the next
+repair.
 
 .. list-table::
    :header-rows: 1

@@ -213,15 +213,16 @@ leakage row. The sleep-path check of `leerin size` passes: every path from
 VDD to VSS in power-down crosses an nfet on EN or a pfet of L = 1 um on ENB.
 
 The change adds no differential offset or noise to first order: both halves'
-C_SMALL plates on the CT side meet on B1, and the plates on the CB side
-meet the driven outputs, so only the common mode sees their charge. The
-common mode does see two new terms, estimated by hand and not simulated.
-The mismatch of the replica, its trip reference and its amplifier's input
-pair gives about 11 mV rms on VB1REF, from the Pelgrom constant of 6.6 mV.um
-for a trip point and an assumed 5 mV.um for a threshold, so about 6 mV rms on the
-output common mode. The kT/C noise of C_SMALL on B1 is about 0.2 mV rms, or
-0.1 mV rms at the output. The offset bench of step 5 measures the mismatch
-term; widening the replica amplifier's input pair would cut it.
+C_SMALL plates on the CT side meet on B1, and the plates on the CB side meet
+the driven outputs, so only the common mode sees their charge. The common
+mode does see two new terms, which a hand calculation estimates and no run
+has simulated. The mismatch of the replica, its trip reference and its
+amplifier's input pair gives about 11 mV rms on VB1REF, from the Pelgrom
+constant of 6.6 mV.um for a trip point and an assumed 5 mV.um for a
+threshold, so about 6 mV rms on the output common mode. The kT/C noise of
+C_SMALL on B1 is about 0.2 mV rms, or 0.1 mV rms at the output. The offset
+bench of step 5 measures the mismatch term; widening the replica amplifier's
+input pair would cut it.
 
 ## 8. Open items
 
