@@ -154,6 +154,15 @@ test cmodel-6 {fixed point of the C_SMALL loop, VB1REF on both sides of B1*} -bo
          [near $b1_offset 0.63 1e-9] [near $error_offset 0.02 1e-9]
 } -result {1 1 1 1 1 1}
 
+# 0.2 fC over 40 fF = 5 mV; electrons left on B1 pull it below VB1REF
+test cmodel-14 {offset of the charge left on B1, both signs} -body {
+    set low  [leerin::ringamp::injection_offset -0.2e-15 40e-15]
+    set high [leerin::ringamp::injection_offset 0.2e-15 40e-15]
+    list [near $low -5e-3 1e-9] [near $high 5e-3 1e-9] \
+         [expr {[lindex [leerin::ringamp::fixed_point 0.6 0.6 1.0 $low] 0] < 0.6}] \
+         [catch {leerin::ringamp::injection_offset 0.2e-15 0}]
+} -result {1 1 1 1}
+
 # 1.2 V * (40 + 9) fF / (20 + 9 + 9) fF = 1.5474 V, and back
 test cmodel-7 {booster level and the capacitor for a level} -body {
     list [near [leerin::ringamp::boost_level 1.2 20e-15 9e-15 9e-15] 1.54737 1e-5] \

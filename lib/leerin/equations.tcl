@@ -274,8 +274,16 @@ proc leerin::ringamp::cycles {contraction error tolerance} {
     return [expr {int(ceil(log(abs($error) / $tolerance) / log(1.0 / $contraction) - 1e-9))}]
 }
 
+# Offset of B1 minus the output that a charge left on B1 each cycle holds:
+# C_SMALL must carry the same charge back, so the offset has its sign.
+proc leerin::ringamp::injection_offset {charge moving} {
+    if {$moving <= 0} {
+        return -code error "no C_SMALL moves charge"
+    }
+    return [expr {$charge / $moving}]
+}
+
 # Fixed point of the C_SMALL loop: B1 and the output common-mode error.
-# An offset is the charge injected per cycle over the charge-moving C_SMALL.
 proc leerin::ringamp::fixed_point {vb1ref b1star lever {offset 0.0}} {
     set b1 [expr {($vb1ref + $lever * $b1star + $offset) / (1.0 + $lever)}]
     set error [expr {-$lever * ($b1 - $b1star)}]
@@ -495,7 +503,7 @@ proc leerin::ringamp::size {options} {
     set charge_b1 [channel_charge $wm $lsn $wm $lsp $b1star $gate_a]
     set charge_ref [channel_charge $wm $lsn $wm $lsp $b1star $gate_s]
     set injected [expr {2.0 * 0.5 * ($charge_b1 + $charge_ref)}]
-    set offset_u [expr {-$injected / (2.0 * $csmall * $share * $settled)}]
+    set offset_u [injection_offset $injected [expr {2.0 * $csmall * $share * $settled}]]
     set rho     [contraction $cgate [expr {2.0 * $cfb}] [expr {2.0 * $csmall}] $lever $share $settled]
 
     # replica of one first-stage half, scaled, with a stage-2 trip reference
