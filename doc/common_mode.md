@@ -52,17 +52,17 @@ tt with square-law devices and lists the results in its report (section 3);
 it sizes C_SMALL for rho = 0.75.
 
 The tests of `tests/cmloop.test` hold the model to ngspice on the schematic
-at tt. The table below gives their run of 2026-12-19 at commit f5b5729.
+at tt. The table below gives their run of 2026-12-19 at commit 01cc5b7.
 
 | Quantity | Hand model | ngspice |
 |----------|-----------:|--------:|
 | Lever, B1 forced by a source 25 mV either side | 1.28 | 1.26 |
 | Cycles to within 1 mV of the output from 50 mV off | 15 | 15 |
-| B1 with VB1REF forced 60 mV below B1* | 0.622 V | 0.619 V |
-| B1 with VB1REF forced at B1* | 0.648 V | 0.647 V |
-| B1 with VB1REF forced 60 mV above B1* | 0.674 V | 0.674 V |
-| Output common mode with VB1REF forced 60 mV below B1* | +32.6 mV | +34.1 mV |
-| Output common mode with VB1REF forced 60 mV above B1* | -34.7 mV | -33.4 mV |
+| B1 with VB1REF forced 60 mV below B1* | 0.620 V | 0.619 V |
+| B1 with VB1REF forced at B1* | 0.646 V | 0.647 V |
+| B1 with VB1REF forced 60 mV above B1* | 0.673 V | 0.674 V |
+| Output common mode with VB1REF forced 60 mV below B1* | +34.7 mV | +34.1 mV |
+| Output common mode with VB1REF forced 60 mV above B1* | -32.6 mV | -33.4 mV |
 
 The model uses the B1* that the forced runs find, 0.647 V. The square-law
 B1* of the sizing report is 46 mV lower, because it leaves out the kick that
@@ -107,7 +107,10 @@ commit f5b5729, at the seven corners on the schematic netlist. It comes
 from `doc/study/common_mode.tcl`, run of 2026-12-19, which runs the repair's
 cycling bench around both cells; the first cut keeps VB1REF tied to VCM.
 B1* and the lever come from two 6-cycle runs with B1 forced 25 mV either
-side of where the free run settles. The replica current is the mean supply
+side of where the free run settles. The cell and the cycling bench of commit
+f5b5729 are those of commit 01cc5b7, which corrected only the sign of the
+injection offset in the hand model and so moved the wake bench's B1 preset
+by 1.6 mV. The replica current is the mean supply
 current of the replica's pfets over the last amplify phase.
 
 | Corner | Design | B1* (V) | Lever | VB1REF (V) | B1 after 100 cycles (V) | Output CM error (mV) | Worst of cycles 91 to 100, from 0 V / 1.2 V (mV) | Cycles to 1 mV, 50 mV off / from 0 V | Replica current (uA) |
