@@ -5,9 +5,9 @@
 B1 is the floating gate node of the common-mode devices MCP and MCN in both
 halves of the first stage. Each half's feedback through Cf pins its X to
 that half's trip point, so B1 moves the output common mode only by shifting
-the trip point, and the output moves by that shift over beta. The lever
-L = -dVout,cm/dB1 lies between 1 and 2. The B1 that centres the output, B1*, moves by
-about 450 mV across the seven corners, and no DC path reaches B1.
+the trip point, and the output moves by that shift over beta. The lever L =
+-dVout,cm/dB1 lies between 1 and 2. The B1 that centres the output, B1*,
+moves by about 450 mV across the seven corners, and no DC path reaches B1.
 
 The repair sets VB1REF inside the cell from a replica of one first-stage
 half, so that the C_SMALL loop ties B1 to the B1* of the corner rather than
@@ -26,9 +26,10 @@ is made from VDD, VCM, EN and ENB; VB1REF is no longer a port.
 | Sample switch and C_HOLD | transmission gate, MIM to VSS | closes in amplify | Holds VB1REF through power-down |
 
 The replica, its reference and its amplifier have footers on EN, so they
-draw no current in power-down. The sample switch opens on the falling EN
-before the footers cut off, so the replica's power-down does not reach
-C_HOLD.
+draw no current in power-down. On the falling EN the sample switch, which
+passes a mid-rail level, turns off early in the edge, and the footers, whose
+sources sit at ground, turn off late, so C_HOLD is cut off before the
+replica powers down.
 
 ## 2. Loop model
 
@@ -103,15 +104,15 @@ figures from those two conversions.
 ## 4. First cut and repair on the schematic
 
 The table below compares the first cut, commit 2e5a335, with the repair,
-commit f5b5729, at the seven corners on the schematic netlist. It comes
-from `doc/study/common_mode.tcl`, run of 2026-12-19, which runs the repair's
-cycling bench around both cells; the first cut keeps VB1REF tied to VCM.
-B1* and the lever come from two 6-cycle runs with B1 forced 25 mV either
-side of where the free run settles. The cell and the cycling bench of commit
-f5b5729 are those of commit 01cc5b7, which corrected only the sign of the
-injection offset in the hand model and so moved the wake bench's B1 preset
-by 1.6 mV. The replica current is the mean supply
-current of the replica's pfets over the last amplify phase.
+commit f5b5729, at the seven corners on the schematic netlist. It comes from
+`doc/study/common_mode.tcl`, run of 2026-12-19, which runs the repair's
+cycling bench around both cells; the first cut keeps VB1REF tied to VCM. B1*
+and the lever come from two 6-cycle runs with B1 forced 25 mV either side of
+where the free run settles. The cell and the cycling bench of commit f5b5729
+are those of commit 01cc5b7, which corrected only the sign of the injection
+offset in the hand model and so moved the wake bench's B1 preset by 1.6 mV.
+The replica current is the mean supply current of the replica's pfets over
+the last amplify phase.
 
 | Corner | Design | B1* (V) | Lever | VB1REF (V) | B1 after 100 cycles (V) | Output CM error (mV) | Worst of cycles 91 to 100, from 0 V / 1.2 V (mV) | Cycles to 1 mV, 50 mV off / from 0 V | Replica current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -130,14 +131,14 @@ current of the replica's pfets over the last amplify phase.
 | fs | first cut | 0.856 | 1.33 | 0.600 | 0.741 | 154.2 | 154.2 / 154.2 | 26 / 42 | 0 |
 | fs | repair | 0.841 | 1.87 | 0.857 | 0.847 | -9.6 | 9.6 / 9.6 | 21 / 28 | 33.3 |
 
-On the schematic the repair holds the output common mode within 20 mV of
-VCM at every corner from both rails, against up to 154 mV for the first
-cut. The replica tracks B1* within 23 mV at ss_cold and within 20 mV at the
-other corners, near the design target of 20 mV. The loop converges within
-30 cycles from either rail, where the first cut's slow switches needed up to
+On the schematic the repair holds the output common mode within 20 mV of VCM
+at every corner from both rails, against up to 154 mV for the first cut. The
+replica tracks B1* within 23 mV at ss_cold and within 20 mV at the other
+corners, near the design target of 20 mV. The loop converges within 30
+cycles from either rail, where the first cut's slow switches needed up to
 89. B1 settles within 13 mV of VB1REF, and the output errors lean negative
-at six corners of seven. The levers of 1.0 to 1.9 leave 50 % to
-65 % of a replica error at the output.
+at six corners of seven. The levers of 1.0 to 1.9 leave 50 % to 65 % of a
+replica error at the output.
 
 The replica's footer width and trip reference were chosen with 30-cycle runs
 from B1* at the seven corners; the pair kept leaves the largest error at
@@ -146,9 +147,9 @@ ff_hot and sf, which move in opposite directions with the footer.
 ## 5. After extraction
 
 The table below gives `ocm_drift_mv` of the signoff run of 2026-12-19 at
-commit f5b5729, on C-only extraction of the first layout (section 7 and
-Simulation Budget, section 2). The sign comes from the same deck started
-at B1 = 0.6 V, which settles to the same output.
+commit f5b5729, on C-only extraction of the first layout (Simulation Budget,
+section 2). The sign comes from the same deck started at B1 = 0.6 V, which
+settles to the same output.
 
 | Corner | From 0 V (mV) | From 1.2 V (mV) | Sign | B1 minus VB1REF (mV) |
 |--------|--------------:|----------------:|-----:|---------------------:|
@@ -162,10 +163,10 @@ at B1 = 0.6 V, which settles to the same output.
 
 The loop still converges from both rails at every corner, but the row of at
 most 20 mV misses at ss_hot, ff_cold, ff_hot and fs, with the worst at fs.
-The cause lies in the layout, not in the replica. On the schematic B1 sits
-about 10 mV below VB1REF; after extraction it sits 14 to 63 mV above it, so
-the layout adds charge to B1 each cycle. Two probes on the extracted deck
-located part of it:
+Most of the miss comes from the layout. On the schematic B1 settles within
+13 mV of VB1REF; after extraction it sits 14 to 63 mV above it, so the
+layout adds charge to B1 each cycle. One probe on the extracted deck located
+part of that charge, and a second mechanism is likely:
 
 - Removing the 25 fF of wiring capacitance between the clock and booster
   lines (EN, ENB, GATEA, GATES and the boosted nodes) and the nodes B1, CT,
@@ -173,14 +174,15 @@ located part of it:
   ff_cold, +14 mV at ff_hot, +16 mV at fs, +3 mV at ss_hot, +6 mV at sf and
   +8 mV at ss_cold.
 - B1 carries 52 fF of wiring capacitance, 11 fF of it to the A nodes and
-  9 fF to the outputs, nets that swing between power-down and amplify. Such a kick reaches B1
-  while CT shares it in amplify, and the share on CT is lost when CT returns
-  to VB1REF. This mechanism was not probed on its own.
+  9 fF to the outputs, nets that swing between power-down and amplify. Such
+  a kick reaches B1 while CT shares it in amplify, and the share on CT is
+  lost when CT returns to VB1REF. This mechanism was not probed on its own.
 
 The compact layout of the next repair must shield B1, CT and CB from the
-clock and booster lines and from the A nodes and the outputs, and the replica's
-own nodes must then be matched to the amplifier's after extraction. The row
-stays a stretch row until it is met on the extracted ringamp.
+clock and booster lines and from the A nodes and the outputs, and the
+replica's own nodes must then be matched to the amplifier's after
+extraction. The row stays a stretch row until it is met on the extracted
+ringamp.
 
 ## 6. Gate boosters
 
