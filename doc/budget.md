@@ -88,8 +88,11 @@ empty HOME on this machine. The 2-core run was held to two cores with
 
 | Commit | Cores | `.ci/run` | CPU |
 |--------|------:|----------:|----:|
-| 526d0c5 | 8 | 32 s | 2 min 22 s |
-| 526d0c5 | 2 | 72 s | 2 min 4 s |
+| 526d0c5, first cut | 8 | 32 s | 2 min 22 s |
+| 526d0c5, first cut | 2 | 72 s | 2 min 4 s |
+| 9d0b555, common-mode repair | 8 | 221 s | 25 min 17 s |
+| 9d0b555, common-mode repair | 2 | 754 s | 24 min 19 s |
 
-Today's sign-off simulates the wake bench at seven corners and the cycling
-bench at seven corners from both rails, on C-only extraction.
+The repair's sign-off simulates the wake bench at seven corners and the
+cycling bench at seven corners from both rails, on C-only extraction, and
+tcltest adds about 3 CPU-min of schematic runs of the common-mode tests.
