@@ -95,4 +95,5 @@ empty HOME on this machine. The 2-core run was held to two cores with
 
 The repair's sign-off simulates the wake bench at seven corners and the
 cycling bench at seven corners from both rails, on C-only extraction, and
-tcltest adds about 3 CPU-min of schematic runs of the common-mode tests.
+tcltest adds about 2 CPU-min, most of it the schematic runs of the
+common-mode tests.
