@@ -140,6 +140,25 @@ cycles from either rail, where the first cut's slow switches needed up to
 at six corners of seven. The levers of 1.0 to 1.9 leave 50 % to 65 % of a
 replica error at the output.
 
+The wake bench starts from the sizing report's B1 and settles it in its 25
+warm-up cycles. The table below gives its output common mode, `cm_mv`, and
+`settle_err_mv` on the schematic, from `signoff sim` of the wake bench, run
+of 2026-12-19 at commit 3ee35b4.
+
+| Corner | cm_mv | settle_err_mv |
+|--------|------:|--------------:|
+| tt | 4.3 | -1.31 |
+| ss_cold | -0.4 | -18.38 |
+| ss_hot | 2.4 | -1.46 |
+| ff_cold | 6.2 | -1.07 |
+| ff_hot | 14.5 | -5.24 |
+| sf | 6.1 | -0.78 |
+| fs | -10.0 | -5.27 |
+
+The output common mode stays within 20 mV of VCM at every corner. The
+settling error at ss_cold, ff_hot and fs is the first cut's, which the next
+repair addresses.
+
 The replica's footer width and trip reference were chosen with 30-cycle runs
 from B1* at the seven corners; the pair kept leaves the largest error at
 ff_hot and sf, which move in opposite directions with the footer.
