@@ -156,8 +156,8 @@ of 2026-12-19 at commit 3ee35b4.
 | fs | -10.0 | -5.27 |
 
 The output common mode stays within 20 mV of VCM at every corner. The
-settling error at ss_cold, ff_hot and fs is the first cut's, which the next
-repair addresses.
+output stage keeps the first cut's sizes, so the settling error at ss_cold,
+ff_hot and fs remains for the next repair.
 
 The replica's footer width and trip reference were chosen with 30-cycle runs
 from B1* at the seven corners; the pair kept leaves the largest error at
