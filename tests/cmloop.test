@@ -23,22 +23,10 @@ proc within {measured predicted} {
 
 # Cycling bench cut to a number of cycles, with more edits.
 proc cycling {name cycles b1 {edits {}}} {
-    global bench runs
-    set period 40
-    set all [list \
-        {^(\.param vcm=\S+ b1_start=)\S+} "\\1$b1" \
-        {^(tran \S+ )\S+} "\\1[expr {$cycles * $period}]n" \
-        {^(while cycle le )\d+} "\\1$cycles" \
-        {^(  if cycle ge )\d+} "\\1[expr {$cycles - 1}]"]
-    set log [leerin::spice::run $bench tt [file join $runs $name] [concat $all $edits]]
+    global bench runs design
+    set all [concat [leerin::bench::cut_edits $design $cycles $b1 2] $edits]
+    set log [leerin::spice::run $bench tt [file join $runs $name] $all]
     return [list [leerin::spice::figures $log] [leerin::spice::cycles $log]]
-}
-
-# Force a labelled node of the ringamp with a source, dropping its preset.
-proc forced {node parameter value} {
-    return [list \
-        "( v\\(xdut\\.$node\\)=\\S+)" "" \
-        {^(\.model swi .*)$} "\\1\nVforce xdut.$node 0 \{$parameter\}\n.param $parameter=$value"]
 }
 
 proc last {rows key} {
@@ -63,8 +51,8 @@ test cmloop-1 {the loop settles within 20 mV of VCM at tt} -body {
 
 set low  [expr {$b1_free - 0.025}]
 set high [expr {$b1_free + 0.025}]
-set cm_low  [last [lindex [cycling lever_low 6 $low [forced b1 forced_b1 $low]] 1] cm_mv]
-set cm_high [last [lindex [cycling lever_high 6 $high [forced b1 forced_b1 $high]] 1] cm_mv]
+set cm_low  [last [lindex [cycling lever_low 6 $low [leerin::bench::force_edits b1 $low]] 1] cm_mv]
+set cm_high [last [lindex [cycling lever_high 6 $high [leerin::bench::force_edits b1 $high]] 1] cm_mv]
 set lever_run [expr {-($cm_high - $cm_low) / 1000.0 / ($high - $low)}]
 set b1star_run [expr {$low + ($high - $low) * $cm_low / ($cm_low - $cm_high)}]
 
@@ -81,7 +69,7 @@ foreach shift {-0.06 0 0.06} {
     set reference [expr {$b1star_run + $shift}]
     lassign [leerin::ringamp::fixed_point $reference $b1star_run $lever [dict get $derived offset_u]] b1 error
     set rows [lindex [cycling sweep[expr {int($shift * 1000)}] 30 [format %.4f $b1] \
-        [forced vb1ref forced_reference $reference]] 1]
+        [leerin::bench::force_edits vb1ref $reference]] 1]
     lappend sweep [list $reference $b1 [expr {1000.0 * $error}] [last $rows b1] [last $rows cm_mv]]
 }
 
@@ -109,12 +97,7 @@ test cmloop-5 {fixed point within 15 mV of the hand model at each VB1REF} -body 
 # ----------------------------------------------------------------------------
 
 set rows [lindex [cycling count 40 [format %.4f [expr {$b1_free + 0.05}]]] 1]
-set settled 0
-foreach row $rows {
-    if {abs([dict get $row cm_mv] - $cm_free) > 1.0} {
-        set settled [dict get $row cycle]
-    }
-}
+set settled [leerin::spice::settled $rows 1.0]
 
 test cmloop-6 {cycles to within 1 mV against the hand model} -body {
     set predicted [leerin::ringamp::cycles [dict get $derived contraction] [expr {0.05 * $lever}] 1e-3]
@@ -140,7 +123,7 @@ test cmloop-8 {the booster lifts GATEAP as the report predicts} -body {
 test cmloop-9 {switch on-resistance of the report against ss and -40 C} -body {
     set case [file join $root tests cases switch_ron.spice]
     set wbp [dict get $design sizes wbp]
-    set gate [dict get $derived gate_a]
+    set gate [dict get $derived gate_line]
     set edits [list {^\.param .*$} ".param level=0.8 gate=$gate wn=0.42 wp=[expr {$wbp * 1e6}]"]
     set log [leerin::spice::run $case ss_cold [file join $runs ron] $edits]
     set simulated [expr {[dict get [leerin::spice::figures $log] ron_kohm] * 1e3}]

@@ -217,7 +217,7 @@ test cmodel-13 {the sizing meets its contraction, time constant and boost target
     set derived [dict get [leerin::ringamp::size $defaults] derived]
     list [expr {abs([dict get $derived contraction] - 0.75) < 0.02}] \
          [expr {[dict get $derived tau_switch] <= 4e-9}] \
-         [expr {abs([dict get $derived gate_a] - 1.6) < 0.05}]
+         [expr {abs([dict get $derived gate_line] - 1.6) < 0.05}]
 } -result {1 1 1}
 
 cleanupTests

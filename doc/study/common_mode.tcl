@@ -9,8 +9,13 @@ package require leerin
 
 namespace eval study {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot sf fs}
-    variable period  40
     variable forced_step 0.025
+    variable sized
+}
+
+proc study::cut {cycles b1 {edits {}}} {
+    variable sized
+    return [concat [leerin::bench::cut_edits $sized $cycles $b1] $edits]
 }
 
 # ----------------------------------------------------------------------------
@@ -40,33 +45,6 @@ proc study::first_cut_bench {design first_cut target} {
     return $target
 }
 
-proc study::cut {cycles b1 {edits {}}} {
-    variable period
-    return [concat [list \
-        {^(\.param vcm=\S+ b1_start=)\S+} "\\1$b1" \
-        {^(tran \S+ )\S+} "\\1[expr {$cycles * $period}]n" \
-        {^(while cycle le )\d+} "\\1$cycles" \
-        {^(  if cycle ge )\d+} "\\1[expr {max(1, $cycles - 9)}]"] $edits]
-}
-
-proc study::forced {node value} {
-    return [list \
-        "( v\\(xdut\\.$node\\)=\\S+)" "" \
-        {^(\.model swi .*)$} "\\1\nVforce xdut.$node 0 $value"]
-}
-
-# Cycle where the output last stood more than a tolerance from its end value.
-proc study::settled {rows tolerance} {
-    set final [dict get [lindex $rows end] cm_mv]
-    set last 0
-    foreach row $rows {
-        if {abs([dict get $row cm_mv] - $final) > $tolerance} {
-            set last [dict get $row cycle]
-        }
-    }
-    return $last
-}
-
 # ----------------------------------------------------------------------------
 # One design at one corner
 # ----------------------------------------------------------------------------
@@ -80,7 +58,7 @@ proc study::measure {bench corner folder replica} {
         set log [leerin::spice::run $bench $corner [file join $folder from$start] [cut 100 $start]]
         set rows [leerin::spice::cycles $log]
         dict set result drift_$start [dict get [leerin::spice::figures $log] ocm_drift_mv]
-        dict set result settled_$start [settled $rows 1.0]
+        dict set result settled_$start [leerin::spice::settled $rows 1.0]
         if {$start == 0} {
             dict set result b1_fixed [dict get [lindex $rows end] b1]
             dict set result cm_fixed [dict get [lindex $rows end] cm_mv]
@@ -91,14 +69,14 @@ proc study::measure {bench corner folder replica} {
     set b1 [dict get $result b1_fixed]
     set log [leerin::spice::run $bench $corner [file join $folder offset] \
                  [cut 60 [format %.4f [expr {$b1 + 0.05}]]]]
-    dict set result settled_offset [settled [leerin::spice::cycles $log] 1.0]
+    dict set result settled_offset [leerin::spice::settled [leerin::spice::cycles $log] 1.0]
 
     # lever and B1* with B1 forced
     set cms {}
     foreach shift [list -$forced_step $forced_step] {
         set value [format %.4f [expr {$b1 + $shift}]]
         set log [leerin::spice::run $bench $corner [file join $folder forced$shift] \
-                     [cut 6 $value [forced b1 $value]]]
+                     [cut 6 $value [leerin::bench::force_edits b1 $value]]]
         lappend cms [dict get [lindex [leerin::spice::cycles $log] end] cm_mv]
     }
     lassign $cms low high
@@ -159,6 +137,8 @@ proc study::sleep {bench corner folder groups} {
 # ----------------------------------------------------------------------------
 
 proc study::run {design first_cut corner folder} {
+    variable sized
+    set sized [leerin::design::load $design ringamp study]
     file mkdir $folder
     set old [first_cut_bench $design $first_cut [file join $folder first_cut_cycling.spice]]
     set new [file join $design netlist bench ringamp_cycling.spice]

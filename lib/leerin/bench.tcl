@@ -257,6 +257,14 @@ proc leerin::bench::cycle_reader {design count from {extra {}}} {
         "end"]
 }
 
+# Control opening: one thread, a transient over whole cycles.
+proc leerin::bench::transient {design count} {
+    variable timing
+    set f {leerin::units::format}
+    return [list ".control" "set num_threads=1" \
+        "tran [$f [dict get $timing step]] [$f [expr {$count * [dict get $design derived period]}]]"]
+}
+
 # ----------------------------------------------------------------------------
 # Wake bench
 # ----------------------------------------------------------------------------
@@ -290,10 +298,8 @@ proc leerin::bench::wake_schematic {design} {
     set after2 [expr {$early + $down + 1e-9}]
     set target [expr {2.0 * $step_input}]
     set vcm    [format %.4g [dict get $design bias vcm]]
-    set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] [list \
-        ".control" \
-        "set num_threads=1" \
-        "tran [$f [dict get $timing step]] [$f [expr {$count * $period}]]" \
+    set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] \
+        [transient $design $count] [list \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
         "meas tran vod_end find vod at=[$f $end]" \
@@ -334,10 +340,7 @@ proc leerin::bench::cycling_schematic {design} {
     set inputs   [lrepeat $count 0]
     set previous [lrepeat $count [expr {-2.0 * $step_input}]]
     set opens    [lrepeat $count [expr {[dict get $times down] - [dict get $timing early]}]]
-    set code [join [concat [preamble $design 0] [list \
-        ".control" \
-        "set num_threads=1" \
-        "tran [$f [dict get $timing step]] [$f [expr {$count * $period}]]" \
+    set code [join [concat [preamble $design 0] [transient $design $count] [list \
         "let asked = v(start)"] \
         [cycle_reader $design $count [dict get $counts drift_from] asked] [list \
         "let b1_at_start = b1\[1\]" \
@@ -346,6 +349,27 @@ proc leerin::bench::cycling_schematic {design} {
         "print ocm_drift_mv b1_at_start" \
         ".endc"]] \n]
     return [loop_schematic $design $inputs $previous $opens $code]
+}
+
+# ----------------------------------------------------------------------------
+# Edits of the cycling deck for leerin::spice::run
+# ----------------------------------------------------------------------------
+
+# Cut to a number of cycles from a B1 start, judging the last cycles.
+proc leerin::bench::cut_edits {design cycles b1 {judged 10}} {
+    set period [dict get $design derived period]
+    return [list \
+        {^(\.param vcm=\S+ b1_start=)\S+} "\\1$b1" \
+        {^(tran \S+ )\S+} "\\1[leerin::units::format [expr {$cycles * $period}]]" \
+        {^(while cycle le )\d+} "\\1$cycles" \
+        {^(  if cycle ge )\d+} "\\1[expr {max(1, $cycles - $judged + 1)}]"]
+}
+
+# Force a labelled node of the ringamp with a source, dropping its preset.
+proc leerin::bench::force_edits {node value} {
+    return [list \
+        "( v\\(xdut\\.$node\\)=\\S+)" "" \
+        {^(\.model swi .*)$} "\\1\nVforce xdut.$node 0 $value"]
 }
 
 proc leerin::bench::write {folder design} {

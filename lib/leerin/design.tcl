@@ -294,7 +294,7 @@ proc leerin::design::common_mode_text {design} {
     set wbp    [dict get $sizes wbp]
     set high   [expr {$vcm + $swing / 2.0}]
     foreach {name between phase line wp level} [list         MSBN/MSBP "CT and B1"     amplify GATEA $wm  $b1star         MSON/MSOP "CB and OUT"    amplify GATEA $wbp $high         MSRN/MSRP "CT and VB1REF" power-down GATES $wm $b1star         MSVN/MSVP "CB and VCM"    power-down GATES $wbp $vcm] {
-        set gate [dict get $derived [expr {$line eq "GATEA" ? "gate_a" : "gate_s"}]]
+        set gate [dict get $derived gate_line]
         set resistance [leerin::ringamp::switch_resistance $wm $wp $level $gate]
         set charge [leerin::ringamp::channel_charge $wm $lsn $wp $lsp $level $gate]
         lappend lines "| $name | $between | $phase | $line | [format %.2f [expr {$wm * 1e6}]] / [format %.2f [expr {$wp * 1e6}]] | [format %.1f [expr {$resistance / 1e3}]] at [format %.2f $level] V | [format %.3f [expr {$charge * 1e15}]] |"
@@ -312,7 +312,7 @@ proc leerin::design::common_mode_text {design} {
     lappend lines "| Wiring on the boosted node | [{*}$fF [dict get $choices boost_wiring]] fF |"
     lappend lines "| Devices on each gate line, besides the two switch gates | [{*}$fF [dict get $choices gate_parasite]] fF |"
     lappend lines "| Wiring on each gate line | [{*}$fF [dict get $choices gate_wiring]] fF |"
-    lappend lines "| GATEA in amplify and GATES in power-down, with wiring | [format %.2f [dict get $derived gate_a]] V |"
+    lappend lines "| GATEA in amplify and GATES in power-down, with wiring | [format %.2f [dict get $derived gate_line]] V |"
     lappend lines "| The same on the schematic, without wiring | [format %.2f [dict get $derived gate_bare]] V |"
     lappend lines ""
     lappend lines "The table below gives the replica. It runs from wake-up to power-down, so its current enters the charge per wake."

@@ -467,8 +467,7 @@ proc leerin::ringamp::size {options} {
     set wired_parasite [expr {$parasite + [dict get $choices boost_wiring]}]
     set sideboost [mim_side [boost_capacitor $vdd [dict get $choices boost_target] $wired_parasite $wired_line]]
     set cboost  [mim_value $sideboost]
-    set gate_a  [boost_level $vdd $cboost $wired_parasite $wired_line]
-    set gate_s  $gate_a
+    set gate_line [boost_level $vdd $cboost $wired_parasite $wired_line]
     set gate_bare [boost_level $vdd $cboost $parasite $line]
 
     # C_SMALL switches: minimum on the B1 side, output-side pfets widened
@@ -480,12 +479,12 @@ proc leerin::ringamp::size {options} {
     }
     set wbp     $wm
     for {set pass 0} {$pass < 500} {incr pass} {
-        set top_r [switch_resistance $wm $wm $b1star $gate_a]
+        set top_r [switch_resistance $wm $wm $b1star $gate_line]
         set worst 0.0
         foreach out $outputs {
-            set worst [expr {max($worst, ($top_r + [switch_resistance $wm $wbp $out $gate_a]) * $csmall)}]
+            set worst [expr {max($worst, ($top_r + [switch_resistance $wm $wbp $out $gate_line]) * $csmall)}]
         }
-        set sleep_r [expr {[switch_resistance $wm $wm $b1star $gate_s] + [switch_resistance $wm $wbp $vcm $gate_s]}]
+        set sleep_r [expr {[switch_resistance $wm $wm $b1star $gate_line] + [switch_resistance $wm $wbp $vcm $gate_line]}]
         set worst [expr {max($worst, $sleep_r * $csmall)}]
         if {$worst <= $limit} break
         set wbp [snap [expr {$wbp + 0.02e-6}]]
@@ -499,10 +498,10 @@ proc leerin::ringamp::size {options} {
     # sample switch onto C_HOLD, closed in amplify on EN
     set wsample [dict get $choices w_sample_n]
 
-    # charge reaching B1 per cycle: half of each B1-side switch's channel at B1*, both halves
-    set charge_b1 [channel_charge $wm $lsn $wm $lsp $b1star $gate_a]
-    set charge_ref [channel_charge $wm $lsn $wm $lsp $b1star $gate_s]
-    set injected [expr {2.0 * 0.5 * ($charge_b1 + $charge_ref)}]
+    # charge reaching B1 per cycle: half the channel of each of the two
+    # switches on CT, at B1*, in both halves
+    set charge_b1 [channel_charge $wm $lsn $wm $lsp $b1star $gate_line]
+    set injected [expr {2.0 * $charge_b1}]
     set offset_u [injection_offset $injected [expr {2.0 * $csmall * $share * $settled}]]
     set rho     [contraction $cgate [expr {2.0 * $cfb}] [expr {2.0 * $csmall}] $lever $share $settled]
 
@@ -548,7 +547,7 @@ proc leerin::ringamp::size {options} {
         rnative $rnative  deadzone $deadzone  i1 $i1  i2 $i2  islew $islew \
         cfb $cfb  csmall $csmall  chold $chold  cboost $cboost  cgate $cgate \
         b1star $b1star  lever $lever  hold_share $share  settled $settled  tau_switch $tau_switch \
-        gate_a $gate_a  gate_s $gate_s  gate_bare $gate_bare  charge_b1 $charge_b1  charge_ref $charge_ref  injected $injected  offset_u $offset_u \
+        gate_line $gate_line  gate_bare $gate_bare  charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
         contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2]
     set predictions [dict create \
         iavg $iavg  charge $charge  slew $slew  settle $settle  noise $noise  offset $offset]

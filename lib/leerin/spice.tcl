@@ -127,3 +127,19 @@ proc leerin::spice::cycles {log} {
     }
     return $rows
 }
+
+# Last cycle whose output common mode stood more than a tolerance from the
+# last cycle's, or 0.
+proc leerin::spice::settled {rows tolerance} {
+    if {[llength $rows] == 0} {
+        return -code error "no cycles to read"
+    }
+    set final [dict get [lindex $rows end] cm_mv]
+    set last 0
+    foreach row $rows {
+        if {abs([dict get $row cm_mv] - $final) > $tolerance} {
+            set last [dict get $row cycle]
+        }
+    }
+    return $last
+}
