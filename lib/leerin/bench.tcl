@@ -332,14 +332,12 @@ proc leerin::bench::cycling_schematic {design} {
     variable timing
     variable counts
     variable step_input
-    set count  [dict get $counts cycling]
-    set times  [times $design]
-    set period [dict get $times period]
-    set f {leerin::units::format}
+    set count [dict get $counts cycling]
+    set down  [dict get [times $design] down]
 
     set inputs   [lrepeat $count 0]
     set previous [lrepeat $count [expr {-2.0 * $step_input}]]
-    set opens    [lrepeat $count [expr {[dict get $times down] - [dict get $timing early]}]]
+    set opens    [lrepeat $count [expr {$down - [dict get $timing early]}]]
     set code [join [concat [preamble $design 0] [transient $design $count] [list \
         "let asked = v(start)"] \
         [cycle_reader $design $count [dict get $counts drift_from] asked] [list \
