@@ -135,4 +135,23 @@ test written-5 {every supply path in power-down passes a channel held off} -body
 } -result {}
 
 file delete -force $folder
+# ----------------------------------------------------------------------------
+# Node capacitance of an extracted netlist
+# ----------------------------------------------------------------------------
+
+# AP: 2.5 + 1.5 + 0.75 fF; BPP: 1.5 + 0.25 fF; BNP 0.75 fF
+test capacitance-1 {capacitors summed per node, suffixes and Magic's comment read} -body {
+    set totals [leerin::netlist::capacitance_file [file join $cases capacitance.spice]]
+    lmap node {AP BPP BNP VSS} {format %.3f [expr {[dict get $totals $node] * 1e15}]}
+} -result {4.750 1.750 0.750 2.500}
+
+test capacitance-2 {a capacitor without its value fails} -body {
+    leerin::netlist::capacitance_file [file join $cases capacitance_garbled.spice]
+} -returnCodes error -result {capacitor line not of the form 'Cname a b value': C1 AP BPP}
+
+test capacitance-3 {a missing netlist and one without capacitors fail} -body {
+    list [catch {leerin::netlist::capacitance_file [file join $cases none.spice]}] \
+         [catch {leerin::netlist::capacitance_file [file join $cases netlist_good.spice]} message] $message
+} -result {1 1 {the netlist holds no capacitor}}
+
 cleanupTests

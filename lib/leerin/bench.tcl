@@ -37,6 +37,11 @@ namespace eval leerin::bench {
 
     # Full-scale step of the measured cycles, differential volts
     variable step_input 0.2
+
+    # Tighten reltol tenfold on the wake bench: at the default 1e-3 a settled
+    # output still moved 0.1 to 0.15 mV in the last 3 ns from solver error
+    # alone, against a limit of 0.2 mV.
+    variable wake_reltol 1e-4
 }
 
 # Times in ns to 1 ps, so that a long train keeps its points in order.
@@ -298,7 +303,9 @@ proc leerin::bench::wake_schematic {design} {
     set after2 [expr {$early + $down + 1e-9}]
     set target [expr {2.0 * $step_input}]
     set vcm    [format %.4g [dict get $design bias vcm]]
+    variable wake_reltol
     set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] \
+        [list ".option reltol=$wake_reltol"] \
         [transient $design $count] [list \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
@@ -317,7 +324,8 @@ proc leerin::bench::wake_schematic {design} {
         "let q_wake_pc = -1e12 * charge" \
         "let held_early_mv = 1000 * (vnext_early - vod_open)" \
         "let hold_error_mv = abs(held_early_mv)" \
-        "print settle_err_mv step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
+        "let last_step_mv = abs(step_mv)" \
+        "print settle_err_mv step_mv last_step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
         ".endc"]] \n]
     return [loop_schematic $design $inputs $previous $opens $code]
 }

@@ -230,14 +230,13 @@ proc leerin::design::report {design} {
     lappend lines "## 3. Common-mode path" ""
     lappend lines [common_mode_text $design]
     lappend lines "## 4. Predictions" ""
-    lappend lines "The table below gives the first-cut predictions. They are not yet held to ngspice." ""
+    lappend lines "The table below gives the predictions at tt. They are not yet held to ngspice." ""
     lappend lines "| Prediction | Value |" "|---|---|"
     lappend lines "| Average supply current | [$f [dict get $predictions iavg] A] |"
     lappend lines "| Charge per wake, replica included | [$f [dict get $predictions charge] C] |"
-    lappend lines "| Output slew rate | [format %.3f [expr {[dict get $predictions slew] * 1e-9}]] V/ns |"
-    lappend lines "| Settling time to 1 mV | [$f [dict get $predictions settle] s] |"
     lappend lines "| Sampled kT/C noise, differential, input-referred | [format %.1f [expr {[dict get $predictions noise] * 1e6}]] uV rms |"
     lappend lines ""
+    lappend lines [speed_text $derived]
     lappend lines "## 5. Devices" ""
     lappend lines "The table below lists every device with its use." ""
     lappend lines "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"
@@ -248,6 +247,30 @@ proc leerin::design::report {design} {
     }
     lappend lines ""
     lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches, the replica and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages, the switches and the gate drivers at L of 0.35 um or more. Every pfet has an off nfet on EN below it in sleep, except the two gate-driver pfets on ENB, which stand off their boosted line with L of 1 um. The booster pfets sit in n-wells of their own, tied to the boosted line. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB, C_SMALL, C_HOLD and the booster capacitors."
+    lappend lines ""
+    return [join $lines \n]
+}
+
+# Node loads and speed at tt and at ss -40 C
+proc leerin::design::speed_text {derived} {
+    set fF {apply {{value} {format %.1f [expr {$value * 1e15}]}}}
+    set ns {apply {{value} {format %.2f [expr {$value * 1e9}]}}}
+    set lines {}
+    lappend lines "The table below gives the capacitance of each inner node of one half. The device part is the gates in saturation and the drain junctions of the sizes; the wiring part is the model that the compact layout's extraction fitted." ""
+    lappend lines "| Node | Device | Wiring |" "|---|---:|---:|"
+    foreach {node name} {a "A, stage-1 output" stage2 "BP and BN, stage-2 outputs" output "Output, devices and wiring only"} {
+        set load [dict get $derived loads $node]
+        lappend lines "| $name | [{*}$fF [dict get $load device]] fF | [{*}$fF [dict get $load wiring]] fF |"
+    }
+    lappend lines ""
+    lappend lines "The table below gives the speed of the sized ringamp from each corner's square-law fit. The output slews at full gate drive of its weaker device; stage 2 starts from its own trip point with a 100 mV step at node A; the linear part settles on the quiet output current. The sum leaves out ringing, so it is a floor for the settling time and not a forecast of it." ""
+    lappend lines "| Quantity | tt, 27 C | ss, -40 C |" "|---|---:|---:|"
+    set tt   [dict get $derived speed tt]
+    set cold [dict get $derived speed ss_cold]
+    lappend lines "| Output slew rate | [format %.3f [expr {[dict get $tt slew] * 1e-9}]] V/ns | [format %.3f [expr {[dict get $cold slew] * 1e-9}]] V/ns |"
+    foreach {key name} {tslew "Slew time over the swing" delay1 "Stage-1 delay" delay2 "Stage-2 delay" tau "Linear time constant" settle "Settling time to 1 mV"} {
+        lappend lines "| $name | [{*}$ns [dict get $tt $key]] ns | [{*}$ns [dict get $cold $key]] ns |"
+    }
     lappend lines ""
     return [join $lines \n]
 }
@@ -333,6 +356,6 @@ proc leerin::design::summary {design} {
     puts "size ringamp: beta [format %.3f [dict get $design derived beta]],\
         current [$f [dict get $predictions iavg] A],\
         slew [format %.3f [expr {[dict get $predictions slew] * 1e-9}]] V/ns,\
-        settling [$f [dict get $predictions settle] s],\
+        settling [$f [dict get $predictions settle] s] (ss -40 C [$f [dict get $predictions settle_cold] s]),\
         kT/C [format %.1f [expr {[dict get $predictions noise] * 1e6}]] uV"
 }

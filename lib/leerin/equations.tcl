@@ -31,6 +31,28 @@ namespace eval leerin::ringamp {
     variable pelgrom 6.6e-9
 
     # ------------------------------------------------------------------------
+    # Process fit, sky130A ss -40 C
+    # ------------------------------------------------------------------------
+    # Two-point fits of single 5/0.5 lvt devices in ngspice 45 at |VGS| of
+    # 0.8 and 1.2 V, |VDS| 1.2 V; tests/cases/process_fit.spice reruns them.
+    variable process_cold {
+        kn        259e-6
+        kp        78e-6
+        vtn       0.534
+        vtp       0.604
+        kelvin    233.15
+    }
+
+    # ------------------------------------------------------------------------
+    # Wiring per node, fitted to the compact layout's C-only extraction
+    # ------------------------------------------------------------------------
+    variable wiring {
+        a       12e-15
+        stage2  5e-15
+        output  10e-15
+    }
+
+    # ------------------------------------------------------------------------
     # Block and design choices
     # ------------------------------------------------------------------------
     variable choices {
@@ -38,14 +60,15 @@ namespace eval leerin::ringamp {
         kick_delay      3e-9
         next_stage      200e-15
         tap             5e-15
-        output_parasite 10e-15
         node_parasite   5e-15
         swing_share     0.3333333
         offset_target   8.5e-3
         cm_share        0.5
-        diode_ratio     3.0
-        stage2_fanout   4.0
+        diode_ratio     4.5
+        stage2_fanout   6.0
         deadzone_share  0.05
+        a_step          0.1
+        drain_width     0.4e-9
         gain_stage2     5.0
         footer_drop     0.02
         feedback_share  0.25
@@ -71,8 +94,8 @@ namespace eval leerin::ringamp {
         mim_density     2.0e-3
         mim_perimeter   0.38e-9
         l_input         0.5e-6
-        l_diode_n       0.3e-6
-        l_diode_p       0.5e-6
+        l_diode_n       0.45e-6
+        l_diode_p       0.75e-6
         l_stage2_n      0.15e-6
         l_stage2_p      0.35e-6
         l_out_n         0.3e-6
@@ -80,7 +103,8 @@ namespace eval leerin::ringamp {
         l_resistor_n    0.9e-6
         w_resistor_n    0.42e-6
         l_resistor_p    0.35e-6
-        w_resistor_p    1.0e-6
+        w_resistor_p    1.5e-6
+        vbp             0.0
         l_cm            0.5e-6
         w_cm            1.0e-6
         l_switch_n      0.15e-6
@@ -342,11 +366,85 @@ proc leerin::ringamp::channel_charge {wn ln wp lp node gate} {
 }
 
 # ----------------------------------------------------------------------------
+# Speed at a corner
+# ----------------------------------------------------------------------------
+
+# Device capacitance on a node: gates in saturation and drain junctions.
+proc leerin::ringamp::device_load {gates drains} {
+    variable process
+    variable choices
+    set total 0.0
+    foreach gate $gates {
+        lassign $gate width length
+        set total [expr {$total + 2.0 / 3.0 * [dict get $process cox] * $width * $length}]
+    }
+    foreach width $drains {
+        set total [expr {$total + [dict get $choices drain_width] * $width}]
+    }
+    return $total
+}
+
+# Device and wiring capacitance of nodes A, BP (BN alike) and the output.
+proc leerin::ringamp::node_loads {sizes} {
+    variable wiring
+    dict with sizes {}
+    set a [device_load [list [list $w2p $l2p] [list $w2n $l2n] [list $wdp $ldp] [list $wdn $ldn]] \
+               [list $w1p $w1n $w1pc $w1nc $wdp $wdn]]
+    set b [device_load [list [list $w3p $l3p] [list $wrn $lrn]] [list $w2p $wrp $wrn]]
+    return [dict create \
+        a      [dict create device $a wiring [dict get $wiring a]] \
+        stage2 [dict create device $b wiring [dict get $wiring stage2]] \
+        output [dict create device [device_load {} [list $w3p $w3n]] wiring [dict get $wiring output]]]
+}
+
+# Slew, stage delays and linear settling with one corner's square-law fit.
+# Stage 2 is driven by a step of a_step at node A from its own trip point,
+# which at ss and -40 C leaves it near threshold.
+proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
+    variable process
+    variable choices
+    set fit [dict merge $process $fit]
+    dict with sizes {}
+    set kn  [dict get $fit kn]
+    set kp  [dict get $fit kp]
+    set vtn [dict get $fit vtn]
+    set vtp [dict get $fit vtp]
+    set step [dict get $choices a_step]
+
+    # output slew at full gate drive
+    set islew [expr {min([square_law $kn $vtn $w3n $l3n $vdd $vdd], [square_law $kp $vtp $w3p $l3p $vdd $vdd])}]
+    set tslew [expr {$cload * $swing / $islew}]
+
+    # stage 2 from its trip point
+    set root  [expr {sqrt(($kp * $w2p / $l2p) / ($kn * $w2n / $l2n))}]
+    set trip2 [expr {($vtn + $root * ($vdd - $vtp)) / (1.0 + $root)}]
+    set drive [expr {min([square_law $kn $vtn $w2n $l2n [expr {$trip2 + $step}] $vdd], \
+                         [square_law $kp $vtp $w2p $l2p [expr {$vdd - $trip2 + $step}] $vdd])}]
+    set cb    [expr {[dict get $loads stage2 device] + [dict get $loads stage2 wiring]}]
+    set delay2 [expr {$cb * $vdd / 2.0 / $drive}]
+
+    # stage 1 moves A by the step
+    set i1    [expr {[square_law $kn $vtn $w1n $l1 [expr {$vdd / 2.0}] $vdd] + [square_law $kn $vtn $wdn $ldn $trip2 $trip2]}]
+    set ca    [expr {[dict get $loads a device] + [dict get $loads a wiring]}]
+    set delay1 [expr {$ca * $step / $i1}]
+
+    # linear settling on the quiet output current
+    set thermal [expr {[dict get $fit boltzmann] * [dict get $fit kelvin] / 1.602176634e-19}]
+    set gm3   [expr {2.0 * [dict get $choices deadzone_share] * $islew / ([dict get $fit slope] * $thermal)}]
+    set tau   [expr {$cload / ($beta * $gain1 * [dict get $choices gain_stage2] * $gm3)}]
+    set settle [expr {$tslew + $delay1 + $delay2 + $tau * log($swing / 1e-3)}]
+    return [dict create islew $islew slew [expr {$islew / $cload}] tslew $tslew \
+                delay1 $delay1 delay2 $delay2 tau $tau settle $settle]
+}
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 
 proc leerin::ringamp::size {options} {
     variable process
+    variable process_cold
+    variable wiring
     variable choices
     variable pelgrom
     dict with process {}
@@ -392,7 +490,7 @@ proc leerin::ringamp::size {options} {
     set gain1   [expr {1.0 + sqrt($diode) }]
 
     # output stage from the slew current at full gate drive
-    set cload   [expr {[dict get $choices next_stage] + (1.0 - $beta) * $cf + [dict get $choices output_parasite]}]
+    set cload   [expr {[dict get $choices next_stage] + (1.0 - $beta) * $cf + [dict get $wiring output]}]
     set swing   [expr {[dict get $choices swing_share] * $vdd}]
     set tslew   [expr {$window / 5.0}]
     set islew   [expr {$cload * $swing / $tslew}]
@@ -416,7 +514,7 @@ proc leerin::ringamp::size {options} {
     set lrp     [dict get $choices l_resistor_p]
     set wrp     [dict get $choices w_resistor_p]
     set vbn     $vdd
-    set vbp     [expr {$vdd / 3.0}]
+    set vbp     [dict get $choices vbp]
     set gate_bn $vtn
     set rnative [expr {1.0 / ($knative * $wrn / $lrn * ($vbn - $gate_bn - $vtnative))}]
     set deadzone [expr {$vdd - $vtn - $vtp}]
@@ -523,11 +621,12 @@ proc leerin::ringamp::size {options} {
                      [dict get $choices l_tail] [dict get $choices w_ota_input] [dict get $choices l_ota_input] $vdd]
     set charge  [expr {(2.0 * $i1 + 2.0 * $i2 + $irep) * $amplify + 2.0 * $cload * $swing}]
     set iavg    [expr {$charge / $period}]
-    set slew    [expr {$islew / $cload}]
-    set quiet   [expr {[dict get $choices deadzone_share] * $islew}]
-    set gm3     [expr {2.0 * $quiet / ($slope * $thermal)}]
-    set tau     [expr {$cload / ($beta * $gain1 * [dict get $choices gain_stage2] * $gm3)}]
-    set settle  [expr {$swing / ($islew / $cload) + $tau * log($swing / 1e-3)}]
+    set stage_sizes [dict create w1n $w1n l1 $l1 wdn $wdn ldn $ldn wdp $wdp ldp $ldp \
+                         w2n $w2n l2n $l2n w2p $w2p l2p $l2p w3n $w3n l3n $l3n w3p $w3p l3p $l3p \
+                         w1p $w1p w1pc $w1pc w1nc $w1nc wrn $wrn lrn $lrn wrp $wrp]
+    set loads   [node_loads $stage_sizes]
+    set fast    [speed $stage_sizes {} $vdd $loads $cload $swing $beta $gain1]
+    set cold    [speed $stage_sizes $process_cold $vdd $loads $cload $swing $beta $gain1]
     set noise   [ktc_noise $cs $cf]
 
     set sizes [dict create \
@@ -548,9 +647,12 @@ proc leerin::ringamp::size {options} {
         cfb $cfb  csmall $csmall  chold $chold  cboost $cboost  cgate $cgate \
         b1star $b1star  lever $lever  hold_share $share  settled $settled  tau_switch $tau_switch \
         gate_line $gate_line  gate_bare $gate_bare  charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
-        contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2]
+        contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2 \
+        loads $loads  speed [dict create tt $fast ss_cold $cold]]
     set predictions [dict create \
-        iavg $iavg  charge $charge  slew $slew  settle $settle  noise $noise  offset $offset]
+        iavg $iavg  charge $charge  noise $noise  offset $offset \
+        slew [dict get $fast slew]  settle [dict get $fast settle] \
+        slew_cold [dict get $cold slew]  settle_cold [dict get $cold settle]]
     return [dict create sizes $sizes bias $bias derived $derived predictions $predictions]
 }
 
@@ -659,6 +761,7 @@ proc leerin::ringamp::ports {} {
     return {VDD VSS INP INN OUTP OUTN EN ENB VBN VBP VCM}
 }
 
+# Inner nets labelled in the top cell, for signoff and the wiring check.
 proc leerin::ringamp::labels {} {
-    return {B1 VB1REF}
+    return {B1 VB1REF AP AN BPP BNP BPN BNN}
 }

@@ -30,6 +30,59 @@ proc leerin::layout::draw {folder design} {
     puts "layout ringamp: [file join $folder layout ringamp.gds]"
 }
 
+# Capacitance-only extraction of the drawn ringamp; returns the netlist.
+proc leerin::layout::extract {folder} {
+    set layout [file normalize [file join $folder layout]]
+    if {![file exists [file join $layout ringamp.mag]]} {
+        return -code error "no layout at $layout: run leerin layout first"
+    }
+    set output [file join $layout extract]
+    file delete -force $output
+    file mkdir $output
+    set ::env(LEERIN_CELL)    ringamp
+    set ::env(LEERIN_LAYOUT)  $layout
+    set ::env(LEERIN_EXTRACT) $output
+    set script [file join $leerin::library magic extract.tcl]
+    set code [catch {exec magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $script </dev/null 2>@1} log]
+    unset ::env(LEERIN_CELL) ::env(LEERIN_LAYOUT) ::env(LEERIN_EXTRACT)
+    set netlist [file join $output ringamp.spice]
+    if {$code || ![file exists $netlist] || [file size $netlist] == 0} {
+        set tail [lrange [split [string trim $log] \n] end-5 end]
+        return -code error "magic extraction failed: [join $tail { / }]"
+    }
+    return $netlist
+}
+
+# Nodes of each wiring class of the sizing.
+proc leerin::layout::wiring_nodes {} {
+    return {
+        a      {AP AN}
+        stage2 {BPP BNP BPN BNN}
+        output {OUTP OUTN}
+    }
+}
+
+# Extracted nodes whose capacitance lies further than a share from the model.
+proc leerin::layout::wiring_misses {extracted model share} {
+    set misses {}
+    dict for {class nodes} [wiring_nodes] {
+        if {![dict exists $model $class]} {
+            return -code error "the wiring model has no class '$class'"
+        }
+        set expected [dict get $model $class]
+        foreach node $nodes {
+            if {![dict exists $extracted $node]} {
+                return -code error "the extraction has no node $node"
+            }
+            set found [dict get $extracted $node]
+            if {abs($found - $expected) > $share * $expected} {
+                lappend misses [format "%s %.1f fF against %.1f fF" $node [expr {$found * 1e15}] [expr {$expected * 1e15}]]
+            }
+        }
+    }
+    return $misses
+}
+
 # Device list for the Magic script, in micrometres.
 proc leerin::layout::devices_json {design} {
     set devices {}

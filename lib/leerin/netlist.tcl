@@ -209,3 +209,44 @@ proc leerin::netlist::sleep_path {data supply ground enable disable} {
     }
     return {}
 }
+
+# ----------------------------------------------------------------------------
+# Node capacitance of an extracted netlist
+# ----------------------------------------------------------------------------
+
+# Sum of the capacitors on each node, coupling included, keyed in upper case.
+proc leerin::netlist::capacitance {text} {
+    set totals [dict create]
+    set count 0
+    foreach line [lines $text] {
+        if {![string match -nocase {c*} $line]} {
+            continue
+        }
+        # Magic marks a node with no DC path by a trailing **FLOATING.
+        regsub {\s+\*\*.*$} $line "" line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            return -code error "capacitor line not of the form 'Cname a b value': $line"
+        }
+        lassign $words -> a b value
+        if {[catch {leerin::units::parse $value} farads]} {
+            return -code error "capacitor value '$value' is not a number: $line"
+        }
+        foreach node [list $a $b] {
+            set node [string toupper $node]
+            if {![dict exists $totals $node]} {
+                dict set totals $node 0.0
+            }
+            dict set totals $node [expr {[dict get $totals $node] + $farads}]
+        }
+        incr count
+    }
+    if {$count == 0} {
+        return -code error "the netlist holds no capacitor"
+    }
+    return $totals
+}
+
+proc leerin::netlist::capacitance_file {path} {
+    return [capacitance [read_file $path]]
+}

@@ -62,6 +62,8 @@ proc leerin::spice::run {bench corner folder {edits {}}} {
     file mkdir $folder
     set deck [file join $folder run.sp]
     leerin::design::put $deck "[join [concat [header $corner] $body [list .end]] \n]\n"
+    # Read the deck as signoff does: HSPICE compatibility, one thread.
+    leerin::design::put [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
     set log [file join $folder run.log]
     set here [pwd]
     cd $folder
