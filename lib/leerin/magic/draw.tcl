@@ -527,6 +527,7 @@ proc draw::mos_pins {geometry nets rail} {
 proc draw::mos_wire {geometry nets rail rail_y top} {
     variable wire
     variable bar
+    variable vias
     lassign $nets drain gate source
     set half [expr {$wire / 2}]
     set gx   [gate_column $geometry]
@@ -553,16 +554,19 @@ proc draw::mos_wire {geometry nets rail rail_y top} {
     via via1 $gx $gate_y
     rect metal2 [expr {$gx - $half}] $gate_y [expr {$gx + $half}] $top
 
-    # drain and source contacts
+    # Take each contact up at the end its wire leaves by, which keeps the
+    # metal2 of neighbouring contacts from running side by side along W.
+    set pad [lindex [dict get $vias via1 lower] 2]
     foreach stripe [dict get $geometry stripes] net [contact_nets $geometry $drain $source] {
         lassign $stripe -> sy1 -> sy2
         set x [centre $stripe]
-        via_strip via1 $x $sy1 $sy2
         if {$net eq $rail} {
-            rect metal2 [expr {$x - $half}] $rail_y [expr {$x + $half}] $sy2
+            via_strip via1 $x $sy1 [expr {$sy1 + $pad}]
+            rect metal2 [expr {$x - $half}] $rail_y [expr {$x + $half}] [expr {$sy1 + $pad}]
             via via1 $x $rail_y
         } else {
-            rect metal2 [expr {$x - $half}] $sy1 [expr {$x + $half}] $top
+            via_strip via1 $x [expr {$sy2 - $pad}] $sy2
+            rect metal2 [expr {$x - $half}] [expr {$sy2 - $pad}] [expr {$x + $half}] $top
         }
     }
 }
@@ -612,9 +616,23 @@ proc draw::overlaps {span others margin} {
     return 0
 }
 
+# Level order, the first nets before the rest and shorter before longer
+proc draw::order_of {spans members first} {
+    set starts [lmap span $spans {lindex $span 0}]
+    set ends   [lmap span $spans {lindex $span 1}]
+    set reach  [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]}]
+    set class  1
+    foreach net $members {
+        if {$net in $first} {
+            set class 0
+        }
+    }
+    return [expr {$class * 100000000 + $reach}]
+}
+
 # Put a group of nets on one level where their spans fit side by side, which
 # keeps mirrored nets on mirrored tracks.
-proc draw::levels {spans groups} {
+proc draw::levels {spans groups first} {
     variable track_space
     set listed [concat {*}$groups]
     foreach net [dict keys $spans] {
@@ -637,11 +655,11 @@ proc draw::levels {spans groups} {
             lappend seen [dict get $spans $net]
         }
         if {$apart && [llength $members] > 0} {
-            set left [lindex [lsort -integer -index 0 $seen] 0 0]
-            lappend entries [list $left $members]
+            lappend entries [list [order_of $seen $members $first] $members]
         } else {
             foreach net $members {
-                lappend entries [list [lindex [dict get $spans $net] 0] [list $net]]
+                lappend entries [list [order_of [list [dict get $spans $net]] [list $net] $first] \
+                                     [list $net]]
             }
         }
     }

@@ -9,6 +9,16 @@ namespace eval ringamp {
     variable supply VDD
     variable ground VSS
 
+    # Core devices by name less the half, laid from the centre outwards,
+    # inputs split around the shared core devices
+    variable core {
+        M1P M1N MCP MCN MDP MDN
+        MF2 M2N M2P MZP MRN MRP
+        M3P M3N MF3
+    }
+    variable interleaved {M1P M1N}
+    variable hub         {}
+
     # A device in an n-well may take another body on an n-well island.
     variable models {
         sky130_fd_pr__pfet_01v8_lvt {band pmos  body VDD  nwell 1}
@@ -33,6 +43,7 @@ namespace eval ringamp {
     variable tap_length  160    ;# 0.8 um
     variable edge_gap    80     ;# highest device core to the channel edge
     variable channel_gap 200    ;# between the two channels' nearest tracks
+    variable strap_room  200    ;# p-type rail beyond every band, for its strap
     variable cap_gap     400    ;# between capacitors, and above the n-well
     variable riser_pitch 160    ;# metal4 risers and jumpers
     variable ring_margin 200
@@ -246,6 +257,10 @@ proc ringamp::leaning {design device} {
 proc ringamp::spacing {one other gap} {
     variable well_space
     variable well_margin
+    variable thick_gap
+    if {[dict get $one row] ne [dict get $other row]} {
+        return [expr {max($gap, $thick_gap)}]
+    }
     set a [dict get $one well]
     set b [dict get $other well]
     if {$a ne $b && $a ne "" && $b ne ""} {
@@ -372,16 +387,20 @@ proc ringamp::gather {devices} {
     return $gathered
 }
 
+proc ringamp::row_of {device} {
+    return [expr {[band_of $device] eq "thick" ? "thick" : "thin"}]
+}
+
 # Transistor slots, each island led by its tap
-proc ringamp::row_slots {devices row} {
+proc ringamp::row_slots {devices} {
     variable supply
     set slots {}
     set well ""
     foreach device $devices {
-        set slot [make_device $device $row]
+        set slot [make_device $device [row_of $device]]
         set next [dict get $slot well]
         if {$next ne $well && $next ni [list "" $supply]} {
-            lappend slots [make_tap $next $row]
+            lappend slots [make_tap $next [row_of $device]]
         }
         set well $next
         lappend slots $slot
@@ -390,56 +409,137 @@ proc ringamp::row_slots {devices row} {
 }
 
 # Half row with its end dummy
-proc ringamp::half_row {design band half beside} {
-    set list [gather [members $design $band $half]]
-    set slots [row_slots $list thin]
-    if {[llength $list] > 0} {
-        set beside [lindex $list end]
+proc ringamp::half_row {devices name} {
+    if {[llength $devices] == 0} {
+        return {}
     }
-    lappend slots [make_dummy DUMMY_[string toupper $band]_$half $beside thin]
+    set slots [row_slots $devices]
+    set last [lindex $devices end]
+    lappend slots [make_dummy $name $last [row_of $last]]
     return $slots
 }
 
-# Transistor band, 3.3 V rows at the n-type band's ends
-proc ringamp::make_band {design band} {
-    variable gap
-    variable thick_gap
+# Name without the half's suffix
+proc ringamp::stem {device} {
+    set name [dict get $device name]
+    set half [dict get $device half]
+    if {$half ne "" && [string match *_$half $name]} {
+        return [string range $name 0 end-2]
+    }
+    return $name
+}
+
+# Devices named in the list, in its order, and the others after them
+proc ringamp::in_order {devices names} {
+    set named {}
+    foreach name $names {
+        foreach device $devices {
+            if {[stem $device] eq $name} {
+                lappend named $device
+            }
+        }
+    }
+    set others [lmap device $devices {
+        if {[stem $device] in $names} continue
+        set device
+    }]
+    return [list $named $others]
+}
+
+# Two parts of half the width, which LVS merges again
+proc ringamp::split_device {device} {
+    variable finger_error
+    set nf [expr {([dict get $device nf] + 1) / 2}]
+    set parts [lmap suffix {A B} {
+        dict merge $device [dict create name [dict get $device name]_$suffix \
+                                w [expr {[dict get $device w] / 2.0}] nf $nf]
+    }]
+    set drawn [expr {2 * $nf * [finger [lindex $parts 0]]}]
+    set error [expr {abs($drawn / [dict get $device w] - 1)}]
+    if {$error > $finger_error} {
+        fail "[dict get $device name]: W = [dict get $device w] split into two parts of\
+              $nf fingers is drawn as $drawn, [format %.2f [expr {100 * $error}]]% off"
+    }
+    return $parts
+}
+
+# Band's transistors of a half, 3.3 V ones in the n-type band
+proc ringamp::band_members {design band half} {
+    set found [members $design $band $half]
+    if {$band eq "nmos"} {
+        lappend found {*}[members $design thick $half]
+    }
+    return $found
+}
+
+# Split inputs laid A B B A around the shared core devices
+proc ringamp::centre_row {design band} {
+    variable interleaved
+    variable hub
     set shared {}
-    foreach device [members $design $band ""] {
+    foreach device [lindex [in_order [band_members $design $band ""] $hub] 0] {
         lappend shared [list [leaning $design $device] $device]
     }
     set shared [gather [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]]
-    if {[llength $shared] + [llength [members $design $band P]] == 0} {
-        fail "band $band has no transistor"
-    }
 
-    set centre [row_slots $shared thin]
-    set right  [half_row $design $band P [lindex $shared end]]
-    set left   [half_row $design $band N [lindex $shared 0]]
-    set end [arrange centre right left $gap]
-    set slots [concat $centre $right $left]
+    # Swap the inner half between the bands, which evens out the two A nets.
+    set inner [expr {$band eq "pmos" ? "P" : "N"}]
+    set outer [expr {$band eq "pmos" ? "N" : "P"}]
+    set before {}
+    set after  {}
+    foreach half [list $outer $inner] {
+        foreach device [lindex [in_order [band_members $design $band $half] $interleaved] 0] {
+            lassign [split_device $device] a b
+            lappend before $a
+            set after [linsert $after 0 $b]
+        }
+    }
+    return [row_slots [concat $before $shared $after]]
+}
 
-    if {$band ne "nmos"} {
-        return $slots
+# Core of a half outwards from the centre
+proc ringamp::core_half {design band half} {
+    variable core
+    variable interleaved
+    lassign [in_order [band_members $design $band $half] $core] named
+    set named [lindex [in_order $named $interleaved] 1]
+    return [half_row $named DUMMY_[string toupper $band]_$half]
+}
+
+# Common-mode path of a half, everything but its core
+proc ringamp::path_half {design band half} {
+    variable core
+    set path [lindex [in_order [band_members $design $band $half] $core] 1]
+    return [half_row [gather $path] DUMMY_[string toupper $band]_PATH_$half]
+}
+
+# Shared devices off the core, by their lean to a half
+proc ringamp::path_centre {design band} {
+    variable hub
+    set shared {}
+    foreach device [lindex [in_order [band_members $design $band ""] $hub] 1] {
+        lappend shared [list [leaning $design $device] $device]
     }
-    if {[llength [members $design thick ""]] > 0} {
-        fail "a shared 3.3 V device has no place beside the shared 1.8 V devices"
+    return [row_slots [gather [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]]]
+}
+
+# Transistor band of a tier, halves mirrored about the centre
+proc ringamp::make_band {design band tier} {
+    variable gap
+    if {$tier eq "core"} {
+        set centre [centre_row $design $band]
+        set right  [core_half $design $band P]
+        set left   [core_half $design $band N]
+    } else {
+        set centre [path_centre $design $band]
+        set right  [path_half $design $band P]
+        set left   [path_half $design $band N]
     }
-    set start [expr {$end + $thick_gap}]
-    foreach side {P N} mirror {1 -1} {
-        set list [members $design thick $side]
-        if {[llength $list] == 0} {
-            continue
-        }
-        set thick [list [make_dummy DUMMY_THICK_${side}_INNER [lindex $list 0] thick]]
-        foreach device $list {
-            lappend thick [make_device $device thick]
-        }
-        lappend thick [make_dummy DUMMY_THICK_${side}_OUTER [lindex $list end] thick]
-        lay thick $start $gap
-        lappend slots {*}[lmap slot $thick {dict set slot side $mirror}]
+    if {[llength $centre] + [llength $right] == 0} {
+        fail "the $tier tier's $band band has no transistor"
     }
-    return $slots
+    arrange centre right left $gap
+    return [concat $centre $right $left]
 }
 
 # Rail and channel edge of a band
@@ -537,10 +637,10 @@ proc ringamp::draw_rail {extent origin flip kind x1 x2 taps} {
     }
 }
 
-# Runs {well x1 x2} of neighbouring slots in one n-well
-proc ringamp::runs {slots} {
+# Runs {value x1 x2} of neighbouring slots alike in a key
+proc ringamp::runs {slots key} {
     set pieces [lmap slot $slots {
-        list [dict get $slot well] {*}[span_of [list $slot]]
+        list [dict get $slot $key] {*}[span_of [list $slot]]
     }]
     set runs {}
     foreach piece [lsort -integer -index 1 $pieces] {
@@ -564,7 +664,7 @@ proc ringamp::make_cap {device} {
                       [list w [dict get $device w] l [dict get $device l]]]
     set lift [expr {-[lindex [dict get $geometry bbox] 1]}]
     set geometry [draw::shifted $geometry 0 $lift]
-    return [dict create name $name lift $lift geometry $geometry well "" \
+    return [dict create name $name lift $lift geometry $geometry well "" row caps \
                 core [dict get $geometry bbox] nets [nets_of $device]]
 }
 
@@ -592,9 +692,9 @@ proc ringamp::cap_pins {slots} {
     return $pins
 }
 
-proc ringamp::draw_caps {slots origin} {
+proc ringamp::draw_caps {slots origin flip} {
     foreach slot $slots {
-        draw::frame [dict get $slot side] 1 0 $origin
+        draw::frame [dict get $slot side] $flip 0 $origin
         draw::device_place [dict get $slot name] [dict get $slot x] [dict get $slot lift]
     }
 }
@@ -717,13 +817,124 @@ proc ringamp::label_track {net tracks spans index} {
     fail "net $net has no wire to label"
 }
 
+# Nets on the drains of core devices
+proc ringamp::core_drains {design} {
+    variable core
+    variable supply
+    variable ground
+    set nets {}
+    foreach device [lindex [in_order [dict get $design devices] $core] 0] {
+        set net [dict get $device d]
+        if {$net ni [list $supply $ground] && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# Thin runs of n-type bands, clear of their 3.3 V devices
+proc ringamp::rail_taps {bands} {
+    variable thick_gap
+    variable tap_inset
+    set thin  {}
+    set thick {}
+    foreach slots $bands {
+        foreach run [runs $slots row] {
+            lassign $run row a b
+            if {$row eq "thin"} {
+                lappend thin [list $a $b]
+            } else {
+                lappend thick [list [expr {$a - $thick_gap}] [expr {$b + $thick_gap}]]
+            }
+        }
+    }
+    set least [expr {$draw::contact + 2 * $draw::tap_inset}]
+    set taps {}
+    foreach run [merged $thin] {
+        set pieces [list $run]
+        foreach cut $thick {
+            lassign $cut c d
+            set pieces [concat {*}[lmap piece $pieces {
+                lassign $piece a b
+                if {$d <= $a || $c >= $b} {
+                    list $piece
+                } else {
+                    list [list $a $c] [list $d $b]
+                }
+            }]]
+        }
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$b - $a >= $least} {
+                lappend taps $piece
+            }
+        }
+    }
+    return $taps
+}
+
+# Overlapping spans {x1 x2} joined
+proc ringamp::merged {spans} {
+    set joined {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span a b
+        if {[llength $joined] > 0 && $a <= [lindex $joined end 1]} {
+            lset joined end 1 [expr {max([lindex $joined end 1], $b)}]
+        } else {
+            lappend joined $span
+        }
+    }
+    return $joined
+}
+
+# P-type rail from x1 to x2 with its n-wells
+proc ringamp::draw_wells {slots extent origin flip x1 x2} {
+    variable supply
+    variable well_margin
+    set runs [runs $slots well]
+    set taps [lmap run $runs {
+        if {[lindex $run 0] ne $supply} continue
+        lrange $run 1 2
+    }]
+    draw_rail $extent $origin $flip nsub $x1 $x2 $taps
+    lset runs 0 1 $x1
+    lset runs end 2 $x2
+    draw::frame 1 $flip 0 $origin
+    foreach run $runs {
+        lassign $run -> a b
+        draw::rect nwell [expr {$a - $well_margin}] \
+            [expr {[dict get $extent rail_bottom] - $well_margin}] \
+            [expr {$b + $well_margin}] [dict get $extent high]
+    }
+}
+
+# Metal4 between two track heights
+proc ringamp::draw_jumpers {jumpers from to} {
+    set half [expr {$draw::riser / 2}]
+    draw::frame 1 1 0 0
+    foreach jumper $jumpers {
+        lassign $jumper net x
+        set a [dict get $from $net]
+        set b [dict get $to $net]
+        draw::rect metal4 [expr {$x - $half}] [expr {min($a, $b)}] \
+            [expr {$x + $half}] [expr {max($a, $b)}]
+    }
+}
+
+proc ringamp::channel_depth {lower upper} {
+    variable channel_gap
+    return [expr {2 * $draw::track_first + $channel_gap
+                  + ([draw::level_count $lower] - 1) * $draw::track_pitch
+                  + ([draw::level_count $upper] - 1) * $draw::track_pitch}]
+}
+
 proc ringamp::main {} {
     variable supply
     variable ground
-    variable channel_gap
     variable cap_gap
     variable row_margin
     variable well_margin
+    variable strap_room
     variable ring_margin
     variable ring_width
 
@@ -733,89 +944,127 @@ proc ringamp::main {} {
     set groups [net_groups [twins $design]]
     draw::begin $cell $folder
 
-    # devices
-    set upper [make_band $design pmos]
-    set lower [make_band $design nmos]
-    set caps  [make_caps $design]
-    set upper_extent [band_extent $upper]
-    set lower_extent [band_extent $lower]
+    # Stack the common-mode path's tier under the core's, the two n-type
+    # bands sharing one rail, so that only the nets between them cross.
+    set core_upper [make_band $design pmos core]
+    set core_lower [make_band $design nmos core]
+    set path_upper [make_band $design nmos path]
+    set path_lower [make_band $design pmos path]
+    set caps       [make_caps $design]
+    foreach band {core_upper core_lower path_upper path_lower} {
+        set extent($band) [band_extent [set $band]]
+    }
 
-    # jumpers and track levels
-    set upper_pins [band_pins $upper $supply]
-    set lower_pins [band_pins $lower $ground]
-    set cap_pins   [cap_pins $caps]
-    set grounded   [lsearch -all -inline -exact -index 0 $cap_pins $ground]
-    set cap_pins   [lsearch -all -inline -exact -not -index 0 $cap_pins $ground]
-    foreach pin [concat $upper_pins $lower_pins $cap_pins] {
+    # pins
+    set core_upper_pins [band_pins $core_upper $supply]
+    set core_lower_pins [band_pins $core_lower $ground]
+    set path_upper_pins [band_pins $path_upper $ground]
+    set path_lower_pins [band_pins $path_lower $supply]
+    set cap_pins [cap_pins $caps]
+    set grounded [lsearch -all -inline -exact -index 0 $cap_pins $ground]
+    set cap_pins [lsearch -all -inline -exact -not -index 0 $cap_pins $ground]
+    foreach pin [concat $core_upper_pins $core_lower_pins $path_upper_pins \
+                     $path_lower_pins $cap_pins] {
         if {[lindex $pin 0] in [list $supply $ground]} {
             fail "[lindex $pin 0] reaches a channel, where no track meets its rail"
         }
     }
-    set taken [lmap pin $cap_pins {lindex $pin 1}]
-    set jumpers [jumpers [concat $upper_pins $cap_pins] $lower_pins $groups $taken]
-    set upper_spans  [draw::spans [concat $upper_pins $cap_pins $jumpers]]
-    set lower_spans  [draw::spans [concat $lower_pins $jumpers]]
-    set upper_levels [draw::levels $upper_spans $groups]
-    set lower_levels [draw::levels $lower_spans $groups]
 
-    # heights, bottom up
-    set pitch $draw::track_pitch
-    set lower_edge [dict get $lower_extent edge]
-    set upper_edge [expr {$lower_edge + 2 * $draw::track_first + $channel_gap
-                          + ([draw::level_count $lower_levels] - 1) * $pitch
-                          + ([draw::level_count $upper_levels] - 1) * $pitch}]
-    set upper_origin [expr {$upper_edge + [dict get $upper_extent edge]}]
-    set well_top [expr {$upper_origin - [dict get $upper_extent rail_bottom] + $well_margin}]
-    set cap_origin [expr {$well_top + $cap_gap}]
+    # risers between the tiers, then jumpers within each
+    set taken [lmap pin $cap_pins {lindex $pin 1}]
+    set core_pins [concat $core_upper_pins $core_lower_pins]
+    set path_pins [concat $path_upper_pins $path_lower_pins $cap_pins]
+    set links [jumpers $core_pins $path_pins $groups $taken]
+    lappend taken {*}[lmap link $links {lindex $link 1}]
+    set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] $groups $taken]
+    lappend taken {*}[lmap jumper $core_jumpers {lindex $jumper 1}]
+    set path_jumpers [jumpers [concat $path_lower_pins $cap_pins] \
+                          [concat $path_upper_pins $links] $groups $taken]
+
+    # track levels, core drains nearest their devices
+    set quiet [core_drains $design]
+    set spans(core_upper) [draw::spans [concat $core_upper_pins $core_jumpers]]
+    set spans(core_lower) [draw::spans [concat $core_lower_pins $links $core_jumpers]]
+    set spans(path_upper) [draw::spans [concat $path_upper_pins $links $path_jumpers]]
+    set spans(path_lower) [draw::spans [concat $path_lower_pins $cap_pins $path_jumpers]]
+    foreach band {core_upper core_lower path_upper path_lower} {
+        set levels($band) [draw::levels $spans($band) $groups $quiet]
+    }
+
+    # heights, core tier up from its n-type rail, path tier down from it
+    set edge(core_lower)   [dict get $extent(core_lower) edge]
+    set edge(core_upper)   [expr {$edge(core_lower)
+                                  + [channel_depth $levels(core_lower) $levels(core_upper)]}]
+    set origin(core_lower) 0
+    set origin(core_upper) [expr {$edge(core_upper) + [dict get $extent(core_upper) edge]}]
+    set origin(path_upper) [expr {[dict get $extent(core_lower) rail_bottom]
+                                  + [dict get $extent(path_upper) rail_top]}]
+    set edge(path_upper)   [expr {$origin(path_upper) - [dict get $extent(path_upper) edge]}]
+    set edge(path_lower)   [expr {$edge(path_upper)
+                                  - [channel_depth $levels(path_lower) $levels(path_upper)]}]
+    set origin(path_lower) [expr {$edge(path_lower) - [dict get $extent(path_lower) edge]}]
+    set cap_origin [expr {$origin(path_lower) + [dict get $extent(path_lower) rail_bottom]
+                          - $well_margin - $cap_gap}]
+    set flip(core_lower)  1
+    set flip(core_upper) -1
+    set flip(path_upper) -1
+    set flip(path_lower)  1
+    set rail(core_lower) $ground
+    set rail(core_upper) $supply
+    set rail(path_upper) $ground
+    set rail(path_lower) $supply
 
     # bands and capacitors
-    draw_band $lower $lower_extent $ground 0 1
-    draw_band $upper $upper_extent $supply $upper_origin -1
-    draw_caps $caps $cap_origin
+    foreach band {core_upper core_lower path_upper path_lower} {
+        draw_band [set $band] $extent($band) $rail($band) $origin($band) $flip($band)
+    }
+    draw_caps $caps $cap_origin -1
 
-    # channels and jumpers
-    set lower_tracks [draw::track_ys $lower_levels $lower_edge 1]
-    set upper_tracks [draw::track_ys $upper_levels $upper_edge -1]
-    draw::channel [concat [risers $lower_pins metal2 $lower_edge] \
-                       [risers $jumpers jumper 0]] $lower_spans $lower_tracks
+    # channels, jumpers and links
+    foreach band {core_upper core_lower path_upper path_lower} {
+        set tracks($band) [draw::track_ys $levels($band) $edge($band) $flip($band)]
+    }
     set cap_risers [lmap pin $cap_pins {
         lassign $pin net x y
-        list $net metal4 $x [expr {$cap_origin + $y}]
+        list $net metal4 $x [expr {$cap_origin - $y}]
     }]
-    draw::channel [concat [risers $upper_pins metal2 $upper_edge] $cap_risers \
-                       [risers $jumpers jumper 0]] $upper_spans $upper_tracks
-    set half [expr {$draw::riser / 2}]
-    foreach jumper $jumpers {
-        lassign $jumper net x
-        draw::rect metal4 [expr {$x - $half}] [dict get $lower_tracks $net] \
-            [expr {$x + $half}] [dict get $upper_tracks $net]
+    draw::channel [concat [risers $core_upper_pins metal2 $edge(core_upper)] \
+                       [risers $core_jumpers jumper 0]] \
+        $spans(core_upper) $tracks(core_upper)
+    draw::channel [concat [risers $core_lower_pins metal2 $edge(core_lower)] \
+                       [risers $core_jumpers jumper 0] [risers $links jumper 0]] \
+        $spans(core_lower) $tracks(core_lower)
+    draw::channel [concat [risers $path_upper_pins metal2 $edge(path_upper)] \
+                       [risers $path_jumpers jumper 0] [risers $links jumper 0]] \
+        $spans(path_upper) $tracks(path_upper)
+    draw::channel [concat [risers $path_lower_pins metal2 $edge(path_lower)] $cap_risers \
+                       [risers $path_jumpers jumper 0]] \
+        $spans(path_lower) $tracks(path_lower)
+    draw_jumpers $core_jumpers $tracks(core_lower) $tracks(core_upper)
+    draw_jumpers $path_jumpers $tracks(path_lower) $tracks(path_upper)
+    draw_jumpers $links $tracks(core_lower) $tracks(path_upper)
+
+    # p-type rails, joined by metal2 straps beyond every band
+    lassign [span_of [concat $core_upper $core_lower $path_upper $path_lower]] px1 px2
+    set px1 [expr {$px1 - $row_margin - $strap_room}]
+    set px2 [expr {$px2 + $row_margin + $strap_room}]
+    foreach band {core_upper path_lower} {
+        draw_wells [set $band] $extent($band) $origin($band) $flip($band) $px1 $px2
+    }
+    set top    [expr {$origin(core_upper) - [dict get $extent(core_upper) rail_y]}]
+    set bottom [expr {$origin(path_lower) + [dict get $extent(path_lower) rail_y]}]
+    draw::frame 1 1 0 0
+    foreach x [list [expr {$px1 + $strap_room / 2}] [expr {$px2 - $strap_room / 2}]] {
+        draw::rect metal2 [expr {$x - $draw::wire / 2}] $bottom \
+            [expr {$x + $draw::wire / 2}] $top
+        draw::via via1 $x $bottom
+        draw::via via1 $x $top
     }
 
-    # p-type rail and n-wells
-    lassign [span_of $upper] px1 px2
-    set px1 [expr {$px1 - $row_margin}]
-    set px2 [expr {$px2 + $row_margin}]
-    set runs [runs $upper]
-    set taps [lmap run $runs {
-        if {[lindex $run 0] ne $supply} continue
-        lrange $run 1 2
-    }]
-    draw_rail $upper_extent $upper_origin -1 nsub $px1 $px2 $taps
-    lset runs 0 1 $px1
-    lset runs end 2 $px2
-    draw::frame 1 -1 0 $upper_origin
-    foreach run $runs {
-        lassign $run -> x1 x2
-        draw::rect nwell [expr {$x1 - $well_margin}] \
-            [expr {[dict get $upper_extent rail_bottom] - $well_margin}] \
-            [expr {$x2 + $well_margin}] [dict get $upper_extent high]
-    }
-
-    # guard ring and n-type rail
+    # guard ring and the shared n-type rail
     select top cell
     lassign [select bbox] bx1 by1 bx2 by2
     select clear
-    set by1 [expr {min($by1, [dict get $lower_extent rail_bottom])}]
     set outset [expr {$ring_margin + $ring_width}]
     set rx1 [expr {$bx1 - $outset}]
     set ry1 [expr {$by1 - $outset}]
@@ -823,42 +1072,43 @@ proc ringamp::main {} {
     set ry2 [expr {$by2 + $outset}]
     draw::frame 1 1 0 0
     draw::ring psub $rx1 $ry1 $rx2 $ry2 $ring_width
-    # Leave the 3.3 V rows to the ring's tap: a rail tap merged with their
+    # Leave the 3.3 V devices to the ring's tap: a rail tap merged with their
     # thick-oxide marker leaves notches narrower than hvi.2a, where Magic
     # widened the devices' own markers to the least width.
-    draw_rail $lower_extent 0 1 psub [expr {$rx1 + $ring_width / 2}] \
-        [expr {$rx2 - $ring_width / 2}] [list [span_of [in_row $lower thin]]]
+    draw_rail $extent(core_lower) 0 1 psub [expr {$rx1 + $ring_width / 2}] \
+        [expr {$rx2 - $ring_width / 2}] [rail_taps [list $core_lower $path_upper]]
 
-    # grounded plates up to the ring
-    set ring_y [expr {$ry2 - $ring_width / 2}]
+    # grounded plates down to the ring
+    set ring_y [expr {$ry1 + $ring_width / 2}]
     set half [expr {$draw::riser / 2}]
     foreach pin $grounded {
         lassign $pin -> x y
-        draw::rect metal4 [expr {$x - $half}] [expr {$cap_origin + $y}] \
-            [expr {$x + $half}] $ring_y
+        draw::rect metal4 [expr {$x - $half}] $ring_y \
+            [expr {$x + $half}] [expr {$cap_origin - $y}]
         draw::stack $x $ring_y
     }
 
     # labels and ports
+    set all_tracks [lmap band {core_upper core_lower path_upper path_lower} {set tracks($band)}]
+    set all_spans  [lmap band {core_upper core_lower path_upper path_lower} {set spans($band)}]
     set index 0
     foreach port [dict get $design ports] {
         incr index
         if {$port eq $supply} {
-            draw::frame 1 -1 0 $upper_origin
-            draw::pin $port metal1 $px1 [dict get $upper_extent rail_bottom] \
-                $px2 [dict get $upper_extent rail_top] $index power
+            draw::frame 1 -1 0 $origin(core_upper)
+            draw::pin $port metal1 $px1 [dict get $extent(core_upper) rail_bottom] \
+                $px2 [dict get $extent(core_upper) rail_top] $index power
         } elseif {$port eq $ground} {
             draw::frame 1 1 0 0
             draw::pin $port metal1 [expr {$rx1 + $ring_width}] \
-                [dict get $lower_extent rail_bottom] [expr {$rx2 - $ring_width}] \
-                [dict get $lower_extent rail_top] $index ground
+                [dict get $extent(core_lower) rail_bottom] [expr {$rx2 - $ring_width}] \
+                [dict get $extent(core_lower) rail_top] $index ground
         } else {
-            label_track $port [list $lower_tracks $upper_tracks] \
-                [list $lower_spans $upper_spans] $index
+            label_track $port $all_tracks $all_spans $index
         }
     }
     foreach net [dict get $design labels] {
-        label_track $net [list $lower_tracks $upper_tracks] [list $lower_spans $upper_spans] 0
+        label_track $net $all_tracks $all_spans 0
     }
 
     draw::finish $cell
