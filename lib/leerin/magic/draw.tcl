@@ -32,7 +32,7 @@ namespace eval draw {
     variable column_gap  90     ;# last contact to the gate column, 0.45 um
     variable bar         66     ;# gate bar height, 0.33 um
 
-    variable track_width 80     ;# metal3 track, 0.4 um
+    variable track_width 66     ;# metal3 track, 0.33 um, a via2 pad
     variable track_pitch 140    ;# 0.7 um
     variable track_first 100    ;# channel edge to the first track's centre
     variable track_end   60     ;# metal3 beyond the outermost via, 0.3 um
@@ -616,23 +616,25 @@ proc draw::overlaps {span others margin} {
     return 0
 }
 
-# Level order, the first nets before the rest and shorter before longer
+# Level order, nets in the first list by their place there, the rest after
+# them, shorter before longer
 proc draw::order_of {spans members first} {
     set starts [lmap span $spans {lindex $span 0}]
     set ends   [lmap span $spans {lindex $span 1}]
     set reach  [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]}]
-    set class  1
+    set rank   [llength $first]
     foreach net $members {
-        if {$net in $first} {
-            set class 0
+        set place [lsearch -exact $first $net]
+        if {$place >= 0} {
+            set rank [expr {min($rank, $place)}]
         }
     }
-    return [expr {$class * 100000000 + $reach}]
+    return [expr {$rank * 100000000 + $reach}]
 }
 
 # Put a group of nets on one level where their spans fit side by side, which
 # keeps mirrored nets on mirrored tracks.
-proc draw::levels {spans groups first} {
+proc draw::levels {spans groups first lonely} {
     variable track_space
     set listed [concat {*}$groups]
     foreach net [dict keys $spans] {
@@ -668,11 +670,14 @@ proc draw::levels {spans groups first} {
     foreach entry [lsort -integer -index 0 $entries] {
         set members [lindex $entry 1]
         for {set k 0} {1} {incr k} {
-            set used [expr {[dict exists $taken $k] ? [dict get $taken $k] : {}}]
             set free 1
             foreach net $members {
-                if {[overlaps [dict get $spans $net] $used $track_space]} {
-                    set free 0
+                set reach [expr {$net in $lonely ? 1 : 0}]
+                for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
+                    set used [expr {[dict exists $taken $j] ? [dict get $taken $j] : {}}]
+                    if {[overlaps [dict get $spans $net] $used $track_space]} {
+                        set free 0
+                    }
                 }
             }
             if {$free} {
@@ -680,7 +685,10 @@ proc draw::levels {spans groups first} {
             }
         }
         foreach net $members {
-            dict lappend taken $k [dict get $spans $net]
+            set reach [expr {$net in $lonely ? 1 : 0}]
+            for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
+                dict lappend taken $j [dict get $spans $net]
+            }
             dict set level $net $k
         }
     }

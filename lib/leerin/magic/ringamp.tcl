@@ -9,15 +9,15 @@ namespace eval ringamp {
     variable supply VDD
     variable ground VSS
 
-    # Core devices by name less the half, laid from the centre outwards,
-    # inputs split around the shared core devices
+    # Core devices by name less the half, laid from the centre outwards
     variable core {
         M1P M1N MCP MCN MDP MDN
         MF2 M2N M2P MZP MRN MRP
         M3P M3N MF3
     }
-    variable interleaved {M1P M1N}
-    variable hub         {}
+    variable interleaved {M1P M1N}              ;# split, laid A B B A at the centre
+    variable hub         {MT MCM1 MCM2 MF1}     ;# shared, centred under the core
+    variable apart       {B1}                   ;# no wire beside its own
 
     # A device in an n-well may take another body on an n-well island.
     variable models {
@@ -32,7 +32,7 @@ namespace eval ringamp {
 
     # distances, 5 nm units
     variable gap         100    ;# between device cores in a row
-    variable thick_gap   400    ;# from the 1.8 V row to a 3.3 V row
+    variable thick_gap   200    ;# from the 1.8 V row to a 3.3 V row
     variable rail_gap    80     ;# lowest device core to its rail
     variable rail_height 160
     variable tap_inset   30     ;# rail edge to its tap
@@ -472,15 +472,9 @@ proc ringamp::band_members {design band half} {
     return $found
 }
 
-# Split inputs laid A B B A around the shared core devices
+# Split inputs laid A B B A
 proc ringamp::centre_row {design band} {
     variable interleaved
-    variable hub
-    set shared {}
-    foreach device [lindex [in_order [band_members $design $band ""] $hub] 0] {
-        lappend shared [list [leaning $design $device] $device]
-    }
-    set shared [gather [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]]
 
     # Swap the inner half between the bands, which evens out the two A nets.
     set inner [expr {$band eq "pmos" ? "P" : "N"}]
@@ -494,7 +488,7 @@ proc ringamp::centre_row {design band} {
             set after [linsert $after 0 $b]
         }
     }
-    return [row_slots [concat $before $shared $after]]
+    return [row_slots [concat $before $after]]
 }
 
 # Core of a half outwards from the centre
@@ -513,14 +507,19 @@ proc ringamp::path_half {design band half} {
     return [half_row [gather $path] DUMMY_[string toupper $band]_PATH_$half]
 }
 
-# Shared devices off the core, by their lean to a half
+# Shared devices, those of the core in the middle by their lean to a half
 proc ringamp::path_centre {design band} {
     variable hub
-    set shared {}
-    foreach device [lindex [in_order [band_members $design $band ""] $hub] 1] {
-        lappend shared [list [leaning $design $device] $device]
+    lassign [in_order [band_members $design $band ""] $hub] middle others
+    set leaning {}
+    foreach device $middle {
+        lappend leaning [list [leaning $design $device] $device]
     }
-    return [row_slots [gather [lmap entry [lsort -integer -index 0 $shared] {lindex $entry 1}]]]
+    set middle [lmap entry [lsort -integer -index 0 $leaning] {lindex $entry 1}]
+    set others [gather $others]
+    set split  [expr {[llength $others] / 2}]
+    return [row_slots [concat [lrange $others 0 $split-1] [gather $middle] \
+                           [lrange $others $split end]]]
 }
 
 # Transistor band of a tier, halves mirrored about the centre
@@ -741,7 +740,7 @@ proc ringamp::jumper_x {a b taken floor} {
 }
 
 # Jumpers {net x} for nets in both channels
-proc ringamp::jumpers {upper lower groups taken} {
+proc ringamp::jumpers {upper lower groups taken lonely} {
     variable riser_pitch
     set above [lmap pin $upper {lindex $pin 0}]
     set listed [concat {*}$groups]
@@ -763,7 +762,7 @@ proc ringamp::jumpers {upper lower groups taken} {
             }
             set x [jumper_x [reach $upper $net] [reach $lower $net] $taken $riser_pitch]
             lappend placed [list $net $x] [list $partner [expr {-$x}]]
-            lappend taken $x [expr {-$x}]
+            lappend taken {*}[claimed [lrange $placed end-1 end] $lonely]
         } elseif {[llength $members] == 1} {
             set net [lindex $members 0]
             lassign [reach $upper $net] a1 a2
@@ -771,15 +770,30 @@ proc ringamp::jumpers {upper lower groups taken} {
             if {$a1 < 0 && $a2 > 0 && $b1 < 0 && $b2 > 0} {
                 set x [jumper_x [list $a1 $a2] [list $b1 $b2] $taken $riser_pitch]
                 lappend placed [list $net $x] [list $net [expr {-$x}]]
-                lappend taken $x [expr {-$x}]
+                lappend taken {*}[claimed [lrange $placed end-1 end] $lonely]
             } else {
                 set x [jumper_x [list $a1 $a2] [list $b1 $b2] $taken [expr {min($a1, $b1)}]]
                 lappend placed [list $net $x]
-                lappend taken $x
+                lappend taken {*}[claimed [lrange $placed end end] $lonely]
             }
         }
     }
     return $placed
+}
+
+# Riser places that jumpers {net x} take, beside a lonely net's too
+proc ringamp::claimed {jumpers lonely} {
+    variable riser_pitch
+    set xs {}
+    foreach jumper $jumpers {
+        lassign $jumper net x
+        if {$net in $lonely} {
+            lappend xs [expr {$x - $riser_pitch}] $x [expr {$x + $riser_pitch}]
+        } else {
+            lappend xs $x
+        }
+    }
+    return $xs
 }
 
 proc ringamp::risers {pins layer from} {
@@ -817,19 +831,27 @@ proc ringamp::label_track {net tracks spans index} {
     fail "net $net has no wire to label"
 }
 
-# Nets on the drains of core devices
-proc ringamp::core_drains {design} {
+# Drain and source nets of the core, more pins first, ties in design order
+# or reversed
+proc ringamp::core_nodes {design pins reverse} {
     variable core
+    variable hub
     variable supply
     variable ground
-    set nets {}
-    foreach device [lindex [in_order [dict get $design devices] $core] 0] {
-        set net [dict get $device d]
-        if {$net ni [list $supply $ground] && $net ni $nets} {
-            lappend nets $net
+    set entries {}
+    set seen    {}
+    foreach device [lindex [in_order [dict get $design devices] [concat $core $hub]] 0] {
+        foreach net [list [dict get $device d] [dict get $device s]] {
+            if {$net ni [list $supply $ground] && $net ni $seen} {
+                lappend seen $net
+                lappend entries [list $net [llength [lsearch -all -exact -index 0 $pins $net]]]
+            }
         }
     }
-    return $nets
+    if {$reverse} {
+        set entries [lreverse $entries]
+    }
+    return [lmap entry [lsort -integer -decreasing -index 1 $entries] {lindex $entry 0}]
 }
 
 # Thin runs of n-type bands, clear of their 3.3 V devices
@@ -929,6 +951,7 @@ proc ringamp::channel_depth {lower upper} {
 }
 
 proc ringamp::main {} {
+    variable apart
     variable supply
     variable ground
     variable cap_gap
@@ -954,6 +977,14 @@ proc ringamp::main {} {
     foreach band {core_upper core_lower path_upper path_lower} {
         set extent($band) [band_extent [set $band]]
     }
+    set flip(core_lower)  1
+    set flip(core_upper) -1
+    set flip(path_upper) -1
+    set flip(path_lower)  1
+    set rail(core_lower) $ground
+    set rail(core_upper) $supply
+    set rail(path_upper) $ground
+    set rail(path_lower) $supply
 
     # pins
     set core_upper_pins [band_pins $core_upper $supply]
@@ -970,25 +1001,26 @@ proc ringamp::main {} {
         }
     }
 
-    # risers between the tiers, then jumpers within each
-    set taken [lmap pin $cap_pins {lindex $pin 1}]
+    # risers between the tiers, then jumpers within each, clear of the
+    # metal4 that their channels meet
     set core_pins [concat $core_upper_pins $core_lower_pins]
     set path_pins [concat $path_upper_pins $path_lower_pins $cap_pins]
-    set links [jumpers $core_pins $path_pins $groups $taken]
-    lappend taken {*}[lmap link $links {lindex $link 1}]
-    set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] $groups $taken]
-    lappend taken {*}[lmap jumper $core_jumpers {lindex $jumper 1}]
+    set links [jumpers $core_pins $path_pins $groups {} $apart]
+    set taken [claimed $links $apart]
+    set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] \
+                          $groups $taken $apart]
+    lappend taken {*}[lmap pin $cap_pins {lindex $pin 1}]
     set path_jumpers [jumpers [concat $path_lower_pins $cap_pins] \
-                          [concat $path_upper_pins $links] $groups $taken]
+                          [concat $path_upper_pins $links] $groups $taken $apart]
 
-    # track levels, core drains nearest their devices
-    set quiet [core_drains $design]
+    # track levels, the core's nodes nearest their devices
     set spans(core_upper) [draw::spans [concat $core_upper_pins $core_jumpers]]
     set spans(core_lower) [draw::spans [concat $core_lower_pins $links $core_jumpers]]
     set spans(path_upper) [draw::spans [concat $path_upper_pins $links $path_jumpers]]
     set spans(path_lower) [draw::spans [concat $path_lower_pins $cap_pins $path_jumpers]]
     foreach band {core_upper core_lower path_upper path_lower} {
-        set levels($band) [draw::levels $spans($band) $groups $quiet]
+        set first [core_nodes $design [set ${band}_pins] [expr {$flip($band) < 0}]]
+        set levels($band) [draw::levels $spans($band) $groups $first $apart]
     }
 
     # heights, core tier up from its n-type rail, path tier down from it
@@ -1005,14 +1037,6 @@ proc ringamp::main {} {
     set origin(path_lower) [expr {$edge(path_lower) - [dict get $extent(path_lower) edge]}]
     set cap_origin [expr {$origin(path_lower) + [dict get $extent(path_lower) rail_bottom]
                           - $well_margin - $cap_gap}]
-    set flip(core_lower)  1
-    set flip(core_upper) -1
-    set flip(path_upper) -1
-    set flip(path_lower)  1
-    set rail(core_lower) $ground
-    set rail(core_upper) $supply
-    set rail(path_upper) $ground
-    set rail(path_lower) $supply
 
     # bands and capacitors
     foreach band {core_upper core_lower path_upper path_lower} {
