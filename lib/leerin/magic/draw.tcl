@@ -500,10 +500,15 @@ proc draw::mos_core {geometry} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Put the source at both ends of an even finger count, which leaves the
+# drain fewer contacts and none beside a neighbour or the gate column.
 proc draw::contact_nets {geometry drain source} {
+    set stripes [dict get $geometry stripes]
+    set outer [expr {[llength $stripes] % 2 ? $source : $drain}]
+    set inner [expr {[llength $stripes] % 2 ? $drain : $source}]
     set nets {}
-    foreach stripe [dict get $geometry stripes] {
-        lappend nets [expr {[llength $nets] % 2 ? $source : $drain}]
+    foreach stripe $stripes {
+        lappend nets [expr {[llength $nets] % 2 ? $inner : $outer}]
     }
     return $nets
 }
