@@ -278,7 +278,11 @@ proc ringamp::lay {slotsVar x gap} {
             incr x [spacing [lindex $laid end] $slot $gap]
         }
         lassign [dict get $slot core] x1 -> x2
-        dict set slot x [expr {$x - $x1}]
+        if {[dict get $slot turn] > 0} {
+            dict set slot x [expr {$x - $x1}]
+        } else {
+            dict set slot x [expr {$x + $x2}]
+        }
         set x [expr {$x - $x1 + $x2}]
         lappend laid $slot
     }
@@ -327,7 +331,7 @@ proc ringamp::make_mos {name model parameters role row nets well} {
         set core [draw::mos_core $geometry]
     }
     return [dict create name $name role $role row $row nets $nets well $well \
-                lift $lift geometry $geometry core $core]
+                lift $lift geometry $geometry core $core turn 1]
 }
 
 # N-well of a transistor, named by its body
@@ -363,7 +367,7 @@ proc ringamp::make_tap {net row} {
     variable tap_length
     set core [list 0 0 $tap_width $tap_length]
     return [dict create name TAP_$net role tap row $row nets [list $net] well $net \
-                lift 0 geometry [dict create bbox $core] core $core]
+                lift 0 geometry [dict create bbox $core] core $core turn 1]
 }
 
 # Devices of one island side by side, at the first one's place
@@ -408,7 +412,8 @@ proc ringamp::row_slots {devices} {
     return $slots
 }
 
-# Half row with its end dummy
+# Half row with its end dummy, gate columns turned to the centre to meet
+# the stage before
 proc ringamp::half_row {devices name} {
     if {[llength $devices] == 0} {
         return {}
@@ -416,7 +421,7 @@ proc ringamp::half_row {devices name} {
     set slots [row_slots $devices]
     set last [lindex $devices end]
     lappend slots [make_dummy $name $last [row_of $last]]
-    return $slots
+    return [lmap slot $slots {dict set slot turn -1}]
 }
 
 # Name without the half's suffix
@@ -560,13 +565,18 @@ proc ringamp::band_extent {slots} {
                 high $high edge [expr {$high + $edge_gap}]]
 }
 
+# Frame {sx ox} of a slot: global x = sx * x + ox
+proc ringamp::frame_of {slot} {
+    set side [dict get $slot side]
+    return [list [expr {$side * [dict get $slot turn]}] [expr {$side * [dict get $slot x]}]]
+}
+
 proc ringamp::span_of {slots} {
     set edges {}
     foreach slot $slots {
         lassign [dict get $slot core] a -> b
-        set mirror [dict get $slot side]
-        set x [dict get $slot x]
-        lappend edges [expr {$mirror * ($x + $a)}] [expr {$mirror * ($x + $b)}]
+        lassign [frame_of $slot] sx ox
+        lappend edges [expr {$sx * $a + $ox}] [expr {$sx * $b + $ox}]
     }
     set edges [lsort -integer $edges]
     return [list [lindex $edges 0] [lindex $edges end]]
@@ -587,16 +597,15 @@ proc ringamp::band_pins {slots rail} {
         if {$role eq "dummy"} {
             continue
         }
+        lassign [frame_of $slot] sx ox
         if {$role eq "tap"} {
             set net [lindex [dict get $slot nets] 0]
-            set x [expr {[dict get $slot x] + [draw::centre [dict get $slot core]]}]
-            lappend pins [list $net [expr {[dict get $slot side] * $x}]]
+            lappend pins [list $net [expr {$sx * [draw::centre [dict get $slot core]] + $ox}]]
             continue
         }
-        set geometry [draw::shifted [dict get $slot geometry] [dict get $slot x] 0]
-        foreach pin [draw::mos_pins $geometry [dict get $slot nets] $rail] {
+        foreach pin [draw::mos_pins [dict get $slot geometry] [dict get $slot nets] $rail] {
             lassign $pin net x
-            lappend pins [list $net [expr {[dict get $slot side] * $x}]]
+            lappend pins [list $net [expr {$sx * $x + $ox}]]
         }
     }
     return $pins
@@ -605,15 +614,14 @@ proc ringamp::band_pins {slots rail} {
 # Band placement and wiring
 proc ringamp::draw_band {slots extent rail origin flip} {
     foreach slot $slots {
-        draw::frame [dict get $slot side] $flip 0 $origin
-        set x [dict get $slot x]
+        lassign [frame_of $slot] sx ox
+        draw::frame $sx $flip $ox $origin
         if {[dict get $slot role] eq "tap"} {
-            lassign [dict get $slot core] x1 y1 x2 y2
-            draw::tap_riser [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 [dict get $extent edge]
+            draw::tap_riser {*}[dict get $slot core] [dict get $extent edge]
             continue
         }
-        draw::device_place [dict get $slot name] $x [dict get $slot lift]
-        set geometry [draw::shifted [dict get $slot geometry] $x 0]
+        draw::device_place [dict get $slot name] 0 [dict get $slot lift]
+        set geometry [dict get $slot geometry]
         if {[dict get $slot role] eq "dummy"} {
             draw::mos_tie $geometry [dict get $extent rail_y]
         } else {
@@ -663,7 +671,7 @@ proc ringamp::make_cap {device} {
                       [list w [dict get $device w] l [dict get $device l]]]
     set lift [expr {-[lindex [dict get $geometry bbox] 1]}]
     set geometry [draw::shifted $geometry 0 $lift]
-    return [dict create name $name lift $lift geometry $geometry well "" row caps \
+    return [dict create name $name lift $lift geometry $geometry well "" row caps turn 1 \
                 core [dict get $geometry bbox] nets [nets_of $device]]
 }
 
