@@ -383,6 +383,7 @@ proc draw::shifted {geometry x y} {
             diffusion {
                 dict set geometry $key [lmap edge $value {expr {$edge + $y}}]
             }
+            column_gap {}
             default {
                 dict set geometry $key [shift_rect $value $x $y]
             }
@@ -480,9 +481,14 @@ proc draw::device_place {name x y} {
 # Transistor wiring
 # ----------------------------------------------------------------------------
 
+# Gate column beyond the last contact, at the geometry's own gap if it has one
 proc draw::gate_column {geometry} {
     variable column_gap
-    return [expr {[centre [lindex [dict get $geometry stripes] end]] + $column_gap}]
+    set gap $column_gap
+    if {[dict exists $geometry column_gap]} {
+        set gap [dict get $geometry column_gap]
+    }
+    return [expr {[centre [lindex [dict get $geometry stripes] end]] + $gap}]
 }
 
 # Transistor with its gate wiring

@@ -19,6 +19,10 @@ namespace eval ringamp {
     variable hub         {MT MCM1 MCM2 MF1}     ;# shared, centred under the core
     variable apart       {B1}                   ;# no wire beside its own
 
+    # Clock and booster lines, and the common-mode nodes kept from them
+    variable loud  {EN ENB GATE* BOOST*}
+    variable quiet {B1 VB1REF CT* CB*}
+
     # A device in an n-well may take another body on an n-well island.
     variable models {
         sky130_fd_pr__pfet_01v8_lvt {band pmos  body VDD  nwell 1}
@@ -41,6 +45,7 @@ namespace eval ringamp {
     variable well_space  254    ;# n-wells at different potentials, 1.27 um
     variable tap_width   100    ;# island tap, 0.5 um
     variable tap_length  160    ;# 0.8 um
+    variable column_gap  180    ;# loud gate column to a quiet contact
     variable edge_gap    80     ;# highest device core to the channel edge
     variable channel_gap 200    ;# between the two channels' nearest tracks
     variable strap_room  200    ;# p-type rail beyond every band, for its strap
@@ -321,10 +326,13 @@ proc ringamp::arrange {centreVar rightVar leftVar gap} {
 }
 
 # Transistor on its diffusion bottom
-proc ringamp::make_mos {name model parameters role row nets well} {
+proc ringamp::make_mos {name model parameters role row nets well {gap ""}} {
     set geometry [draw::device_make $name $model $parameters]
     set lift [expr {-[lindex [dict get $geometry diffusion] 0]}]
     set geometry [draw::shifted $geometry 0 $lift]
+    if {$gap ne ""} {
+        dict set geometry column_gap $gap
+    }
     if {$role eq "dummy"} {
         set core [dict get $geometry bbox]
     } else {
@@ -343,12 +351,29 @@ proc ringamp::well_of {model body} {
     return ""
 }
 
+# Widen the gate column's gap where a loud gate passes a quiet source.
 proc ringamp::make_device {device row} {
+    variable loud
+    variable quiet
+    variable column_gap
     set model [dict get $device model]
     set parameters [list w [finger $device] l [dict get $device l] \
                         nf [dict get $device nf] guard 0 topc 1 botc 0]
+    set gap $draw::column_gap
+    if {[matches [dict get $device g] $loud] && [matches [dict get $device s] $quiet]} {
+        set gap $column_gap
+    }
     return [make_mos [dict get $device name] $model $parameters device $row \
-                [nets_of $device] [well_of $model [dict get $device b]]]
+                [nets_of $device] [well_of $model [dict get $device b]] $gap]
+}
+
+proc ringamp::matches {net patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $net]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Dummy finger twin of its neighbour's
