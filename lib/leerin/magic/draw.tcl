@@ -644,8 +644,9 @@ proc draw::order_of {spans members first} {
 }
 
 # Put a group of nets on one level where their spans fit side by side, which
-# keeps mirrored nets on mirrored tracks.
-proc draw::levels {spans groups first lonely} {
+# keeps mirrored nets on mirrored tracks. Leave the levels beside a lonely
+# net, or beside a net parted from it, clear over its span.
+proc draw::levels {spans groups first lonely parted} {
     variable track_space
     set listed [concat {*}$groups]
     foreach net [dict keys $spans] {
@@ -676,19 +677,15 @@ proc draw::levels {spans groups first lonely} {
             }
         }
     }
-    set taken [dict create]
+    set placed {}
     set level [dict create]
     foreach entry [lsort -integer -index 0 $entries] {
         set members [lindex $entry 1]
         for {set k 0} {1} {incr k} {
             set free 1
             foreach net $members {
-                set reach [expr {$net in $lonely ? 1 : 0}]
-                for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
-                    set used [expr {[dict exists $taken $j] ? [dict get $taken $j] : {}}]
-                    if {[overlaps [dict get $spans $net] $used $track_space]} {
-                        set free 0
-                    }
+                if {![fits $net [dict get $spans $net] $k $placed $lonely $parted]} {
+                    set free 0
                 }
             }
             if {$free} {
@@ -696,14 +693,28 @@ proc draw::levels {spans groups first lonely} {
             }
         }
         foreach net $members {
-            set reach [expr {$net in $lonely ? 1 : 0}]
-            for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
-                dict lappend taken $j [dict get $spans $net]
-            }
+            lappend placed [list $net $k [dict get $spans $net]]
             dict set level $net $k
         }
     }
     return $level
+}
+
+# Whether a net's span is free on a level, with no foe on the levels beside
+proc draw::fits {net span k placed lonely parted} {
+    variable track_space
+    foreach entry $placed {
+        lassign $entry other j used
+        if {$j == $k && [overlaps $span [list $used] $track_space]} {
+            return 0
+        }
+        if {abs($j - $k) == 1 && [overlaps $span [list $used] 0] &&
+            ($net in $lonely || $other in $lonely ||
+             [list $net $other] in $parted || [list $other $net] in $parted)} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc draw::level_count {level} {

@@ -18,6 +18,7 @@ namespace eval ringamp {
     variable interleaved {M1P M1N}              ;# split, laid A B B A at the centre
     variable hub         {MT MCM1 MCM2 MF1}     ;# shared, centred under the core
     variable apart       {B1}                   ;# no wire beside its own
+    variable across      {MRP MRN}              ;# no wires side by side across them
 
     # Clock and booster lines, and the common-mode nodes kept from them
     variable loud  {EN ENB GATE* BOOST*}
@@ -743,17 +744,18 @@ proc ringamp::reach {pins net} {
     return [list [lindex $xs 0] [lindex $xs end]]
 }
 
-proc ringamp::free_at {x taken} {
+proc ringamp::free_at {x taken {room 1}} {
     variable riser_pitch
     foreach other $taken {
-        if {abs($x - $other) < $riser_pitch} {
+        if {abs($x - $other) < $room * $riser_pitch} {
             return 0
         }
     }
     return 1
 }
 
-# Free riser place nearest two spans' middle
+# Free riser place nearest two spans' middle, with no riser beside it where
+# the spans' overlap leaves one
 proc ringamp::jumper_x {a b taken floor} {
     variable riser_pitch
     lassign $a a1 a2
@@ -761,11 +763,17 @@ proc ringamp::jumper_x {a b taken floor} {
     set low  [expr {max($a1, $b1)}]
     set high [expr {min($a2, $b2)}]
     set middle [expr {max(($low + $high) / 2, $floor) / $riser_pitch}]
-    for {set step 0} {$step < 1000} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {($middle + $sign * $step) * $riser_pitch}]
-            if {$x >= $floor && [free_at $x $taken] && [free_at [expr {-$x}] $taken]} {
-                return $x
+    foreach room {2 1} {
+        for {set step 0} {$step < 1000} {incr step} {
+            foreach sign {1 -1} {
+                set x [expr {($middle + $sign * $step) * $riser_pitch}]
+                if {$room > 1 && ($x < $low || $x > $high)} {
+                    continue
+                }
+                if {$x >= $floor && [free_at $x $taken $room] &&
+                    [free_at [expr {-$x}] $taken $room]} {
+                    return $x
+                }
             }
         }
     }
@@ -862,6 +870,16 @@ proc ringamp::label_track {net tracks spans index} {
         return
     }
     fail "net $net has no wire to label"
+}
+
+# Net pairs across each dead-zone resistor
+proc ringamp::parted {design} {
+    variable across
+    set pairs {}
+    foreach device [lindex [in_order [dict get $design devices] $across] 0] {
+        lappend pairs [list [dict get $device d] [dict get $device s]]
+    }
+    return $pairs
 }
 
 # Drain and source nets of the core, more pins first, ties in design order
@@ -1038,13 +1056,15 @@ proc ringamp::main {} {
     # metal4 that their channels meet
     set core_pins [concat $core_upper_pins $core_lower_pins]
     set path_pins [concat $path_upper_pins $path_lower_pins $cap_pins]
-    set links [jumpers $core_pins $path_pins $groups {} $apart]
-    set taken [claimed $links $apart]
+    set parted [parted $design]
+    set aloof  [concat $apart {*}$parted]
+    set links [jumpers $core_pins $path_pins $groups {} $aloof]
+    set taken [claimed $links $aloof]
     set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] \
-                          $groups $taken $apart]
+                          $groups $taken $aloof]
     lappend taken {*}[lmap pin $cap_pins {lindex $pin 1}]
     set path_jumpers [jumpers [concat $path_lower_pins $cap_pins] \
-                          [concat $path_upper_pins $links] $groups $taken $apart]
+                          [concat $path_upper_pins $links] $groups $taken $aloof]
 
     # track levels, the core's nodes nearest their devices
     set spans(core_upper) [draw::spans [concat $core_upper_pins $core_jumpers]]
@@ -1053,7 +1073,7 @@ proc ringamp::main {} {
     set spans(path_lower) [draw::spans [concat $path_lower_pins $cap_pins $path_jumpers]]
     foreach band {core_upper core_lower path_upper path_lower} {
         set first [core_nodes $design [set ${band}_pins] [expr {$flip($band) < 0}]]
-        set levels($band) [draw::levels $spans($band) $groups $first $apart]
+        set levels($band) [draw::levels $spans($band) $groups $first $apart $parted]
     }
 
     # heights, core tier up from its n-type rail, path tier down from it
