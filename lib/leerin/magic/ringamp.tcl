@@ -808,7 +808,10 @@ proc ringamp::jumpers {upper lower groups taken lonely} {
             set net [lindex $members 0]
             lassign [reach $upper $net] a1 a2
             lassign [reach $lower $net] b1 b2
-            if {$a1 < 0 && $a2 > 0 && $b1 < 0 && $b2 > 0} {
+            if {$a1 < 0 && $a2 > 0 && $b1 < 0 && $b2 > 0 && [free_at 0 $taken 2]} {
+                lappend placed [list $net 0]
+                lappend taken {*}[claimed [lrange $placed end end] $lonely]
+            } elseif {$a1 < 0 && $a2 > 0 && $b1 < 0 && $b2 > 0} {
                 set x [jumper_x [list $a1 $a2] [list $b1 $b2] $taken $riser_pitch]
                 lappend placed [list $net $x] [list $net [expr {-$x}]]
                 lappend taken {*}[claimed [lrange $placed end-1 end] $lonely]
