@@ -37,7 +37,7 @@ namespace eval ringamp {
 
     # distances, 5 nm units
     variable gap         100    ;# between device cores in a row
-    variable thick_gap   200    ;# from the 1.8 V row to a 3.3 V row
+    variable thick_gap   200    ;# between 1.8 V and 3.3 V devices
     variable rail_gap    80     ;# lowest device core to its rail
     variable rail_height 160
     variable tap_inset   30     ;# rail edge to its tap
@@ -46,7 +46,7 @@ namespace eval ringamp {
     variable well_space  254    ;# n-wells at different potentials, 1.27 um
     variable tap_width   100    ;# island tap, 0.5 um
     variable tap_length  160    ;# 0.8 um
-    variable column_gap  180    ;# loud gate column to a quiet contact
+    variable quiet_gap   180    ;# loud gate column to a quiet contact
     variable edge_gap    80     ;# highest device core to the channel edge
     variable channel_gap 200    ;# between the two channels' nearest tracks
     variable strap_room  200    ;# p-type rail beyond every band, for its strap
@@ -356,13 +356,13 @@ proc ringamp::well_of {model body} {
 proc ringamp::make_device {device row} {
     variable loud
     variable quiet
-    variable column_gap
+    variable quiet_gap
     set model [dict get $device model]
     set parameters [list w [finger $device] l [dict get $device l] \
                         nf [dict get $device nf] guard 0 topc 1 botc 0]
     set gap $draw::column_gap
     if {[matches [dict get $device g] $loud] && [matches [dict get $device s] $quiet]} {
-        set gap $column_gap
+        set gap $quiet_gap
     }
     return [make_mos [dict get $device name] $model $parameters device $row \
                 [nets_of $device] [well_of $model [dict get $device b]] $gap]
@@ -606,13 +606,6 @@ proc ringamp::span_of {slots} {
     }
     set edges [lsort -integer $edges]
     return [list [lindex $edges 0] [lindex $edges end]]
-}
-
-proc ringamp::in_row {slots row} {
-    return [lmap slot $slots {
-        if {[dict get $slot row] ne $row} continue
-        set slot
-    }]
 }
 
 # Channel pins {net x} of a band
@@ -911,7 +904,6 @@ proc ringamp::core_nodes {design pins reverse} {
 # Thin runs of n-type bands, clear of their 3.3 V devices
 proc ringamp::rail_taps {bands} {
     variable thick_gap
-    variable tap_inset
     set thin  {}
     set thick {}
     foreach slots $bands {
