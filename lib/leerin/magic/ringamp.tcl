@@ -538,19 +538,20 @@ proc ringamp::path_half {design band half} {
     return [half_row [gather $path] DUMMY_[string toupper $band]_PATH_$half]
 }
 
-# Shared devices, those of the core in the middle by their lean to a half
+# Shared devices: those of the core leaning to a half at its end, the
+# others of the core in the middle, the rest between them
 proc ringamp::path_centre {design band} {
     variable hub
     lassign [in_order [band_members $design $band ""] $hub] middle others
-    set leaning {}
+    set ends [dict create -1 {} 0 {} 1 {}]
     foreach device $middle {
-        lappend leaning [list [leaning $design $device] $device]
+        dict lappend ends [expr {max(-1, min(1, [leaning $design $device]))}] $device
     }
-    set middle [lmap entry [lsort -integer -index 0 $leaning] {lindex $entry 1}]
     set others [gather $others]
     set split  [expr {[llength $others] / 2}]
-    return [row_slots [concat [lrange $others 0 $split-1] [gather $middle] \
-                           [lrange $others $split end]]]
+    return [row_slots [concat [dict get $ends -1] [lrange $others 0 $split-1] \
+                           [gather [dict get $ends 0]] [lrange $others $split end] \
+                           [dict get $ends 1]]]
 }
 
 # Transistor band of a tier, halves mirrored about the centre
