@@ -570,7 +570,22 @@ proc ringamp::make_band {design band tier} {
         fail "the $tier tier's $band band has no transistor"
     }
     arrange centre right left $gap
-    return [concat $centre $right $left]
+    return [to_channel [concat $centre $right $left]]
+}
+
+# Lift the transistors to the channel side of the band, which leaves the
+# long wires to the rail and keeps the signal wires short.
+proc ringamp::to_channel {slots} {
+    set high [tcl::mathfunc::max {*}[lmap slot $slots {lindex [dict get $slot core] 3}]]
+    return [lmap slot $slots {
+        if {[dict get $slot role] ne "tap"} {
+            set rise [expr {$high - [lindex [dict get $slot core] 3]}]
+            dict set slot geometry [draw::shifted [dict get $slot geometry] 0 $rise]
+            dict set slot core [draw::shift_rect [dict get $slot core] 0 $rise]
+            dict set slot lift [expr {[dict get $slot lift] + $rise}]
+        }
+        set slot
+    }]
 }
 
 # Rail and channel edge of a band
