@@ -47,7 +47,6 @@ namespace eval ringamp {
     variable tap_width   100    ;# island tap, 0.5 um
     variable tap_length  160    ;# 0.8 um
     variable quiet_gap   180    ;# loud gate column to a quiet contact
-    variable edge_gap    80     ;# highest device core to the channel edge
     variable channel_gap 200    ;# between the two channels' nearest tracks
     variable strap_room  200    ;# p-type rail beyond every band, for its strap
     variable cap_gap     400    ;# between capacitors, and above the n-well
@@ -592,7 +591,6 @@ proc ringamp::to_channel {slots} {
 proc ringamp::band_extent {slots} {
     variable rail_gap
     variable rail_height
-    variable edge_gap
     set low  0
     set high 0
     foreach slot $slots {
@@ -604,7 +602,7 @@ proc ringamp::band_extent {slots} {
     return [dict create rail_top $rail_top \
                 rail_bottom [expr {$rail_top - $rail_height}] \
                 rail_y [expr {$rail_top - $rail_height / 2}] \
-                high $high edge [expr {$high + $edge_gap}]]
+                high $high edge $high]
 }
 
 # Frame {sx ox} of a slot: global x = sx * x + ox
