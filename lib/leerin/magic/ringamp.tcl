@@ -47,7 +47,7 @@ namespace eval ringamp {
     variable tap_width   100    ;# island tap, 0.5 um
     variable tap_length  160    ;# 0.8 um
     variable quiet_gap   180    ;# loud gate column to a quiet contact
-    variable channel_gap 200    ;# between the two channels' nearest tracks
+    variable channel_gap 140    ;# between the two channels' nearest tracks
     variable strap_room  200    ;# p-type rail beyond every band, for its strap
     variable cap_gap     400    ;# between capacitors, and above the n-well
     variable riser_pitch 160    ;# metal4 risers and jumpers
@@ -882,12 +882,23 @@ proc ringamp::label_track {net tracks spans index} {
     fail "net $net has no wire to label"
 }
 
-# Net pairs across each dead-zone resistor
+# Net pairs across each dead-zone resistor, and each quiet net with each
+# loud one
 proc ringamp::parted {design} {
     variable across
+    variable quiet
+    variable loud
     set pairs {}
     foreach device [lindex [in_order [dict get $design devices] $across] 0] {
         lappend pairs [list [dict get $device d] [dict get $device s]]
+    }
+    set nets [lsort -unique [concat {*}[lmap device [dict get $design devices] {nets_of $device}]]]
+    foreach one $nets {
+        foreach other $nets {
+            if {[matches $one $quiet] && [matches $other $loud]} {
+                lappend pairs [list $one $other]
+            }
+        }
     }
     return $pairs
 }
@@ -1012,6 +1023,7 @@ proc ringamp::channel_depth {lower upper} {
 
 proc ringamp::main {} {
     variable apart
+    variable loud
     variable supply
     variable ground
     variable cap_gap
@@ -1061,12 +1073,16 @@ proc ringamp::main {} {
         }
     }
 
-    # risers between the tiers, then jumpers within each, clear of the
-    # metal4 that their channels meet
+    # Place the risers between the tiers, then the jumpers within each, clear
+    # of the metal4 that their channels meet. Keep a free place beside those
+    # of nets parted from others.
+    set parted [parted $design]
+    set aloof  [lmap net [lsort -unique [concat $apart {*}$parted]] {
+        if {[matches $net $loud]} continue
+        set net
+    }]
     set core_pins [concat $core_upper_pins $core_lower_pins]
     set path_pins [concat $path_upper_pins $path_lower_pins $cap_pins]
-    set parted [parted $design]
-    set aloof  [concat $apart {*}$parted]
     set links [jumpers $core_pins $path_pins $groups {} $aloof]
     set taken [claimed $links $aloof]
     set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] \
