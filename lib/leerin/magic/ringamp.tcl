@@ -12,7 +12,7 @@ namespace eval ringamp {
     # Core devices by name less the half, laid from the centre outwards
     variable core {
         M1P M1N MCP MCN MDP MDN
-        MF2 M2N M2P MZP MRN MRP
+        M2P M2N MF2 MRP MRN MZP
         M3P M3N MF3
     }
     variable interleaved {M1P M1N}              ;# split, laid A B B A at the centre
@@ -598,10 +598,13 @@ proc ringamp::band_extent {slots} {
         set low  [expr {min($low, $y1)}]
         set high [expr {max($high, $y2)}]
     }
+    # Set the rail's vias at its edge on the band's side, clear of those of
+    # the band across a shared rail.
     set rail_top [expr {$low - $rail_gap}]
+    set pad      [lindex [dict get $draw::vias via1 lower] 2]
     return [dict create rail_top $rail_top \
                 rail_bottom [expr {$rail_top - $rail_height}] \
-                rail_y [expr {$rail_top - $rail_height / 2}] \
+                rail_y [expr {$rail_top - $pad / 2}] \
                 high $high edge $high]
 }
 
