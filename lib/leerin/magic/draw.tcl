@@ -627,8 +627,8 @@ proc draw::overlaps {span others margin} {
     return 0
 }
 
-# Level order, nets in the first list by their place there, the rest after
-# them, shorter before longer
+# Level order {rank reach}: nets in the first list by their place there, the
+# rest after them, shorter before longer
 proc draw::order_of {spans members first} {
     set starts [lmap span $spans {lindex $span 0}]
     set ends   [lmap span $spans {lindex $span 1}]
@@ -640,7 +640,7 @@ proc draw::order_of {spans members first} {
             set rank [expr {min($rank, $place)}]
         }
     }
-    return [expr {$rank * 100000000 + $reach}]
+    return [list $rank $reach]
 }
 
 # Put a group of nets on one level where their spans fit side by side, which
@@ -669,18 +669,18 @@ proc draw::levels {spans groups first lonely parted} {
             lappend seen [dict get $spans $net]
         }
         if {$apart && [llength $members] > 0} {
-            lappend entries [list [order_of $seen $members $first] $members]
+            lappend entries [list {*}[order_of $seen $members $first] $members]
         } else {
             foreach net $members {
-                lappend entries [list [order_of [list [dict get $spans $net]] [list $net] $first] \
-                                     [list $net]]
+                lappend entries [list {*}[order_of [list [dict get $spans $net]] [list $net] \
+                                              $first] [list $net]]
             }
         }
     }
     set placed {}
     set level [dict create]
-    foreach entry [lsort -integer -index 0 $entries] {
-        set members [lindex $entry 1]
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $entries]] {
+        set members [lindex $entry 2]
         for {set k 0} {1} {incr k} {
             set free 1
             foreach net $members {

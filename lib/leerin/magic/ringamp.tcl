@@ -573,7 +573,9 @@ proc ringamp::make_band {design band tier} {
 }
 
 # Lift the transistors to the channel side of the band, which leaves the
-# long wires to the rail and keeps the signal wires short.
+# long wires to the rail and keeps the signal wires short. Leave the island
+# taps low: their n-well ends at the highest core, short of a lifted tap's
+# enclosure.
 proc ringamp::to_channel {slots} {
     set high [tcl::mathfunc::max {*}[lmap slot $slots {lindex [dict get $slot core] 3}]]
     return [lmap slot $slots {
