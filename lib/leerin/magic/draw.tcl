@@ -35,8 +35,8 @@ namespace eval draw {
     variable track_width 66     ;# metal3 track, 0.33 um, a via2 pad
     variable track_pitch 140    ;# 0.7 um
     variable track_first 40     ;# channel edge to the first track's centre
-    variable track_end   60     ;# metal3 beyond the outermost via, 0.3 um
-    variable track_least 200    ;# shortest track, 1 um
+    variable track_end   40     ;# metal3 beyond the outermost via, 0.2 um
+    variable track_least 150    ;# shortest track, 0.75 um
     variable track_space 80     ;# end to end on one level, 0.4 um
     variable riser       80     ;# metal4 riser, 0.4 um
 }
