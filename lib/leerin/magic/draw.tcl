@@ -32,11 +32,11 @@ namespace eval draw {
     variable column_gap  90     ;# last contact to the gate column, 0.45 um
     variable bar         66     ;# gate bar height, 0.33 um
 
-    variable track_width 80     ;# metal3 track, 0.4 um
+    variable track_width 66     ;# metal3 track, 0.33 um, a via2 pad
     variable track_pitch 140    ;# 0.7 um
-    variable track_first 100    ;# channel edge to the first track's centre
-    variable track_end   60     ;# metal3 beyond the outermost via, 0.3 um
-    variable track_least 200    ;# shortest track, 1 um
+    variable track_first 40     ;# channel edge to the first track's centre
+    variable track_end   40     ;# metal3 beyond the outermost via, 0.2 um
+    variable track_least 150    ;# shortest track, 0.75 um
     variable track_space 80     ;# end to end on one level, 0.4 um
     variable riser       80     ;# metal4 riser, 0.4 um
 }
@@ -383,6 +383,7 @@ proc draw::shifted {geometry x y} {
             diffusion {
                 dict set geometry $key [lmap edge $value {expr {$edge + $y}}]
             }
+            column_gap {}
             default {
                 dict set geometry $key [shift_rect $value $x $y]
             }
@@ -480,9 +481,14 @@ proc draw::device_place {name x y} {
 # Transistor wiring
 # ----------------------------------------------------------------------------
 
+# Gate column beyond the last contact, at the geometry's own gap if it has one
 proc draw::gate_column {geometry} {
     variable column_gap
-    return [expr {[centre [lindex [dict get $geometry stripes] end]] + $column_gap}]
+    set gap $column_gap
+    if {[dict exists $geometry column_gap]} {
+        set gap [dict get $geometry column_gap]
+    }
+    return [expr {[centre [lindex [dict get $geometry stripes] end]] + $gap}]
 }
 
 # Transistor with its gate wiring
@@ -500,10 +506,15 @@ proc draw::mos_core {geometry} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Put the source at both ends of an even finger count, which leaves the
+# drain fewer contacts and none beside a neighbour or the gate column.
 proc draw::contact_nets {geometry drain source} {
+    set stripes [dict get $geometry stripes]
+    set outer [expr {[llength $stripes] % 2 ? $source : $drain}]
+    set inner [expr {[llength $stripes] % 2 ? $drain : $source}]
     set nets {}
-    foreach stripe [dict get $geometry stripes] {
-        lappend nets [expr {[llength $nets] % 2 ? $source : $drain}]
+    foreach stripe $stripes {
+        lappend nets [expr {[llength $nets] % 2 ? $inner : $outer}]
     }
     return $nets
 }
@@ -527,6 +538,7 @@ proc draw::mos_pins {geometry nets rail} {
 proc draw::mos_wire {geometry nets rail rail_y top} {
     variable wire
     variable bar
+    variable vias
     lassign $nets drain gate source
     set half [expr {$wire / 2}]
     set gx   [gate_column $geometry]
@@ -553,16 +565,19 @@ proc draw::mos_wire {geometry nets rail rail_y top} {
     via via1 $gx $gate_y
     rect metal2 [expr {$gx - $half}] $gate_y [expr {$gx + $half}] $top
 
-    # drain and source contacts
+    # Take each contact up at the end its wire leaves by, which keeps the
+    # metal2 of neighbouring contacts from running side by side along W.
+    set pad [lindex [dict get $vias via1 lower] 2]
     foreach stripe [dict get $geometry stripes] net [contact_nets $geometry $drain $source] {
         lassign $stripe -> sy1 -> sy2
         set x [centre $stripe]
-        via_strip via1 $x $sy1 $sy2
         if {$net eq $rail} {
-            rect metal2 [expr {$x - $half}] $rail_y [expr {$x + $half}] $sy2
+            via_strip via1 $x $sy1 [expr {$sy1 + $pad}]
+            rect metal2 [expr {$x - $half}] $rail_y [expr {$x + $half}] [expr {$sy1 + $pad}]
             via via1 $x $rail_y
         } else {
-            rect metal2 [expr {$x - $half}] $sy1 [expr {$x + $half}] $top
+            via_strip via1 $x [expr {$sy2 - $pad}] $sy2
+            rect metal2 [expr {$x - $half}] [expr {$sy2 - $pad}] [expr {$x + $half}] $top
         }
     }
 }
@@ -612,9 +627,26 @@ proc draw::overlaps {span others margin} {
     return 0
 }
 
+# Level order {rank reach}: nets in the first list by their place there, the
+# rest after them, shorter before longer
+proc draw::order_of {spans members first} {
+    set starts [lmap span $spans {lindex $span 0}]
+    set ends   [lmap span $spans {lindex $span 1}]
+    set reach  [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$starts]}]
+    set rank   [llength $first]
+    foreach net $members {
+        set place [lsearch -exact $first $net]
+        if {$place >= 0} {
+            set rank [expr {min($rank, $place)}]
+        }
+    }
+    return [list $rank $reach]
+}
+
 # Put a group of nets on one level where their spans fit side by side, which
-# keeps mirrored nets on mirrored tracks.
-proc draw::levels {spans groups} {
+# keeps mirrored nets on mirrored tracks. Leave the levels beside a lonely
+# net, or beside a net parted from it, clear over its span.
+proc draw::levels {spans groups first lonely parted} {
     variable track_space
     set listed [concat {*}$groups]
     foreach net [dict keys $spans] {
@@ -637,23 +669,22 @@ proc draw::levels {spans groups} {
             lappend seen [dict get $spans $net]
         }
         if {$apart && [llength $members] > 0} {
-            set left [lindex [lsort -integer -index 0 $seen] 0 0]
-            lappend entries [list $left $members]
+            lappend entries [list {*}[order_of $seen $members $first] $members]
         } else {
             foreach net $members {
-                lappend entries [list [lindex [dict get $spans $net] 0] [list $net]]
+                lappend entries [list {*}[order_of [list [dict get $spans $net]] [list $net] \
+                                              $first] [list $net]]
             }
         }
     }
-    set taken [dict create]
+    set placed {}
     set level [dict create]
-    foreach entry [lsort -integer -index 0 $entries] {
-        set members [lindex $entry 1]
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $entries]] {
+        set members [lindex $entry 2]
         for {set k 0} {1} {incr k} {
-            set used [expr {[dict exists $taken $k] ? [dict get $taken $k] : {}}]
             set free 1
             foreach net $members {
-                if {[overlaps [dict get $spans $net] $used $track_space]} {
+                if {![fits $net [dict get $spans $net] $k $placed $lonely $parted]} {
                     set free 0
                 }
             }
@@ -662,11 +693,28 @@ proc draw::levels {spans groups} {
             }
         }
         foreach net $members {
-            dict lappend taken $k [dict get $spans $net]
+            lappend placed [list $net $k [dict get $spans $net]]
             dict set level $net $k
         }
     }
     return $level
+}
+
+# Whether a net's span is free on a level, with no foe on the levels beside
+proc draw::fits {net span k placed lonely parted} {
+    variable track_space
+    foreach entry $placed {
+        lassign $entry other j used
+        if {$j == $k && [overlaps $span [list $used] $track_space]} {
+            return 0
+        }
+        if {abs($j - $k) == 1 && [overlaps $span [list $used] 0] &&
+            ($net in $lonely || $other in $lonely ||
+             [list $net $other] in $parted || [list $other $net] in $parted)} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc draw::level_count {level} {
