@@ -37,13 +37,14 @@ test wiring-1 {each node's extracted wiring within 30 % of the sizing's model} -
 
 # Model 10 fF: 12.9 and 7.1 fF pass, 13.1 and 6.9 fF miss, on either side.
 test wiring-2 {a node just past 30 % on either side misses} -body {
-    set model {a 10e-15 stage2 10e-15 output 10e-15}
-    set extracted {AP 12.9e-15 AN 13.1e-15 BPP 7.1e-15 BNP 6.9e-15 BPN 10e-15 BNN 10e-15 OUTP 10e-15 OUTN 10e-15}
+    set model {a 10e-15 stage2 10e-15 output 10e-15 gate 10e-15 boost 10e-15}
+    set extracted {AP 12.9e-15 AN 13.1e-15 BPP 7.1e-15 BNP 6.9e-15 BPN 10e-15 BNN 10e-15 OUTP 10e-15 OUTN 10e-15
+                   GATEAP 10e-15 GATEAN 10e-15 GATESP 10e-15 GATESN 10e-15 BOOSTAP 10e-15 BOOSTAN 10e-15 BOOSTSP 10e-15 BOOSTSN 10e-15}
     leerin::layout::wiring_misses $extracted $model 0.3
 } -result {{AN 13.1 fF against 10.0 fF} {BNP 6.9 fF against 10.0 fF}}
 
 test wiring-3 {an extraction without a node fails} -body {
-    leerin::layout::wiring_misses {AP 1e-15} {a 1e-15 stage2 1e-15 output 1e-15} 0.3
+    leerin::layout::wiring_misses {AP 1e-15} {a 1e-15 stage2 1e-15 output 1e-15 gate 1e-15 boost 1e-15} 0.3
 } -returnCodes error -result {the extraction has no node AN}
 
 test layout-2 {a device without its width fails and keeps the earlier views} -setup {

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# settling.tcl  Wake-bench settling of the sized ringamp and its variants
+# settling.tcl  Extracted wake-bench settling of sizing variants
 # ============================================================================
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -9,83 +9,107 @@ package require leerin
 
 namespace eval study {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot sf fs}
-    variable design
-}
+    variable figures {last_step_mv hold_error_mv settle_err_mv}
 
-# ----------------------------------------------------------------------------
-# Variants of the sized schematic
-# ----------------------------------------------------------------------------
-
-# Edits that scale the widths of devices of both halves, fingers kept.
-proc study::scaled {factor names} {
-    variable design
-    set edits {}
-    foreach device [dict get $design devices] {
-        set base [regsub {_[PN]$} [dict get $device name] ""]
-        if {$base ni $names} {
-            continue
-        }
-        set width [format %.2f [expr {[dict get $device w] * $factor * 1e6}]]
-        lappend edits "(?n)^(X[dict get $device name] .* W=)\\S+" "\\1$width"
+    # Each variant changes the sized design's choices, and nothing else.
+    variable variants {
+        sized          {}
+        first_stages   {diode_ratio 3.0 l_diode_n 0.3e-6 l_diode_p 0.5e-6
+                        stage2_fanout 4.0 w_resistor_p 1.0e-6 vbp 0.4}
+        stage2_small   {stage2_fanout 4.0}
+        stage2_large   {stage2_fanout 8.0}
+        resistor_small {w_resistor_p 0.8e-6}
+        cm_gate_small  {cm_share 0.25}
+        feedback_small {feedback_share 0.15}
     }
-    return $edits
-}
-
-# Amplify level of VBN, the native branch's gate, as one new source line.
-proc study::native_gate {bench level} {
-    set text [leerin::spice::join_lines [leerin::netlist::read_file $bench]]
-    if {![regexp -line {^V4 vbn 0 pwl\(.*\)$} $text line]} {
-        return -code error "the wake bench has no VBN source"
-    }
-    regsub -all {(?:^| )1\.2(?= |\))} $line " $level" line
-    return [list {(?n)^V4 vbn 0 pwl\(.*\)$} [string map {\\ \\\\ & \\&} $line]]
-}
-
-proc study::variants {bench} {
-    return [list \
-        sized       {} \
-        stage2_x2   [scaled 2.0 {M2P M2N MRP MTRIPP MTRIPN}] \
-        output_x2   [scaled 2.0 {M3P M3N MF3 M2P M2N MRP MTRIPP MTRIPN}] \
-        native_0v5  [native_gate $bench 0.5] \
-        lvt_branch  [list {(?n)^(XMRN_[PN] .*) sky130_fd_pr__nfet_03v3_nvt L=\S+} {\1 sky130_fd_pr__nfet_01v8_lvt L=0.5}]]
 }
 
 # ----------------------------------------------------------------------------
-# Runs
+# One variant
 # ----------------------------------------------------------------------------
 
-proc study::main {folder out} {
-    variable corners
-    variable design
-    set design [leerin::design::load $folder ringamp study]
-    set bench  [file join $folder netlist bench ringamp_wake.spice]
-    set rows {}
-    foreach {name edits} [variants $bench] {
-        foreach corner $corners {
-            set log [leerin::spice::run $bench $corner [file join $out $name $corner] $edits]
-            set figures [leerin::spice::figures $log]
-            foreach key {last_step_mv settle_err_mv hold_error_mv} {
-                if {![dict exists $figures $key]} {
-                    return -code error "$name at $corner printed no $key"
-                }
+# Size and draw with the variant's choices, in a folder of its own.
+proc study::build {name changes out} {
+    set saved $leerin::ringamp::choices
+    set leerin::ringamp::choices [dict merge $saved $changes]
+    set folder [file join $out $name ra1]
+    file delete -force $folder
+    set code [catch {
+        foreach command [list [list size ringamp -stage mdac1p5 -out $folder] [list layout $folder]] {
+            if {[leerin::cli::main $command] != 0} {
+                error "leerin [lindex $command 0] failed"
             }
-            lappend rows [list $name $corner {*}[lmap key {last_step_mv settle_err_mv hold_error_mv} {
-                format %.3f [dict get $figures $key]
-            }]]
-            puts stderr "$name $corner [lrange [lindex $rows end] 2 end]"
         }
+    } message]
+    set leerin::ringamp::choices $saved
+    if {$code} {
+        return -code error "$name: $message"
     }
+    return $folder
+}
 
-    # table
-    puts "| Variant | Corner | last_step_mv | settle_err_mv | hold_error_mv |"
-    puts "|---|---|---:|---:|---:|"
+# Signoff's configuration, pointed at the variant's folder.
+proc study::configuration {folder out name} {
+    global root
+    set text [leerin::netlist::read_file [file join $root signoff mdac1p5.toml]]
+    set text [string map [list build/ra1/ [file normalize $folder]/] $text]
+    regsub {include = "signoff/} $text "include = \"[file join $root signoff]/" text
+    set path [file join $out $name mdac1p5.toml]
+    leerin::design::put $path $text
+    return $path
+}
+
+# The wake bench on the extracted netlist at every corner, side by side.
+proc study::measure {config out name} {
+    variable corners
+    variable figures
+    set jobs {}
+    foreach corner $corners {
+        set log [file join $out $name $corner.txt]
+        lappend jobs [open "|signoff sim $config ringamp_wake --corner $corner --out [file join $out $name sim.$corner] > $log 2>@1" r]
+    }
+    foreach job $jobs {
+        catch {close $job}
+    }
+    set rows {}
+    foreach corner $corners {
+        set text [leerin::netlist::read_file [file join $out $name $corner.txt]]
+        set row [list $name $corner]
+        foreach figure $figures {
+            if {![regexp "$figure=(\[-+0-9.eE\]+)" $text -> value]} {
+                return -code error "$name at $corner printed no $figure"
+            }
+            lappend row [format %.3f $value]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+proc study::main {out} {
+    variable variants
+    variable figures
+    set rows {}
+    foreach {name changes} $variants {
+        set folder [build $name $changes $out]
+        set config [configuration $folder $out $name]
+        lappend rows {*}[measure $config $out $name]
+        puts stderr "$name done"
+    }
+    puts "| Variant | Corner | [join $figures { | }] |"
+    puts "|---|---|[string repeat ---:| [llength $figures]]"
     foreach row $rows {
         puts "| [join $row { | }] |"
     }
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: settling.tcl DESIGN_FOLDER RUN_FOLDER"
+if {[llength $argv] != 1} {
+    puts stderr "usage: settling.tcl RUN_FOLDER"
     exit 2
 }
-study::main {*}$argv
+cd $root
+study::main [file normalize [lindex $argv 0]]

@@ -47,9 +47,11 @@ namespace eval leerin::ringamp {
     # Wiring per node, fitted to the compact layout's C-only extraction
     # ------------------------------------------------------------------------
     variable wiring {
-        a       12e-15
-        stage2  5e-15
-        output  10e-15
+        a       17.7e-15
+        stage2  4.8e-15
+        output  14.4e-15
+        gate    8.0e-15
+        boost   12.4e-15
     }
 
     # ------------------------------------------------------------------------
@@ -77,8 +79,6 @@ namespace eval leerin::ringamp {
         gate_share      0.6667
         boost_parasite  9e-15
         gate_parasite   5.8e-15
-        boost_wiring    15e-15
-        gate_wiring     11e-15
         boost_target    1.6
         replica_scale   0.25
         replica_footer  0.75
@@ -561,8 +561,8 @@ proc leerin::ringamp::size {options} {
     set onegate [expr {$cox * $wm * $lsn}]
     set line    [expr {2.0 * $onegate + [dict get $choices gate_parasite]}]
     set parasite [dict get $choices boost_parasite]
-    set wired_line [expr {$line + [dict get $choices gate_wiring]}]
-    set wired_parasite [expr {$parasite + [dict get $choices boost_wiring]}]
+    set wired_line [expr {$line + [dict get $wiring gate]}]
+    set wired_parasite [expr {$parasite + [dict get $wiring boost]}]
     set sideboost [mim_side [boost_capacitor $vdd [dict get $choices boost_target] $wired_parasite $wired_line]]
     set cboost  [mim_value $sideboost]
     set gate_line [boost_level $vdd $cboost $wired_parasite $wired_line]
@@ -763,5 +763,5 @@ proc leerin::ringamp::ports {} {
 
 # Inner nets labelled in the top cell, for signoff and the wiring check.
 proc leerin::ringamp::labels {} {
-    return {B1 VB1REF AP AN BPP BNP BPN BNN}
+    return {B1 VB1REF AP AN BPP BNP BPN BNN GATEAP GATEAN GATESP GATESN BOOSTAP BOOSTAN BOOSTSP BOOSTSN}
 }

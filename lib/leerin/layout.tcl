@@ -59,6 +59,8 @@ proc leerin::layout::wiring_nodes {} {
         a      {AP AN}
         stage2 {BPP BNP BPN BNN}
         output {OUTP OUTN}
+        gate   {GATEAP GATEAN GATESP GATESN}
+        boost  {BOOSTAP BOOSTAN BOOSTSP BOOSTSN}
     }
 }
 

@@ -116,3 +116,36 @@ A residue run of 72 conversions would thus spend about 12 CPU minutes in the
 ringamp alone, six times the 120 s that the architecture's budget table
 allows for a whole residue run. Simulation Budget, section 2, carries this
 into the count of a sign-off run.
+
+## 5. Compact layout
+
+The settling repair redrew the ringamp in two tiers. The core tier holds an
+nmos band, a routing channel and a pmos band. The input devices sit at the
+centre, each split into two equal parts laid A B B A between the halves, and
+each half's three stages run outward from them, mirrored about the centre
+line, with a dummy at every row end. The common-mode path (C_SMALL switches,
+boosters, replica, trip reference, amplifier and sample switch) forms a
+second tier below the core, whose nmos band shares the core's VSS rail. Only
+B1, the outputs, EN, ENB and S1 cross between the tiers. The MIM capacitors
+sit below the path tier, and the substrate guard ring surrounds the whole
+cell. Every port, B1, VB1REF, the A, BP and BN nodes and the booster nodes
+are labelled on metal in the top cell.
+
+The table below gives the capacitance of each inner node of the first cut
+and of the compact layout, split into device and wiring parts. The device
+part is the sizing's hand estimate, gates in saturation and drain junctions.
+The wiring part is the sum of every capacitor on the node in a C-only
+extraction by Magic, coupling to other nets included. The table comes from
+`doc/study/node_capacitance.tcl`, @@RUN_NODES@@.
+
+@@TABLE_NODES@@
+
+@@READ_NODES@@
+
+## 6. Wake bench after the settling repair
+
+@@SECTION_WAKE@@
+
+## 7. Misses and their causes
+
+@@SECTION_MISSES@@
