@@ -30,9 +30,15 @@ proc study::measure {run} {
     set folder [lindex [glob -directory [file join $run spec ringamp_wake] -type d *] 0]
     set init   [file join $run spice]
     set text [read [set channel [open [file join $folder run.sp]]]][close $channel]
-    if {![regsub -line {^tran (\S+) \S+$} $text {tran \1 0.1n} stopped]} {
+    # Stop the loading run after 0.1 ns, and read nothing from it.
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^tran \S+ \S+$}]
+    set last  [lsearch -exact $lines .endc]
+    if {$first < 0 || $last < $first} {
         return -code error "no tran line in [file join $folder run.sp]"
     }
+    set tran [regsub {\S+$} [lindex $lines $first] 0.1n]
+    set stopped [join [lreplace $lines $first [expr {$last - 1}] $tran] \n]
     set channel [open [file join $folder loading.sp] w]
     puts -nonewline $channel $stopped
     close $channel

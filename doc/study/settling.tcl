@@ -65,11 +65,12 @@ proc study::measure {config out name} {
     variable figures
     set jobs {}
     foreach corner $corners {
-        set log [file join $out $name $corner.txt]
-        lappend jobs [open "|signoff sim $config ringamp_wake --corner $corner --out [file join $out $name sim.$corner] > $log 2>@1" r]
+        lappend jobs $corner [open "|signoff sim $config ringamp_wake --corner $corner --out [file join $out $name sim.$corner] 2>@1" r]
     }
-    foreach job $jobs {
+    foreach {corner job} $jobs {
+        set text [read $job]
         catch {close $job}
+        leerin::design::put [file join $out $name $corner.txt] $text
     }
     set rows {}
     foreach corner $corners {
@@ -100,15 +101,16 @@ proc study::main {out} {
         lappend rows {*}[measure $config $out $name]
         puts stderr "$name done"
     }
-    puts "| Variant | Corner | [join $figures { | }] |"
-    puts "|---|---|[string repeat ---:| [llength $figures]]"
+    # table, in a file of its own beside the runs' output
+    set lines [list "| Variant | Corner | [join $figures { | }] |" "|---|---|[string repeat ---:| [llength $figures]]"]
     foreach row $rows {
-        puts "| [join $row { | }] |"
+        lappend lines "| [join $row { | }] |"
     }
+    leerin::design::put [file join $out table.md] "[join $lines \n]\n"
 }
 
 if {[llength $argv] != 1} {
-    puts stderr "usage: settling.tcl RUN_FOLDER"
+    puts stderr "usage: settling.tcl RUN_FOLDER, which receives table.md"
     exit 2
 }
 cd $root
