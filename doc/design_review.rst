@@ -201,9 +201,8 @@ stands in Simulation Budget, section 1.
 
 The first cut showed two faults that the architecture had not caught, and a
 review of the revised plan added more (Design Review of the leerin Plan,
-section 3). The table below records them in the form of section 1. R16 and
-the layout parts of R20 and R21 belong to the compact layout, the next
-repair.
+section 3). The table below records them in the form of section 1. The
+settling repair took up R16, R20 and R21.
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +227,17 @@ repair.
    * - R16
      - high
      - After extraction the first cut settles at no corner; wiring adds
-       about 36 fF to each stage-1 output.
-     - Compact layout with a wiring model in the sizing.
-     - Open, the next repair; row ``mdac1p5:spec:settling``.
+       about 36 fF to each stage-1 output and 13 fF to each second-stage
+       node.
+     - Compact layout in two tiers, each half's stages side by side and the
+       inputs laid A B B A at the centre: 17.7 fF on A and 4.6 to 5.0 fF on
+       BP and BN. Longer diode loads, a wider stage 2 and a dead-zone pfet
+       on VBP at 0 V. The output still rings after extraction at tt, ss_hot,
+       sf and ss_cold; the remedies named in First Look at the Ringamp,
+       section 7, change the circuit and stay open.
+     - Own stretch row ``ringamp_step`` and ``next_stage_hold`` on the wake
+       bench after extraction at seven corners (First Look at the Ringamp,
+       sections 5 to 7); row ``mdac1p5:spec:settling``.
    * - R17
      - high
      - Tail devices in the first stage, to raise the lever, cut the input
@@ -266,21 +273,26 @@ repair.
      - high
      - At 1.18 s per conversion a 100-cycle run costs 120 s for the ringamp
        alone, and a whole sign-off passes the 2-core CI budget.
-     - KLU in the configuration's spice table. The repaired ringamp on its
-       first layout costs about 5 CPU-s per conversion on R/C extraction,
-       so it is judged on C-only extraction until the compact layout; the
-       count is redone in Simulation Budget, section 2.
-     - Simulation Budget; CI wall time held to 2 cores in each landing's
-       note.
+     - KLU in the configuration's spice table. On the compact layout a
+       conversion costs 6.2 to 6.9 CPU-s on R/C extraction and 0.7 to 1.3
+       CPU-s on C-only, so the ringamp stays judged on C-only extraction;
+       the count of a whole sign-off is 79 CPU-min against 100.
+     - Simulation Budget, sections 2 and 3; CI wall time held to 2 cores
+       in each landing's note and in Simulation Budget, section 4.
    * - R21
      - medium
      - Sizing from the last extraction makes a clean build depend on a
-       developer's tree.
-     - The sizing carries fixed wiring allowances in its source. The gate
-       boosters' allowances are fitted to the extraction of this layout;
-       the per-node model and its test against each fresh extraction come
-       with the compact layout.
-     - Sizing report, section 3; the per-node model in the next repair.
+       developer's tree; the schematic alone missed at ss_cold.
+     - The sizing carries a wiring capacitance per node class in its
+       source (A, BP and BN, output, booster gate lines, boosted nodes),
+       fitted once to the compact layout's C-only extraction. The speed
+       estimates use a square-law fit at ss and -40 C, and the sizing
+       report prints the slew, the stage delays and the settling time at
+       tt and there. The ringamp still misses at ss_cold on the schematic:
+       its inverters share 62 mV of overdrive at their trip points.
+     - Test ``wiring-1`` against each fresh extraction, ``wiring-2`` and
+       ``wiring-3``; tests ``speed-1`` to ``speed-4``; the wake bench at
+       ss_cold.
    * - R22
      - medium
      - A lever read with B1 preset by ``.ic`` is about half the true one,

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# cost.tcl  CPU time per conversion of signoff's wake-bench decks
+# cost.tcl  CPU time per conversion of signoff's bench decks
 # ============================================================================
 
 namespace eval study {
-    variable repeats     2
-    variable conversions 27
+    variable repeats 2
+    variable period  40e-9
 }
 
 # CPU seconds of one ngspice run of a deck, user and system.
@@ -24,12 +24,13 @@ proc study::cpu {folder deck init} {
 }
 
 # Whole run against one stopped after 0.1 ns, which covers loading.
-proc study::measure {run} {
+proc study::measure {folder init} {
     variable repeats
-    variable conversions
-    set folder [lindex [glob -directory [file join $run spec ringamp_wake] -type d *] 0]
-    set init   [file join $run spice]
-    set text [read [set channel [open [file join $folder run.sp]]]][close $channel]
+    variable period
+    set channel [open [file join $folder run.sp]]
+    set text [read $channel]
+    close $channel
+
     # Stop the loading run after 0.1 ns, and read nothing from it.
     set lines [split $text \n]
     set first [lsearch -regexp $lines {^tran \S+ \S+$}]
@@ -37,6 +38,7 @@ proc study::measure {run} {
     if {$first < 0 || $last < $first} {
         return -code error "no tran line in [file join $folder run.sp]"
     }
+    set conversions [expr {round([seconds [lindex [split [lindex $lines $first]] 2]] / $period)}]
     set tran [regsub {\S+$} [lindex $lines $first] 0.1n]
     set stopped [join [lreplace $lines $first [expr {$last - 1}] $tran] \n]
     set channel [open [file join $folder loading.sp] w]
@@ -48,20 +50,29 @@ proc study::measure {run} {
         set whole   [expr {$whole + [cpu $folder run.sp $init] / $repeats}]
         set loading [expr {$loading + [cpu $folder loading.sp $init] / $repeats}]
     }
-    return [list $whole $loading [expr {($whole - $loading) / $conversions}]]
+    return [list $whole $loading $conversions [expr {($whole - $loading) / $conversions}]]
 }
 
-proc study::main {runs} {
-    puts "| Run | Whole run | Loading | Per 40 ns conversion |"
-    puts "|---|---:|---:|---:|"
-    foreach run $runs {
-        lassign [measure $run] whole loading each
-        puts [format "| %s | %.1f s | %.1f s | %.2f s |" [file tail $run] $whole $loading $each]
+# Seconds from a SPICE time such as 1.08u.
+proc study::seconds {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([0-9.eE+-]+)([fpnum]?)$} $text -> mantissa suffix]} {
+        return -code error "tran stop time '$text' is not a number"
+    }
+    return [expr {$mantissa * ($suffix eq "" ? 1.0 : [dict get $scale $suffix])}]
+}
+
+proc study::main {init folders} {
+    puts "| Deck | Whole run | Loading | Conversions | Per 40 ns conversion |"
+    puts "|---|---:|---:|---:|---:|"
+    foreach folder $folders {
+        lassign [measure $folder $init] whole loading conversions each
+        puts [format "| %s | %.1f s | %.1f s | %d | %.2f s |" [file tail $folder] $whole $loading $conversions $each]
     }
 }
 
-if {[llength $argv] == 0} {
-    puts stderr "usage: cost.tcl SIGNOFF_SIM_FOLDER..."
+if {[llength $argv] < 2} {
+    puts stderr "usage: cost.tcl SPICEINIT_FOLDER DECK_FOLDER..."
     exit 2
 }
-study::main $argv
+study::main [lindex $argv 0] [lrange $argv 1 end]

@@ -20,33 +20,30 @@ and the netlist takes 2.2 CPU-s of each run.
 
 ## 2. Cost per conversion
 
-The table below gives the CPU time of one run of each bench on the repaired
-ringamp at tt with KLU, from the same commit, one thread, loading included.
-The wake bench runs 27 conversions and the cycling bench 100, from B1 at
-0 V; the last column is the cycling run over its 100 conversions.
+The table below gives the CPU time per simulated 40 ns conversion of the
+ringamp on the compact layout, with KLU, one thread. Each figure comes from
+`doc/study/cost.tcl`, run of 2026-12-20 at commit 791a5d1, on the decks that
+`signoff sim` and `signoff run` wrote at commit 663084e, whose design is the
+same. It takes the mean of two runs of each deck and subtracts a run stopped
+after 0.1 ns, which covers the models, the netlist and the operating point.
+The wake bench runs 27 conversions at a relative tolerance of 1e-4, the
+cycling bench 100 at the default. Three decks ran at a time on the 8-core
+machine; on another pass, six at a time, the same decks gave figures up to
+30 % apart, so the table is good to about that.
 
-| Extraction | Resistors | Wake run | Cycling run | Per conversion |
-|------------|----------:|---------:|------------:|---------------:|
-| R/C | 3808 | 120 s | 506 s | 5.1 s |
-| C only | 0 | 15 s | 56 s | 0.56 s |
+| Deck | Extraction | tt | ss_cold | ff_hot |
+|------|------------|---:|--------:|-------:|
+| Wake bench | R/C, 2370 resistors | 6.77 s | 6.91 s | 6.18 s |
+| Wake bench | C only | 1.14 s | 1.29 s | 1.07 s |
+| Cycling bench from B1 at 0 V | C only | 0.71 s | 0.79 s | 0.73 s |
 
-On R/C extraction the 21 runs of today's sign-off (seven wake runs and
-fourteen cycling runs) would cost about 132 CPU-min, over the 100 CPU-min of
-the architecture's budget table and over an hour of wall time on 2 cores.
-The configuration therefore judges the ringamp on C-only extraction, which
-costs about 15 CPU-min for the same runs. At tt the two extractions agree
-closely; the table below compares them on the same layout.
-
-| Figure at tt | R/C | C only |
-|--------------|----:|-------:|
-| Wake bench settle_err_mv | -11.69 | -11.45 |
-| Wake bench cm_mv | -9.30 | -13.69 |
-| Wake bench hold_error_mv | 3.22 | 3.21 |
-| Cycling bench ocm_drift_mv from 0 V | 3.23 | 5.30 |
-
-The compact layout of the next repair must bring R/C extraction within the
-budget, and the configuration returns to `parasitics = "rc"` for the
-ringamp then.
+The compact layout cut the resistors by 38 %, but R/C extraction still costs
+five to six times C-only, and a 100-cycle run on R/C extraction would take
+about 11 CPU-min. The configuration therefore keeps judging the ringamp on
+C-only extraction. On the first layout the cycling bench at tt drifted 3.2 mV on
+R/C extraction against 5.3 mV on C-only. On the compact layout the wake
+bench at tt gives 2.23 mV of last step on R/C against 1.50 mV on C-only,
+from the decks of the table above.
 
 ## 3. Runs of a whole sign-off
 
@@ -54,31 +51,32 @@ The table below counts the simulations of one `signoff run` from the locked
 specification table, with the faults of the architecture's sign-off section,
 once the MDAC is built. A bench run prints every figure of its bench, so
 rows that share a bench share its runs. A row with `samples` runs at the
-typical corner only (signoff 1.6c). The cost per run is the architecture's
-budget.
+typical corner only (signoff 1.6c). Where section 2 measured the ringamp
+alone on C-only extraction, the cost per run is that figure, the slowest
+corner's, with its loading; the MDAC's switches and capacitors will add to
+it. The other runs keep the architecture's budget or an estimate.
 
 | Item | Runs | Basis | CPU per run | CPU |
 |------|------|-------|-------------|-----|
-| residue (sdr, settling, current, sdr_stretch) | 7 | seven corners | 120 s budget | 14 min |
-| residue_fft (thd_fft) | 1 | tt | 120 s budget | 2 min |
+| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 95 s, ringamp at the wake bench's tolerance | 11 min |
+| residue_fft (thd_fft) | 1 | 72 conversions at tt | 95 s | 2 min |
 | sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 2 min |
 | sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
-| cycling (drift) | 14 | seven corners, two B1 starts | 90 s budget | 21 min |
+| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 80 s, measured | 19 min |
 | offset | 40 | 40 samples at tt | 15 s budget | 10 min |
 | bootsw_thd and bootsw_ron | 14 | seven corners each | 20 s estimate | 5 min |
-| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 120 s budget | 14 min |
-| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 90 s budget | 21 min |
+| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 95 s | 11 min |
+| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 80 s | 19 min |
 | faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
 | fault ktc_units (own test) | 0 | no simulation | - | - |
-| Total | 105 | | | 89 min |
+| Total | 105 | | | 79 min |
 
-At the measured cost of section 2 the per-run budgets hold only on C-only
-extraction, and then only for the ringamp alone. A residue run of 72
-conversions would take about 6 CPU-min on R/C extraction and 40 CPU-s on C
-only, before the MDAC's switches and capacitors are added. The two faults
-that rerun a whole row would cost about 160 CPU-min on R/C extraction. Whether
-the MDAC's long benches run on C-only extraction, fewer warm-up cycles or
-more cores is decided with the residue bench in step 3.
+The count holds the 100 CPU-min of the architecture's budget table on C-only
+extraction with 21 CPU-min to spare for the MDAC's own devices, which the
+ringamp-alone figures leave out. On R/C extraction the two cycling items
+alone would take about 320 CPU-min. Today's sign-off runs the wake bench at
+seven corners and the cycling bench at seven corners from both rails, about
+23 CPU-min at the measured cost.
 
 ## 4. Wall time of CI
 

@@ -197,23 +197,22 @@ part of that charge, and a second mechanism is likely:
   a kick reaches B1 while CT shares it in amplify, and the share on CT is
   lost when CT returns to VB1REF. This mechanism was not probed on its own.
 
-The compact layout of the next repair must shield B1, CT and CB from the
-clock and booster lines and from the A nodes and the outputs, and the
-replica's own nodes must then be matched to the amplifier's after
-extraction. The row stays a stretch row until it is met on the extracted
-ringamp.
+The compact layout keeps B1's tracks and jumpers apart from the clock and
+booster lines and from the A nodes. First Look at the Ringamp, section 6,
+gives the drift on it. The row stays a stretch row until it is met on the
+extracted ringamp.
 
 ## 6. Gate boosters
 
-The booster capacitor is sized with wiring allowances fitted to the R/C
-extraction of this layout, so that the gate lines reach about 1.6 V after
-extraction. The schematic has no wiring, and there the lines reach about
-2.0 V, above the 1.8 V rating of the 01v8 devices; the sizing report gives
+The booster capacitor is sized with wiring allowances, so that the gate
+lines reach about 1.6 V after extraction. The allowances are the booster
+classes of the sizing's wiring model, fitted to the C-only extraction of the
+compact layout. The schematic has no wiring, and there the lines reach
+1.92 V, above the 1.8 V rating of the 01v8 devices; the sizing report gives
 both levels. The channel charge of the boosted nfets grows with the level,
 which is one reason the schematic and the extracted netlist leave different
-charge on B1. The compact layout changes the wiring, so the allowances must
-be fitted again there, and a level that does not depend on the wiring (a
-clamp or a regulated booster) is the better fix.
+charge on B1. A level that does not depend on the wiring (a clamp or a
+regulated booster) is the better fix.
 
 ## 7. Currents, power-down, offset and noise
 
@@ -254,8 +253,8 @@ The table below lists what this repair leaves open and where it is tracked.
 
 | Item | Tracked by |
 |------|------------|
-| Drift row missed after extraction at ss_hot, ff_cold, ff_hot and fs | stretch row `ringamp_drift`; `mdac1p5:spec:drift` |
-| Booster level depends on wiring, 2.0 V on the schematic | this page, section 6; the compact layout |
+| Drift row missed after extraction, now at ss_cold and ff_hot | stretch row `ringamp_drift`; `mdac1p5:spec:drift`; First Look at the Ringamp, section 6 |
+| Booster level depends on wiring and exceeds 1.8 V on the schematic | this page, section 6 |
 | Ringamp judged on C-only extraction | Simulation Budget, section 2; `mdac1p5:spec:drift` |
-| C_SMALL and C_FB load each output, and the output stage is not resized for them | sizing report, section 3; the next repair's speed sizing |
+| C_SMALL and C_FB load each output, and the output stage is not resized for them | sizing report, section 3 |
 | VBN and VBP still come from ports until the charge-sharing DACs are drawn | `leerin:cell:charge_sharing_dac` |

@@ -2,7 +2,8 @@
 
 ## 1. Bench
 
-This page records the first cut, commit c34a8bd. The common-mode repair since
+Sections 1 to 4 record the first cut, commit c34a8bd, and sections 5 to 7
+the settling repair that followed. The common-mode repair since
 gave the wake bench 25 warm-up cycles and the full conversion timing, and
 Common-Mode Path of the Ringamp, section 3, describes it as it is now.
 
@@ -136,16 +137,169 @@ and of the compact layout, split into device and wiring parts. The device
 part is the sizing's hand estimate, gates in saturation and drain junctions.
 The wiring part is the sum of every capacitor on the node in a C-only
 extraction by Magic, coupling to other nets included. The table comes from
-`doc/study/node_capacitance.tcl`, @@RUN_NODES@@.
+`doc/study/node_capacitance.tcl`, run of 2026-12-20 at commit 791a5d1 against a checkout of the first cut, commit c34a8bd, redrawn by its own scripts with the inner nets labelled. Values are in fF, and the device part is the same for both halves.
 
-@@TABLE_NODES@@
+| Node | First cut, device | First cut, wiring P / N | Compact, device | Compact, wiring P / N |
+|---|---:|---:|---:|---:|
+| A | 41.2 | 35.5 / 35.7 | 53.4 | 18.2 / 17.2 |
+| BP | 7.4 | 13.9 / 13.9 | 8.3 | 5.0 / 5.0 |
+| BN | 7.4 | 12.7 / 12.6 | 8.3 | 4.6 / 4.6 |
+| Output | 0.6 | 23.2 / 23.7 | 0.6 | 14.4 / 14.3 |
 
-@@READ_NODES@@
+The compact layout halves the wiring on node A and cuts it by 60 % on the
+second-stage nodes, which meet their goal of 5 fF. Node A misses its goal of
+12 fF. Extracted on their own, with only short stubs of wiring, the
+stage-1 devices and the stage-2 gates already carry about 10 fF on A: the
+drain, source and gate-contact coupling inside the generator's
+multi-finger devices, which extraction counts as wiring. The tracks and the
+overlap of the A B B A inputs add the rest. The output's wiring includes
+2.7 fF of coupling between the C_FB plates and B1. The cell grew from 4516
+to 4928 um2, and an R/C extraction holds 2370 resistors against 3808.
+
+`leerin size` carries the wiring of each node class in its source, fitted
+once to this extraction: 17.7 fF on A, 4.8 fF on BP and BN, 14.4 fF on the
+output, 8.0 fF on each booster gate line and 12.4 fF on each boosted node.
+The test `wiring-1` extracts the layout that the tests draw and holds every
+node of each class within 30 % of its value, so a change of layout that
+moves the wiring fails until the model is fitted again.
 
 ## 6. Wake bench after the settling repair
 
-@@SECTION_WAKE@@
+The settling repair changed the sizing in four places. The diode loads of
+stage 1 are longer (a width ratio of 4.5 in place of 3), which raises the
+stage-1 gain from 2.7 to 3.1. Stage 2 is 1.5 times wider (fanout 6). The
+dead-zone pfet MRP is 1.5 um wide with its gate on VBP at 0 V, so it
+conducts at every corner and its resistance falls at fast corners, where
+the native branch alone left too wide a dead zone and the output crept. The
+wake bench runs at a relative tolerance of 1e-4, because at ngspice's
+default a settled output still moved 0.1 to 0.15 mV in the last 3 ns from
+solver error alone. Halving the print step to 50 ps moved
+`settle_err_mv`, `last_step_mv` and `hold_error_mv` by at most 0.003 mV on
+the extracted netlist at tt. The wake bench now also prints
+`last_step_mv`, the magnitude of `step_mv`, which the own stretch row
+`ringamp_step` holds to at most 0.2 mV at every corner.
+
+The table below gives the wake bench on the schematic and after C-only
+extraction of the compact layout. The extracted rows come from
+`signoff run signoff/mdac1p5.toml` of 2026-12-20 at commit 791a5d1, the
+schematic rows from `signoff sim signoff/mdac1p5.toml ringamp_wake --corner
+C --schematic` at the same commit.
+
+| Corner | Netlist | settle_err_mv | last_step_mv | cm_mv | q_wake_pc | hold_error_mv |
+|--------|---------|--------------:|-------------:|------:|----------:|--------------:|
+| tt | schematic | -0.82 | 0.002 | 4.17 | 2.96 | 0.004 |
+| tt | extracted | 0.18 | 1.503 | 14.96 | 3.01 | 0.309 |
+| ss_cold | schematic | 6.97 | 34.262 | -10.02 | 0.89 | 1.908 |
+| ss_cold | extracted | -67.17 | 69.777 | 62.21 | 1.07 | 26.557 |
+| ss_hot | schematic | -0.79 | 0.064 | 1.95 | 2.72 | 0.076 |
+| ss_hot | extracted | 1.60 | 1.958 | 7.24 | 2.73 | 0.639 |
+| ff_cold | schematic | -0.93 | 0.000 | 6.21 | 2.92 | 0.000 |
+| ff_cold | extracted | 0.38 | 0.038 | 18.17 | 3.02 | 0.007 |
+| ff_hot | schematic | -1.96 | 0.027 | 10.58 | 6.91 | 0.001 |
+| ff_hot | extracted | -0.74 | 0.217 | 20.96 | 6.94 | 0.027 |
+| sf | schematic | -0.58 | 0.050 | 8.08 | 2.28 | 0.005 |
+| sf | extracted | 7.75 | 6.827 | -19.71 | 2.43 | 4.210 |
+| fs | schematic | -1.58 | 0.000 | -11.35 | 4.98 | 0.000 |
+| fs | extracted | -0.72 | 0.512 | -2.65 | 5.02 | 0.056 |
+
+On the schematic the ringamp now settles at six corners: the output moves
+by at most 0.064 mV in the last 3 ns and the next stage holds within
+0.076 mV. After extraction `ringamp_step` is met at ff_cold only, with
+ff_hot just past the limit at 0.217 mV, and `next_stage_hold` at ff_cold,
+ff_hot and fs. The worst extracted figures are at ss_cold, 69.8 mV of last
+step and 26.6 mV of hold error. In the same run the cycling bench's
+`ringamp_drift` is met at five corners and misses at ss_cold (71.3 mV) and
+ff_hot (20.5 mV), against four misses on the first layout.
 
 ## 7. Misses and their causes
 
-@@SECTION_MISSES@@
+Three causes remain, each seen in the waveforms of the runs above.
+
+1. At ss and -40 C the inverter stages have almost no overdrive. The
+   process fit of the sizing puts Vtn at 0.534 V and |Vtp| at 0.604 V, so
+   an inverter at its trip point shares 62 mV of overdrive between its two
+   devices on a 1.2 V supply. Stage 2 then moves BP and BN slowly, the
+   output overshoots after the next stage connects, and the loop is still
+   ringing at the end of amplify, on the schematic as well. The sizing's
+   speed model, which leaves out ringing, predicts 8.4 ns to settle there.
+2. After extraction the halves ring in common mode at tt, ss_hot and sf
+   with a period of 5 to 7 ns. BP and BN of both halves swing together
+   while the differential output moves by a few millivolts. B1 adds its
+   own path to the common-mode loop, through C_FB and the B1 devices, so
+   the common-mode loop has more gain than each half's differential loop.
+   The drain junctions, which the schematic netlist leaves out, and the
+   wiring slow nodes A, BP and BN enough to turn a damped schematic into
+   this ringing.
+3. The dead zone comes from MOS resistors on fixed gate voltages. Its
+   width follows the stage-2 current and the resistor's own strength, not
+   the output devices' thresholds, so no single bias gives enough dead
+   zone at the slow corners without too much at ff_hot.
+
+The table below gives the sizing variants that were tried against these
+causes, each a change of the sizing's choices with the layout redrawn and
+extracted. It comes from `doc/study/settling.tcl`, run of 2026-12-20 at
+commit 663084e, whose sizing and layout equal those of commit 791a5d1.
+The first-stage variant restores the stage sizes and dead-zone bias of the
+common-mode repair.
+
+| Variant | Corner | last_step_mv | hold_error_mv | settle_err_mv |
+|---|---|---:|---:|---:|
+| sized | tt | 1.502 | 0.309 | 0.175 |
+| sized | ss_cold | 69.777 | 26.557 | -67.166 |
+| sized | ss_hot | 1.958 | 0.639 | 1.596 |
+| sized | ff_cold | 0.038 | 0.007 | 0.384 |
+| sized | ff_hot | 0.217 | 0.027 | -0.739 |
+| sized | sf | 6.827 | 4.210 | 7.753 |
+| sized | fs | 0.512 | 0.056 | -0.722 |
+| first_stages | tt | 0.169 | 0.073 | -0.074 |
+| first_stages | ss_cold | 64.233 | 11.313 | -105.710 |
+| first_stages | ss_hot | 2.446 | 0.385 | -0.034 |
+| first_stages | ff_cold | 0.028 | 0.022 | 0.224 |
+| first_stages | ff_hot | 5.293 | 1.123 | -4.829 |
+| first_stages | sf | 5.415 | 1.002 | 0.057 |
+| first_stages | fs | 3.048 | 0.770 | -4.749 |
+| stage2_small | tt | 4.693 | 4.061 | -1.271 |
+| stage2_small | ss_cold | 37.426 | 19.430 | -185.230 |
+| stage2_small | ss_hot | 5.272 | 3.655 | 6.788 |
+| stage2_small | ff_cold | 3.757 | 5.804 | 2.968 |
+| stage2_small | ff_hot | 0.056 | 0.051 | -0.435 |
+| stage2_small | sf | 11.774 | 8.070 | 1.762 |
+| stage2_small | fs | 2.947 | 0.432 | -1.096 |
+| stage2_large | tt | 0.564 | 0.030 | 0.389 |
+| stage2_large | ss_cold | 89.168 | 34.575 | -22.354 |
+| stage2_large | ss_hot | 0.917 | 0.398 | 0.122 |
+| stage2_large | ff_cold | 0.026 | 0.004 | 0.342 |
+| stage2_large | ff_hot | 3.006 | 0.439 | -1.606 |
+| stage2_large | sf | 5.834 | 2.586 | 6.041 |
+| stage2_large | fs | 0.881 | 0.196 | -1.161 |
+| resistor_small | tt | 0.882 | 0.083 | 0.348 |
+| resistor_small | ss_cold | 59.413 | 21.985 | -57.056 |
+| resistor_small | ss_hot | 1.680 | 0.111 | 0.698 |
+| resistor_small | ff_cold | 0.022 | 0.004 | 0.402 |
+| resistor_small | ff_hot | 2.621 | 0.445 | -1.839 |
+| resistor_small | sf | 8.220 | 1.758 | 7.023 |
+| resistor_small | fs | 1.260 | 0.279 | -1.619 |
+| cm_gate_small | tt | 1.598 | 0.081 | 0.471 |
+| cm_gate_small | ss_cold | 9.611 | 16.624 | -93.774 |
+| cm_gate_small | ss_hot | 3.171 | 0.065 | 1.930 |
+| cm_gate_small | ff_cold | 0.082 | 0.001 | 0.737 |
+| cm_gate_small | ff_hot | 0.491 | 0.080 | -0.715 |
+| cm_gate_small | sf | 1.686 | 2.497 | 2.239 |
+| cm_gate_small | fs | 0.578 | 0.071 | -0.547 |
+| feedback_small | tt | 1.153 | 0.549 | 0.101 |
+| feedback_small | ss_cold | 101.760 | 38.258 | -62.292 |
+| feedback_small | ss_hot | 0.586 | 1.439 | 1.888 |
+| feedback_small | ff_cold | 0.216 | 0.072 | 0.404 |
+| feedback_small | ff_hot | 0.051 | 0.002 | -0.701 |
+| feedback_small | sf | 10.551 | 0.126 | 6.894 |
+| feedback_small | fs | 0.108 | 0.014 | -0.546 |
+
+No variant meets the rows at more than two corners. A smaller B1 gate
+(`cm_gate_small`) damps the common-mode ringing most, at sf and ss_cold
+above all, but it
+halves the lever. In probe runs of the cycling bench from B1 at 0 V on a
+copy of commit 20133fd with the same change, the drift reached 22 mV at tt
+and 38 mV at ff_hot, so the sizing keeps the common-mode path of the
+previous repair. Meeting `ringamp_step` after extraction needs a dead zone that
+tracks the output devices' thresholds and a common-mode loop with less gain
+than the differential one; both change the circuit beyond this repair.
