@@ -148,13 +148,16 @@ extraction by Magic, coupling to other nets included. The table comes from
 
 The compact layout halves the wiring on node A and cuts it by 60 % on the
 second-stage nodes, which meet their goal of 5 fF. Node A misses its goal of
-12 fF. Extracted on their own, with only short stubs of wiring, the
-stage-1 devices and the stage-2 gates already carry about 10 fF on A: the
-drain, source and gate-contact coupling inside the generator's
-multi-finger devices, which extraction counts as wiring. The tracks and the
+12 fF. Much of its wiring sits inside the devices: extraction counts the
+drain, source and gate-contact coupling of the generator's multi-finger
+devices as wiring, about 10 fF on A in a probe that extracted the stage-1
+devices and the stage-2 gates alone with short stubs. The tracks and the
 overlap of the A B B A inputs add the rest. The output's wiring includes
-2.7 fF of coupling between the C_FB plates and B1. The cell grew from 4516
-to 4928 um2, and an R/C extraction holds 2370 resistors against 3808.
+2.7 fF of coupling between the C_FB plates and B1, from the same extraction
+as the table. The cell's bounding box is 4831 um2 in the sign-off run of
+section 6, against 4516 um2 for the first layout at commit 195f573, and an
+R/C extraction holds 2370 resistors against 3808 (Simulation Budget,
+section 2).
 
 `leerin size` carries the wiring of each node class in its source, fitted
 once to this extraction: 17.7 fF on A, 4.8 fF on BP and BN, 14.4 fF on the
@@ -213,7 +216,8 @@ ff_hot (20.5 mV), against four misses on the first layout.
 
 ## 7. Misses and their causes
 
-Three causes remain, each seen in the waveforms of the runs above.
+Three causes remain, each seen in the waveforms of probe reruns of the
+extracted decks during the repair.
 
 1. At ss and -40 C the inverter stages have almost no overdrive. The
    process fit of the sizing puts Vtn at 0.534 V and |Vtp| at 0.604 V, so
