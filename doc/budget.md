@@ -90,8 +90,10 @@ empty HOME on this machine. The 2-core run was held to two cores with
 | 526d0c5, first cut | 2 | 72 s | 2 min 4 s |
 | 9d0b555, common-mode repair | 8 | 221 s | 25 min 17 s |
 | 9d0b555, common-mode repair | 2 | 754 s | 24 min 19 s |
+| fdc8b86, settling repair | 2 | 723 s | 23 min 37 s |
 
-The repair's sign-off simulates the wake bench at seven corners and the
+Both repairs' sign-offs simulate the wake bench at seven corners and the
 cycling bench at seven corners from both rails, on C-only extraction, and
 tcltest adds about 2 CPU-min, most of it the schematic runs of the
-common-mode tests.
+common-mode tests. The settling repair's wake bench costs more per
+conversion at its tighter tolerance, and its tests extract the layout once.
