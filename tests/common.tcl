@@ -16,3 +16,14 @@ proc leerin_run {args} {
     set lines [lsearch -all -inline -not [split [string trim $output] \n] {child process exited abnormally}]
     return [list $status [lindex $lines end]]
 }
+
+# Relative closeness of a value to an expected one.
+proc near {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# Options of a default sizing, as leerin size passes them.
+set defaults [dict create stage mdac1p5 cs 200e-15 fs 25e6 vdd 1.2]
+foreach key {l_input l_out_n l_out_p l_resistor_n w_resistor_n} {
+    dict set defaults $key [dict get $leerin::ringamp::choices $key]
+}

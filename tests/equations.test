@@ -6,14 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 package require leerin
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-set defaults [dict create stage mdac1p5 cs 200e-15 fs 25e6 vdd 1.2]
-foreach key {l_input l_out_n l_out_p l_resistor_n w_resistor_n} {
-    dict set defaults $key [dict get $leerin::ringamp::choices $key]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ----------------------------------------------------------------------------
 # Single equations

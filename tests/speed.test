@@ -11,10 +11,6 @@ set cases [file join $root tests cases]
 set runs  [file join [temporaryDirectory] speed_runs]
 file delete -force $runs
 
-proc near {value expected share} {
-    expr {abs($value - $expected) <= $share * abs($expected)}
-}
-
 # ----------------------------------------------------------------------------
 # Process fit at ss and -40 C
 # ----------------------------------------------------------------------------
@@ -64,8 +60,8 @@ test speed-2 {hand gate and drain capacitance within 25 % of ngspice} -body {
 # pfet 1.18/0.5: 0.5 * 59 uA/V2 * 2.36 * 0.8^2 = 44.56 uA
 # nfet 0.42/0.3 with pfet 0.42/2: 0.5 * 59 uA/V2 * 0.21 * 0.8^2 = 3.96 uA
 proc slew_current {w3n l3n w3p l3p} {
-    set design [leerin::ringamp::size {cs 200e-15 fs 25e6 vdd 1.2 l_input 0.5e-6
-        l_out_n 0.3e-6 l_out_p 0.5e-6 l_resistor_n 0.9e-6 w_resistor_n 0.42e-6}]
+    global defaults
+    set design [leerin::ringamp::size $defaults]
     set sizes [dict merge [dict get $design sizes] [list w3n $w3n l3n $l3n w3p $w3p l3p $l3p]]
     set derived [dict get $design derived]
     set speed [leerin::ringamp::speed $sizes {} 1.2 [dict get $derived loads] \
@@ -78,8 +74,7 @@ test speed-3 {the weaker output device sets the slew, in either order} -body {
 } -result {12.07 3.96}
 
 test speed-4 {ss -40 C is slower than tt in every part but the linear one} -body {
-    set design [leerin::ringamp::size {cs 200e-15 fs 25e6 vdd 1.2 l_input 0.5e-6
-        l_out_n 0.3e-6 l_out_p 0.5e-6 l_resistor_n 0.9e-6 w_resistor_n 0.42e-6}]
+    set design [leerin::ringamp::size $defaults]
     set tt   [dict get $design derived speed tt]
     set cold [dict get $design derived speed ss_cold]
     lmap key {tslew delay1 delay2 settle} {expr {[dict get $cold $key] > [dict get $tt $key]}}

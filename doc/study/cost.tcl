@@ -3,6 +3,10 @@
 # cost.tcl  CPU time per conversion of signoff's bench decks
 # ============================================================================
 
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require leerin
+
 namespace eval study {
     variable repeats 2
     variable period  40e-9
@@ -38,7 +42,7 @@ proc study::measure {folder init} {
     if {$first < 0 || $last < $first} {
         return -code error "no tran line in [file join $folder run.sp]"
     }
-    set conversions [expr {round([seconds [lindex [split [lindex $lines $first]] 2]] / $period)}]
+    set conversions [expr {round([leerin::units::parse [lindex [split [lindex $lines $first]] 2]] / $period)}]
     set tran [regsub {\S+$} [lindex $lines $first] 0.1n]
     set stopped [join [lreplace $lines $first [expr {$last - 1}] $tran] \n]
     set channel [open [file join $folder loading.sp] w]
@@ -51,15 +55,6 @@ proc study::measure {folder init} {
         set loading [expr {$loading + [cpu $folder loading.sp $init] / $repeats}]
     }
     return [list $whole $loading $conversions [expr {($whole - $loading) / $conversions}]]
-}
-
-# Seconds from a SPICE time such as 1.08u.
-proc study::seconds {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp {^([0-9.eE+-]+)([fpnum]?)$} $text -> mantissa suffix]} {
-        return -code error "tran stop time '$text' is not a number"
-    }
-    return [expr {$mantissa * ($suffix eq "" ? 1.0 : [dict get $scale $suffix])}]
 }
 
 proc study::main {init folders} {

@@ -240,10 +240,12 @@ proc leerin::ringamp::node_a {sizes vdd x b1} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Stage-2 trip: the A at which M2P and M2N carry equal currents.
-proc leerin::ringamp::trip_stage2 {sizes vdd} {
+# Stage-2 trip: the A at which M2P and M2N carry equal currents, at tt or
+# with another corner's fit.
+proc leerin::ringamp::trip_stage2 {sizes vdd {fit {}}} {
     variable process
     dict with process {}
+    dict with fit {}
     dict with sizes {}
     set ratio [expr {($kp * $w2p / $l2p) / ($kn * $w2n / $l2n)}]
     set root [expr {sqrt($ratio)}]
@@ -416,8 +418,7 @@ proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
     set tslew [expr {$cload * $swing / $islew}]
 
     # stage 2 from its trip point
-    set root  [expr {sqrt(($kp * $w2p / $l2p) / ($kn * $w2n / $l2n))}]
-    set trip2 [expr {($vtn + $root * ($vdd - $vtp)) / (1.0 + $root)}]
+    set trip2 [trip_stage2 $sizes $vdd $fit]
     set drive [expr {min([square_law $kn $vtn $w2n $l2n [expr {$trip2 + $step}] $vdd], \
                          [square_law $kp $vtp $w2p $l2p [expr {$vdd - $trip2 + $step}] $vdd])}]
     set cb    [expr {[dict get $loads stage2 device] + [dict get $loads stage2 wiring]}]
@@ -621,12 +622,6 @@ proc leerin::ringamp::size {options} {
                      [dict get $choices l_tail] [dict get $choices w_ota_input] [dict get $choices l_ota_input] $vdd]
     set charge  [expr {(2.0 * $i1 + 2.0 * $i2 + $irep) * $amplify + 2.0 * $cload * $swing}]
     set iavg    [expr {$charge / $period}]
-    set stage_sizes [dict create w1n $w1n l1 $l1 wdn $wdn ldn $ldn wdp $wdp ldp $ldp \
-                         w2n $w2n l2n $l2n w2p $w2p l2p $l2p w3n $w3n l3n $l3n w3p $w3p l3p $l3p \
-                         w1p $w1p w1pc $w1pc w1nc $w1nc wrn $wrn lrn $lrn wrp $wrp]
-    set loads   [node_loads $stage_sizes]
-    set fast    [speed $stage_sizes {} $vdd $loads $cload $swing $beta $gain1]
-    set cold    [speed $stage_sizes $process_cold $vdd $loads $cload $swing $beta $gain1]
     set noise   [ktc_noise $cs $cf]
 
     set sizes [dict create \
@@ -638,6 +633,9 @@ proc leerin::ringamp::size {options} {
         wt $wt  wf2 $wf2  wf3 $wf3  wcm $wcm  lcm $lcm  wf1 $wf1 \
         wbp $wbp  wsample $wsample  sidefb $sidefb  sidesm $sidesm  sidehold $sidehold  sideboost $sideboost]
     set sizes [dict merge $sizes $replica]
+    set loads   [node_loads $sizes]
+    set fast    [speed $sizes {} $vdd $loads $cload $swing $beta $gain1]
+    set cold    [speed $sizes $process_cold $vdd $loads $cload $swing $beta $gain1]
     set bias [dict create vbn $vbn vbp $vbp b1 $b1 vcm $vcm vb1ref $vb1ref]
     set derived [dict create \
         period $period  amplify $amplify  window $window \

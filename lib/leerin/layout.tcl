@@ -4,26 +4,39 @@
 
 namespace eval leerin::layout {}
 
+# Magic in batch on one of the layout scripts, its settings in the
+# environment; each product must be written and not empty.
+proc leerin::layout::run_magic {script settings products} {
+    dict for {name value} $settings {
+        set ::env($name) $value
+    }
+    set path [file join $leerin::library magic $script]
+    set code [catch {exec magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $path </dev/null 2>@1} log]
+    foreach name [dict keys $settings] {
+        unset ::env($name)
+    }
+    foreach product $products {
+        if {!$code && (![file exists $product] || [file size $product] == 0)} {
+            set code 1
+            append log "\nno [file tail $product] written"
+        }
+    }
+    if {$code} {
+        set tail [lrange [split [string trim $log] \n] end-5 end]
+        return -code error "magic failed on $script: [join $tail { / }]"
+    }
+}
+
 proc leerin::layout::draw {folder design} {
-    set script [file join $leerin::library magic ringamp.tcl]
     set output [file normalize [file join $folder layout]]
     set fresh "$output.new[pid]"
     file delete -force $fresh
     file mkdir $fresh
     leerin::design::put [file join $fresh devices.json] "[devices_json $design]\n"
-    set ::env(LEERIN_DESIGN) [file join $fresh devices.json]
-    set ::env(LEERIN_LAYOUT) $fresh
-    set code [catch {exec magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $script </dev/null 2>@1} log]
-    foreach view {ringamp.mag ringamp.gds ringamp.lef} {
-        if {!$code && (![file exists [file join $fresh $view]] || [file size [file join $fresh $view]] == 0)} {
-            set code 1
-            append log "\nno $view written"
-        }
-    }
-    if {$code} {
+    set views [lmap view {ringamp.mag ringamp.gds ringamp.lef} {file join $fresh $view}]
+    if {[catch {run_magic ringamp.tcl [list LEERIN_DESIGN [file join $fresh devices.json] LEERIN_LAYOUT $fresh] $views} message]} {
         file delete -force $fresh
-        set tail [lrange [split [string trim $log] \n] end-5 end]
-        return -code error "magic failed on [file tail $script]: [join $tail { / }]"
+        return -code error $message
     }
     file delete -force $output
     file rename $fresh $output
@@ -39,17 +52,8 @@ proc leerin::layout::extract {folder} {
     set output [file join $layout extract]
     file delete -force $output
     file mkdir $output
-    set ::env(LEERIN_CELL)    ringamp
-    set ::env(LEERIN_LAYOUT)  $layout
-    set ::env(LEERIN_EXTRACT) $output
-    set script [file join $leerin::library magic extract.tcl]
-    set code [catch {exec magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $script </dev/null 2>@1} log]
-    unset ::env(LEERIN_CELL) ::env(LEERIN_LAYOUT) ::env(LEERIN_EXTRACT)
     set netlist [file join $output ringamp.spice]
-    if {$code || ![file exists $netlist] || [file size $netlist] == 0} {
-        set tail [lrange [split [string trim $log] \n] end-5 end]
-        return -code error "magic extraction failed: [join $tail { / }]"
-    }
+    run_magic extract.tcl [list LEERIN_CELL ringamp LEERIN_LAYOUT $layout LEERIN_EXTRACT $output] [list $netlist]
     return $netlist
 }
 
