@@ -230,8 +230,9 @@ settling repair took up R16, R20 and R21.
        about 36 fF to each stage-1 output and 13 fF to each second-stage
        node.
      - Compact layout in two tiers, each half's stages side by side and the
-       inputs laid A B B A at the centre: 17.7 fF on A and 4.6 to 5.0 fF on
-       BP and BN. Longer diode loads, a wider stage 2 and a dead-zone pfet
+       inputs laid A B B A at the centre: 17.2 to 18.2 fF on A and 4.6 to
+       5.0 fF on BP and BN (First Look at the Ringamp, section 5, run at
+       commit 791a5d1). Longer diode loads, a wider stage 2 and a dead-zone pfet
        on VBP at 0 V. The output still rings after extraction at tt, ss_hot,
        sf and ss_cold; the remedies named in First Look at the Ringamp,
        section 7, change the circuit and stay open.
@@ -275,8 +276,9 @@ settling repair took up R16, R20 and R21.
        alone, and a whole sign-off passes the 2-core CI budget.
      - KLU in the configuration's spice table. On the compact layout a
        conversion costs 6.2 to 6.9 CPU-s on R/C extraction and 0.7 to 1.3
-       CPU-s on C-only, so the ringamp stays judged on C-only extraction;
-       the count of a whole sign-off is 79 CPU-min against 100.
+       CPU-s on C-only (Simulation Budget, section 2, run at commit
+       fdc8b86), so the ringamp stays judged on C-only extraction; the
+       count of a whole sign-off is 79 CPU-min against 100.
      - Simulation Budget, sections 2 and 3; CI wall time held to 2 cores
        in each landing's note and in Simulation Budget, section 4.
    * - R21

@@ -22,9 +22,10 @@ and the netlist takes 2.2 CPU-s of each run.
 
 The table below gives the CPU time per simulated 40 ns conversion of the
 ringamp on the compact layout, with KLU, one thread. Each figure comes from
-`doc/study/cost.tcl`, run of 2026-12-20 at commit 791a5d1, on the decks that
-`signoff sim` and `signoff run` wrote at commit 663084e, whose design is the
-same. It takes the mean of two runs of each deck and subtracts a run stopped
+`doc/study/cost.tcl`, run of 2026-12-20 at commit fdc8b86, on the wake
+decks that `signoff sim` wrote at commit 663084e and the cycling decks of
+the `signoff run` at commit 791a5d1, whose designs are the same.
+It takes the mean of two runs of each deck and subtracts a run stopped
 after 0.1 ns, which covers the models, the netlist and the operating point.
 The wake bench runs 27 conversions at a relative tolerance of 1e-4, the
 cycling bench 100 at the default. Three decks ran at a time on the 8-core
@@ -40,10 +41,10 @@ machine; on another pass, six at a time, the same decks gave figures up to
 The compact layout cut the resistors by 38 %, but R/C extraction still costs
 five to six times C-only, and a 100-cycle run on R/C extraction would take
 about 11 CPU-min. The configuration therefore keeps judging the ringamp on
-C-only extraction. On the first layout the cycling bench at tt drifted 3.2 mV on
-R/C extraction against 5.3 mV on C-only. On the compact layout the wake
-bench at tt gives 2.23 mV of last step on R/C against 1.50 mV on C-only,
-from the decks of the table above.
+C-only extraction. On the first layout, at commit f5b5729, the cycling
+bench at tt drifted 3.2 mV on R/C extraction against 5.3 mV on C-only. On
+the compact layout the wake bench at tt gives 2.23 mV of last step on R/C
+against 1.50 mV on C-only, from the decks of the table above.
 
 ## 3. Runs of a whole sign-off
 

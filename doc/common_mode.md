@@ -208,7 +208,7 @@ The booster capacitor is sized with wiring allowances, so that the gate
 lines reach about 1.6 V after extraction. The allowances are the booster
 classes of the sizing's wiring model, fitted to the C-only extraction of the
 compact layout. The schematic has no wiring, and there the lines reach
-1.92 V, above the 1.8 V rating of the 01v8 devices; the sizing report gives
+1.92 V (sizing report of commit 791a5d1), above the 1.8 V rating of the 01v8 devices; the sizing report gives
 both levels. The channel charge of the boosted nfets grows with the level,
 which is one reason the schematic and the extracted netlist leave different
 charge on B1. A level that does not depend on the wiring (a clamp or a
