@@ -58,9 +58,13 @@ row of ``signoff/pending`` that keeps it open.
      - medium
      - The MDAC instantiates bootsw while ``size bootsw`` writes elsewhere,
        so layout and signoff see no switch or the wrong one.
-     - ``size ringamp`` sizes the MDAC's switches and records ``-switch``;
-       bootsw is built before the MDAC rows.
-     - Open, step 2 (the next issue), row ``leerin:size:bootsw``.
+     - ``size ringamp`` sizes the MDAC's switch into the same design
+       folder and records ``-switch`` (lvt by default) in ``design.json``;
+       ``layout`` draws that variant and signoff judges it. bootsw is built
+       before the MDAC rows.
+     - Tests ``switch-2``, ``switch-3`` and ``layout-4`` (the recorded
+       native variant is the one drawn); signoff drc, lvs, pex and lef of
+       bootsw.
    * - R5
      - medium
      - A static load hides the kick of the next stage's capacitors, which
@@ -302,3 +306,43 @@ settling repair took up R16, R20 and R21.
      - The lever is read with B1 forced by a source, the fixed point with
        VB1REF forced by a source.
      - Tests ``cmloop-2`` to ``cmloop-6``.
+
+5. Planted faults
+=================
+
+The architecture names five planted faults (section 3 of the plan). The
+table below gives each with the check that must catch it and where it
+stands. A built fault is a patch under ``tests/faults/`` that says in its
+first lines that it is a deliberate test bug, with a ``[[fault]]`` entry in
+``signoff/mdac1p5.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 35 30
+
+   * - Fault
+     - Caught by
+     - Planted change
+     - State
+   * - bootstrap_cap_short
+     - lvs
+     - One metal4 sheet over both plates' contacts of the bootsw
+       capacitor, in the bootsw layout script only.
+     - Built. Caught by signoff's faults check (see Bootstrapped Input
+       Switch, section 6).
+   * - dead_zone_small
+     - spec:sdr
+     - The CMOS resistor lowered in the sizes that ``size`` writes.
+     - Open, step 5, row ``leerin:fault:dead_zone_small``.
+   * - c_small_open
+     - lvs
+     - C_SMALL's connection removed in the ringamp layout script.
+     - Open, step 5, row ``leerin:fault:c_small_open_lvs``.
+   * - c_small_open_drift
+     - spec:drift
+     - The same patch, judged by the drift row.
+     - Open, step 5, row ``leerin:fault:c_small_open_drift``.
+   * - ktc_units
+     - the prediction test
+     - fF read as pF in the noise formula.
+     - Open, step 4, row ``leerin:fault:ktc_units``.

@@ -21,10 +21,29 @@ proc edit_design {path script} {
     close $channel
 }
 
-test layout-1 {layout writes the three views} -body {
+test layout-1 {layout writes the three views of both cells} -body {
     set result [leerin_run layout $folder]
-    list [lindex $result 0] [lmap view {ringamp.mag ringamp.gds ringamp.lef} {file exists [file join $folder layout $view]}]
-} -result {0 {1 1 1}}
+    list [lindex $result 0] [lmap view {ringamp.mag ringamp.gds ringamp.lef bootsw.mag bootsw.gds bootsw.lef} {
+        file exists [file join $folder layout $view]
+    }]
+} -result {0 {1 1 1 1 1 1}}
+
+# Review finding R4: the switch that layout draws is the one size recorded.
+test layout-4 {layout draws the switch variant that size ringamp recorded} -setup {
+    set native [file join [temporaryDirectory] native]
+    file delete -force $native
+    leerin_run size ringamp -stage mdac1p5 -switch native -out $native
+} -body {
+    set result [leerin_run layout $native]
+    set channel [open [file join $native layout bootsw.json] r]
+    set list [json::json2dict [read $channel]]
+    close $channel
+    set switch [lsearch -inline -index 1 [lmap device [dict get $list devices] {list [dict get $device model] [dict get $device name]}] MSWITCH]
+    set text [leerin::netlist::read_file [file join $native layout bootsw.mag]]
+    list [lindex $result 0] [lindex $switch 0] [regexp {use sky130_fd_pr__nfet_03v3_nvt_\S+\s+MSWITCH} $text]
+} -cleanup {
+    file delete -force $native
+} -result {0 sky130_fd_pr__nfet_03v3_nvt 1}
 
 # ----------------------------------------------------------------------------
 # Wiring model against the drawn layout (review finding R21)
@@ -63,7 +82,7 @@ test layout-3 {a garbled design.json fails before magic runs} -setup {
     edit_design $broken {string range $text 0 200}
 } -body {
     leerin_run layout $broken
-} -result [list 2 "leerin: layout: [file join [temporaryDirectory] broken] holds an unreadable design.json; allowed: a folder written by leerin size ringamp"]
+} -result [list 2 "leerin: layout: [file join [temporaryDirectory] broken] holds an unreadable design.json; allowed: a folder written by leerin size ringamp or size bootsw"]
 
 file delete -force $folder $broken
 cleanupTests

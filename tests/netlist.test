@@ -54,6 +54,20 @@ test sleep-1 {a footer on the wrong enable leaves a path} -body {
     sleep_of sleep_leaky.spice
 } -result {XM1 XM2 XM3}
 
+# In sleep CK and GATE are low, CKB and GATEP high. MGATE at L 0.99 um
+# conducts from TOP, which MCHARGE ties to VDD, into the pull-down; the
+# sized switch, with MGATE at 1 um, has no path.
+test sleep-bootsw-1 {the switch's gate pfet short of the standoff length leaves a path} -body {
+    set channel [open [file join $cases sleep_bootsw.spice] r]
+    set data [leerin::netlist::parse [read $channel] cell]
+    close $channel
+    list [leerin::netlist::sleep_path $data VDD VSS {CK GATE} {CKB GATEP}] \
+         [leerin::netlist::sleep_path [dict replace $data devices [lmap device [dict get $data devices] {
+             if {[dict get $device name] eq "XMGATE"} { dict set device parameters l 1 }
+             set device
+         }]] VDD VSS {CK GATE} {CKB GATEP}]
+} -result {{XMCHARGE XMGATE XMRELIEF XMOFF} {}}
+
 test sleep-2 {footers on EN cut every path; a MIM is no path} -body {
     sleep_of sleep_footed.spice
 } -result {}

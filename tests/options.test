@@ -40,7 +40,7 @@ test units-4 {format puts the suffix back} -body {
 
 test options-1 {unknown option} -body {
     size_with -gain 2
-} -result {2 {leerin: unknown option '-gain' for size ringamp; options are -stage -cs -fs -vdd -out -input_length -output_nlength -output_plength -output_nwidth -output_pwidth -resistor_nlength -resistor_nwidth}}
+} -result {2 {leerin: unknown option '-gain' for size ringamp; options are -stage -cs -fs -vdd -out -input_length -output_nlength -output_plength -output_nwidth -output_pwidth -resistor_nlength -resistor_nwidth -switch}}
 
 test options-2 {missing value} -body {
     size_with -cs
@@ -56,11 +56,11 @@ test options-4 {stage other than mdac1p5} -body {
 
 test options-5 {block other than ringamp} -body {
     leerin_run size opamp -stage mdac1p5
-} -result {2 {leerin: size takes a block; allowed: ringamp (got 'opamp')}}
+} -result {2 {leerin: size takes a block; allowed: ringamp, bootsw (got 'opamp')}}
 
 test options-6 {unknown command} -body {
     leerin_run grow build/ra1
-} -result {2 {leerin: unknown command 'grow'; commands are size, layout}}
+} -result {2 {leerin: unknown command 'grow'; commands are size, layout, thd}}
 
 test options-7 {sampling capacitor just past both ends} -body {
     list [size_with -cs 49f] [size_with -cs 1.01p]
@@ -119,14 +119,16 @@ test limits-8 {pdk check names the broken limit} -body {
 test folder-1 {size refuses a folder of another kind} -setup {
     set other [file join $scratch other]
     file mkdir $other
-    makeFile {{"kind": "bootsw"}} design.json $other
+    makeFile {{"kind": "mdac1p5"}} design.json $other
 } -body {
-    leerin_run size ringamp -stage mdac1p5 -out $other
-} -result [list 2 "leerin: -out [file join $scratch other] holds a bootsw design; allowed: a new folder or a ringamp design folder"]
+    list [leerin_run size ringamp -stage mdac1p5 -out $other] [leerin_run size bootsw -out $other]
+} -result [list \
+    [list 2 "leerin: -out [file join $scratch other] holds a mdac1p5 design; allowed: a new folder or a ringamp design folder"] \
+    [list 2 "leerin: -out [file join $scratch other] holds a mdac1p5 design; allowed: a new folder or a bootsw design folder"]]
 
 test folder-2 {layout refuses a folder of another kind} -body {
     leerin_run layout [file join $scratch other]
-} -result [list 2 "leerin: layout: [file join $scratch other] holds a bootsw design; allowed: a folder written by leerin size ringamp"]
+} -result [list 2 "leerin: layout: [file join $scratch other] holds a mdac1p5 design; allowed: a folder written by leerin size ringamp or size bootsw"]
 
 test folder-3 {size refuses a folder of foreign files} -setup {
     set foreign [file join $scratch foreign]
@@ -138,7 +140,7 @@ test folder-3 {size refuses a folder of foreign files} -setup {
 
 test folder-4 {layout refuses a folder with no design} -body {
     leerin_run layout [file join $scratch foreign]
-} -result [list 2 "leerin: layout: [file join $scratch foreign] holds no design.json; allowed: a folder written by leerin size ringamp"]
+} -result [list 2 "leerin: layout: [file join $scratch foreign] holds no design.json; allowed: a folder written by leerin size ringamp or size bootsw"]
 
 test folder-5 {a failed run leaves earlier results untouched} -setup {
     set kept [file join $scratch kept]
@@ -151,5 +153,35 @@ test folder-5 {a failed run leaves earlier results untouched} -setup {
     list [lindex $failed 0] [expr {[file mtime [file join $kept design.json]] == $before}] \
         [expr {[exec cat [file join $kept design.json]] eq $text}]
 } -result {2 1 1}
+
+# ----------------------------------------------------------------------------
+# Bootstrapped switch options
+# ----------------------------------------------------------------------------
+
+test switch-1 {size bootsw names the option and its range} -body {
+    list [leerin_run size bootsw -switch thick -out [file join $scratch switch]] \
+         [leerin_run size bootsw -cs 2.01p -out [file join $scratch switch]] \
+         [leerin_run size bootsw -fin 0.99e6 -out [file join $scratch switch]] \
+         [leerin_run size bootsw -stage mdac1p5]
+} -result [list \
+    {2 {leerin: -switch 'thick' is not allowed; switch device is one of lvt, native}} \
+    {2 {leerin: -cs 2.01p is outside 100f to 2p (sampled capacitance)}} \
+    {2 {leerin: -fin 990k is outside 1e6 to 25e6 (input frequency)}} \
+    {2 {leerin: unknown option '-stage' for size bootsw; options are -cs -fin -switch -fs -vdd -out}}]
+
+test switch-2 {size ringamp records the switch variant for layout and signoff} -body {
+    set folder [file join $scratch variant]
+    set result [leerin_run size ringamp -stage mdac1p5 -switch native -out $folder]
+    set design [leerin::design::load $folder ringamp test]
+    list [lindex $result 0] [dict get $design options switch] [dict get $design bootsw options switch] \
+         [dict get $design bootsw sizes model_switch] \
+         [format %.0f [expr {[dict get $design bootsw options cs] * 1e15}]]
+} -result {0 native native sky130_fd_pr__nfet_03v3_nvt 400}
+
+test switch-3 {size ringamp takes lvt by default} -body {
+    set folder [file join $scratch plain]
+    leerin_run size ringamp -stage mdac1p5 -out $folder
+    dict get [leerin::design::load $folder ringamp test] bootsw sizes model_switch
+} -result sky130_fd_pr__nfet_01v8_lvt
 
 cleanupTests

@@ -38,6 +38,28 @@ namespace eval leerin::bench {
     # Full-scale step of the measured cycles, differential volts
     variable step_input 0.2
 
+    # ------------------------------------------------------------------------
+    # Bootstrapped switch benches
+    # ------------------------------------------------------------------------
+    # Halving the step to 25 ps moved thd_db by 1.5 dB at tt and 1.3 dB at
+    # ss -40 C on the bench's own netlist, with the figure near -86 dB, 20 dB
+    # inside the row; reltol 1e-4 left a floor near -77 dBc, too close to it.
+    # The tap is the sub-ADC's 5 fF on X. Run the on-resistance bench with
+    # the Sparse solver: with KLU the R/C-extracted switch, whose input bus
+    # holds 5 mOhm pieces, stopped ngspice with a time step too small as it
+    # closed, at one corner or another for every reltol and gmin tried.
+    variable switch_bench {
+        record     64
+        warmup     4
+        step       50e-12
+        reltol     1e-5
+        tap        5e-15
+        ron_levels 9
+        ron_probe  0.01
+        ron_read   0.5e-9
+        ron_solver sparse
+    }
+
     # Tighten reltol tenfold on the wake bench: at the default 1e-3 a settled
     # output still moved 0.1 to 0.15 mV in the last 3 ns from solver error
     # alone, against a limit of 0.2 mV.
@@ -80,7 +102,7 @@ proc leerin::bench::times {design} {
 
 # Switch control closed from a time to a time in every cycle; an open time
 # per cycle may replace the fixed one.
-proc leerin::bench::train {design count from to {opens {}}} {
+proc leerin::bench::train {design count from to {opens {}} {high 1}} {
     variable timing
     set edge   [dict get $timing edge]
     set period [dict get $design derived period]
@@ -92,11 +114,11 @@ proc leerin::bench::train {design count from to {opens {}}} {
             set open [lindex $opens $cycle]
         }
         if {$from <= 0 && $cycle == 0} {
-            set points {0 1}
+            set points [list 0 $high]
         } else {
-            lappend points [expr {$start + $from}] 0 [expr {$start + $from + $edge}] 1
+            lappend points [expr {$start + $from}] 0 [expr {$start + $from + $edge}] $high
         }
-        lappend points [expr {$start + $open}] 1 [expr {$start + $open + $edge}] 0
+        lappend points [expr {$start + $open}] $high [expr {$start + $open + $edge}] 0
     }
     return [pwl $points]
 }
@@ -149,7 +171,7 @@ proc leerin::bench::loop_schematic {design inputs previous opens code} {
     set f {leerin::units::format}
 
     # ringamp symbol pins
-    dict set leerin::xschem::pins ringamp.sym [leerin::xschem::symbol_pins [dict get $design ports]]
+    dict set leerin::xschem::pins ringamp.sym [leerin::xschem::symbol_pins ringamp [dict get $design ports]]
 
     set lines [leerin::xschem::header]
     set connections [dict create VDD vdd VSS 0 INP xp INN xn OUTP outp OUTN outn EN en ENB enb \
@@ -376,6 +398,197 @@ proc leerin::bench::force_edits {node value} {
     return [list \
         "( v\\(xdut\\.$node\\)=\\S+)" "" \
         {^(\.model swi .*)$} "\\1\nVforce xdut.$node 0 $value"]
+}
+
+# ----------------------------------------------------------------------------
+# Bootstrapped switch benches
+# ----------------------------------------------------------------------------
+
+# Timing frame of a switch design: the MDAC's split at its sample rate.
+proc leerin::bench::switch_frame {options} {
+    set period [expr {1.0 / [dict get $options fs]}]
+    set amplify [expr {[dict get $leerin::ringamp::choices amplify_share] * $period}]
+    return [dict create derived [dict create period $period amplify $amplify]]
+}
+
+# Whole input cycles in the record: the odd count nearest the asked input.
+proc leerin::bench::coherent_cycles {fin fs record} {
+    set cycles [expr {int(round($fin / $fs * $record))}]
+    if {$cycles % 2 == 0} {
+        set cycles [expr {$fin / $fs * $record >= $cycles ? $cycles + 1 : $cycles - 1}]
+    }
+    if {$cycles < 1 || $cycles >= $record / 2} {
+        return -code error "no coherent input near [leerin::units::format $fin Hz] in $record samples at [leerin::units::format $fs Hz]"
+    }
+    return $cycles
+}
+
+# Switch, sampling capacitor, X switch and the plates' move to VCM.
+proc leerin::bench::switch_schematic {ports sources capacitors switches code} {
+    dict set leerin::xschem::pins bootsw.sym [leerin::xschem::symbol_pins bootsw $ports]
+    set lines [leerin::xschem::header]
+    lappend lines {*}[leerin::xschem::instance bootsw.sym 0 0 "name=xdut" \
+        [dict create VDD vdd VSS 0 CK ck IN in OUT bottom]]
+    set x -600
+    foreach {name net value} $sources {
+        set value [string map [list "\{" "\\\{" "\}" "\\\}"] $value]
+        lappend lines {*}[leerin::xschem::instance vsource.sym $x 0 "name=$name value=\"$value\"" \
+            [dict create p $net m 0]]
+        incr x -100
+    }
+    set x 300
+    foreach {name plus minus value} $capacitors {
+        lappend lines {*}[leerin::xschem::instance capa.sym $x 300 "name=$name value=$value" \
+            [dict create p $plus m $minus]]
+        incr x 100
+    }
+    foreach {name plus minus control} $switches {
+        lappend lines {*}[leerin::xschem::instance switch_ngspice.sym $x 300 \
+            "name=$name model=swi" [dict create P $plus M $minus CP $control CM 0]]
+        incr x 100
+    }
+    set escaped [string map [list "\{" "\\\{" "\}" "\\\}" "\"" "\\\""] $code]
+    lappend lines "C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=\"$escaped\"}"
+    return "[join $lines \n]\n"
+}
+
+# A coherent full-scale sine sampled on the bottom plate as in the MDAC:
+# X opens first, the switch after it, then the plate moves to VCM and X
+# holds the sample until the amplify phase would start.
+proc leerin::bench::thd_schematic {options} {
+    variable timing
+    variable switch_bench
+    dict with switch_bench {}
+    set f {leerin::units::format}
+    set frame  [switch_frame $options]
+    set times  [times $frame]
+    set period [dict get $times period]
+    set count  [expr {$warmup + $record}]
+    set cycles [coherent_cycles [dict get $options fin] [dict get $options fs] $record]
+    set fin    [expr {$cycles * [dict get $options fs] / $record}]
+    set vcm    0.6
+    set amplitude [dict get $leerin::bootsw::choices amplitude]
+    set release [dict get $times release]
+    set opened [expr {$release + [dict get $timing plates]}]
+
+    set sources [list \
+        V1 vdd "\{vdd\}" \
+        V2 vcm $vcm \
+        V3 in  "sin($vcm $amplitude [format %.10g $fin])" \
+        V4 ck  [train $frame $count 0 $opened {} "\{vdd\}"] \
+        V5 sx  [train $frame $count 0 $release] \
+        V6 sb  [train $frame $count [dict get $times hold] [expr {$period - [dict get $timing plates]}]]]
+    set capacitors [list CS bottom x [$f [dict get $options cs]] CT x 0 [$f $tap]]
+    set switches [list S1 x vcm sx S2 bottom vcm sb]
+    set code [join [list \
+        ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e12" \
+        ".option reltol=$reltol" \
+        ".control" "set num_threads=1" \
+        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "let held = $vcm - v(x)" \
+        "linearize held" \
+        "echo coherent cycles $cycles count $record" \
+        "let sample = 0" \
+        "while sample lt $record" \
+        "  let index = floor(((sample + $warmup) * [format %.6g $period] + [format %.6g [dict get $times wake]]) / [format %.6g $step] + 0.5)" \
+        "  if index ge length(held)" \
+        "    echo error: sample \$&sample lies beyond the simulated time" \
+        "    let sample = 1 / 0" \
+        "  end" \
+        "  let value = held\[index\]" \
+        "  echo sample \$&sample \$&value" \
+        "  let sample = sample + 1" \
+        "end" \
+        "let fin_mhz = [format %.8g [expr {$fin * 1e-6}]]" \
+        "print fin_mhz" \
+        ".endc"] \n]
+    return [switch_schematic [leerin::bootsw::ports] $sources $capacitors $switches $code]
+}
+
+# A level for each cycle that moves while the switch is open: on extracted
+# netlists a step on the edge that closes it stopped ngspice with a time
+# step too small.
+proc leerin::bench::steps {design values moment} {
+    variable timing
+    set rise [dict get $timing clock]
+    set period [dict get $design derived period]
+    set points [list 0 [lindex $values 0]]
+    for {set cycle 1} {$cycle < [llength $values]} {incr cycle} {
+        set start [expr {($cycle - 1) * $period + $moment}]
+        lappend points $start [lindex $values $cycle-1] [expr {$start + $rise}] [lindex $values $cycle]
+    }
+    return [pwl $points]
+}
+
+# The switch closed at one level per cycle, 10 mV across it, read late in
+# the sample phase. The first cycle repeats the lowest level as warm-up.
+# Close the switch 0.5 ns into each cycle: closed from the operating point
+# under KLU, the extracted switch stopped ngspice at ss -40 C within 5 ps.
+proc leerin::bench::ron_schematic {options} {
+    variable timing
+    variable switch_bench
+    dict with switch_bench {}
+    set f {leerin::units::format}
+    set frame  [switch_frame $options]
+    set times  [times $frame]
+    set period [dict get $times period]
+    set choices $leerin::bootsw::choices
+    set low    [dict get $choices input_low]
+    set high   [dict get $choices input_high]
+    set levels [list [format %.4g $low]]
+    for {set index 0} {$index < $ron_levels} {incr index} {
+        lappend levels [format %.4g [expr {$low + ($high - $low) * $index / ($ron_levels - 1.0)}]]
+    }
+    set count  [llength $levels]
+    set below  [lmap level $levels {format %.4g [expr {$level - $ron_probe / 2.0}]}]
+    set above  [lmap level $levels {format %.4g [expr {$level + $ron_probe / 2.0}]}]
+    set opened [expr {[dict get $times release] + [dict get $timing plates]}]
+    set read   [expr {[dict get $times release] - $ron_read}]
+
+    set sources [list \
+        V1 vdd "\{vdd\}" \
+        V2 in  [steps $frame $below [dict get $times hold]] \
+        V3 far [steps $frame $above [dict get $times hold]] \
+        V4 ck  [train $frame $count [dict get $timing plates] $opened {} "\{vdd\}"]]
+    set code [join [list \
+        "Vsense far bottom 0" \
+        ".option reltol=$reltol $ron_solver" \
+        ".control" "set num_threads=1" \
+        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "let current = i(vsense)" \
+        "linearize current" \
+        "let cycle = 1" \
+        "let least = 1e12" \
+        "let most = 0" \
+        "let total = 0" \
+        "while cycle lt $count" \
+        "  let index = floor((cycle * [format %.6g $period] + [format %.6g $read]) / [format %.6g $step] + 0.5)" \
+        "  if index ge length(current)" \
+        "    echo error: cycle \$&cycle lies beyond the simulated time" \
+        "    let cycle = 1 / 0" \
+        "  end" \
+        "  let ron = $ron_probe / abs(current\[index\])" \
+        "  echo level \$&cycle ron_ohm \$&ron" \
+        "  let total = total + ron" \
+        "  if ron lt least" \
+        "    let least = ron" \
+        "  end" \
+        "  if ron gt most" \
+        "    let most = ron" \
+        "  end" \
+        "  let cycle = cycle + 1" \
+        "end" \
+        "let ron_mean_ohm = total / [expr {$count - 1}]" \
+        "let ron_flatness_pct = 100 * (most - least) / ron_mean_ohm" \
+        "let ron_max_ohm = most" \
+        "print ron_mean_ohm ron_max_ohm ron_flatness_pct" \
+        ".endc"] \n]
+    return [switch_schematic [leerin::bootsw::ports] $sources {} {} $code]
+}
+
+proc leerin::bench::write_switch {folder options} {
+    leerin::design::put [file join $folder xschem bootsw_thd.sch] [thd_schematic $options]
+    leerin::design::put [file join $folder xschem bootsw_ron.sch] [ron_schematic $options]
 }
 
 proc leerin::bench::write {folder design} {

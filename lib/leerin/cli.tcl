@@ -20,6 +20,19 @@ namespace eval leerin::cli {
         -output_pwidth    {width   {}       sky130_fd_pr__pfet_01v8_lvt {}        "pfet_01v8_lvt W of the output stage"}
         -resistor_nlength {length  0.9u     sky130_fd_pr__nfet_03v3_nvt sleep     "nfet_03v3_nvt L of the dead-zone resistor in a sleep path"}
         -resistor_nwidth  {width   0.42u    sky130_fd_pr__nfet_03v3_nvt {}        "nfet_03v3_nvt W of the dead-zone resistor"}
+        -switch           {choice  lvt      {lvt native} {}   "input switch device"}
+    }
+
+    # ------------------------------------------------------------------------
+    # Options of size bootsw
+    # ------------------------------------------------------------------------
+    variable bootsw_options {
+        -cs      {number  400f       100f  2p     "sampled capacitance"}
+        -fin     {number  12e6       1e6   25e6   "input frequency"}
+        -switch  {choice  lvt        {lvt native} {} "switch device"}
+        -fs      {number  25e6       1e6   50e6   "sample rate"}
+        -vdd     {number  1.2        1.1   1.3    "supply"}
+        -out     {path    build/bootsw {}  {}     "design folder"}
     }
 
     variable option_keys {
@@ -28,8 +41,10 @@ namespace eval leerin::cli {
         -resistor_nlength l_resistor_n  -resistor_nwidth w_resistor_n
     }
 
-    variable usage {usage: leerin size ringamp -stage mdac1p5 [-cs 200f] [-fs 25e6] [-vdd 1.2] [-out DIR]
-       leerin layout DIR}
+    variable usage {usage: leerin size ringamp -stage mdac1p5 [-cs 200f] [-fs 25e6] [-vdd 1.2] [-switch lvt|native] [-out DIR]
+       leerin size bootsw [-cs 400f] [-fin 12e6] [-switch lvt|native] [-out DIR]
+       leerin layout DIR
+       leerin thd LOG}
 }
 
 # One line on standard error, exit code 2.
@@ -133,17 +148,32 @@ proc leerin::cli::parse {table arguments command} {
 
 proc leerin::cli::size {arguments} {
     variable ringamp_options
+    variable bootsw_options
     variable option_keys
     set block [lindex $arguments 0]
+    if {$block eq "bootsw"} {
+        set parsed [parse $bootsw_options [lrange $arguments 1 end] "size bootsw"]
+        set options [dict create]
+        foreach key {cs fin switch fs vdd} {
+            dict set options $key [dict get $parsed -$key]
+        }
+        set folder [dict get $parsed -out]
+        leerin::design::claim $folder bootsw -out
+        set design [leerin::design::bootsw $options]
+        leerin::design::write $folder $design
+        leerin::design::bootsw_summary $design
+        return 0
+    }
     if {$block ne "ringamp"} {
-        fail "size takes a block; allowed: ringamp (got '$block')"
+        fail "size takes a block; allowed: ringamp, bootsw (got '$block')"
     }
     set parsed [parse $ringamp_options [lrange $arguments 1 end] "size ringamp"]
     set options [dict create \
-        stage [dict get $parsed -stage] \
-        cs    [dict get $parsed -cs] \
-        fs    [dict get $parsed -fs] \
-        vdd   [dict get $parsed -vdd]]
+        stage  [dict get $parsed -stage] \
+        cs     [dict get $parsed -cs] \
+        fs     [dict get $parsed -fs] \
+        vdd    [dict get $parsed -vdd] \
+        switch [dict get $parsed -switch]]
     dict for {option key} $option_keys {
         if {[dict exists $parsed $option]} {
             dict set options $key [dict get $parsed $option]
@@ -159,11 +189,36 @@ proc leerin::cli::size {arguments} {
 
 proc leerin::cli::layout {arguments} {
     if {[llength $arguments] != 1} {
-        fail "layout takes one design folder; allowed: a folder written by leerin size ringamp"
+        fail "layout takes one design folder; allowed: a folder written by leerin size ringamp or size bootsw"
     }
     set folder [lindex $arguments 0]
-    set design [leerin::design::load $folder ringamp layout]
+    set design [leerin::design::load $folder {ringamp bootsw} layout]
     leerin::layout::draw $folder $design
+    return 0
+}
+
+# THD of the samples that the bootsw_thd bench printed in its log.
+proc leerin::cli::thd {arguments} {
+    if {[llength $arguments] != 1} {
+        fail "thd takes one ngspice log; allowed: the log of a bootsw_thd run"
+    }
+    set path [lindex $arguments 0]
+    if {![file readable $path]} {
+        fail "thd: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {
+        lassign [leerin::spice::record $text] cycles samples
+        leerin::fft::thd $samples $cycles
+    } result]} {
+        fail "thd: $path: $result"
+    }
+    puts [format "thd_db = %.3f" [dict get $result thd_db]]
+    puts [format "largest_harmonic = %d" [dict get $result largest]]
+    puts [format "largest_db = %.3f" [dict get $result largest_db]]
+    puts [format "floor_db = %.3f" [dict get $result floor_db]]
     return 0
 }
 
@@ -175,8 +230,9 @@ proc leerin::cli::main {arguments} {
         switch -- $command {
             size    { size $rest }
             layout  { layout $rest }
+            thd     { thd $rest }
             help - -help - "" { puts $usage; return 0 }
-            default { fail "unknown command '$command'; commands are size, layout" }
+            default { fail "unknown command '$command'; commands are size, layout, thd" }
         }
     } result options]
     if {$code == 1} {

@@ -25,25 +25,22 @@ proc leerin::design::object {dictionary} {
     return [json::write object {*}$pairs]
 }
 
+# Scalars, flat objects, the device array and string lists, in the order
+# that the design holds them; a nested part is encoded alike.
 proc leerin::design::encode {design} {
     set pairs {}
-    foreach key {kind version stage} {
-        lappend pairs $key [scalar [dict get $design $key]]
-    }
-    foreach key {options sizes bias derived predictions tools} {
-        lappend pairs $key [object [dict get $design $key]]
-    }
-    set devices {}
-    foreach device [dict get $design devices] {
-        lappend devices [object $device]
-    }
-    lappend pairs devices [json::write array {*}$devices]
-    foreach key {ports labels} {
-        set items {}
-        foreach item [dict get $design $key] {
-            lappend items [json::write string $item]
+    dict for {key value} $design {
+        switch -- $key {
+            kind - version - stage { lappend pairs $key [scalar $value] }
+            devices {
+                lappend pairs $key [json::write array {*}[lmap device $value {object $device}]]
+            }
+            ports - labels {
+                lappend pairs $key [json::write array {*}[lmap item $value {json::write string $item}]]
+            }
+            bootsw { lappend pairs $key [encode $value] }
+            default { lappend pairs $key [object $value] }
         }
-        lappend pairs $key [json::write array {*}$items]
     }
     json::write indented 1
     return [json::write object {*}$pairs]
@@ -90,14 +87,15 @@ proc leerin::design::claim {folder kind option} {
     }
 }
 
-proc leerin::design::load {folder kind command} {
+proc leerin::design::load {folder kinds command} {
+    set allowed "a folder written by leerin size [join $kinds { or size }]"
     if {![file isdirectory $folder]} {
-        leerin::cli::fail "$command: $folder is not a folder; allowed: a folder written by leerin size $kind"
+        leerin::cli::fail "$command: $folder is not a folder; allowed: $allowed"
     }
     set found [kind_of $folder]
-    if {$found ne $kind} {
+    if {$found ni $kinds} {
         set what [expr {$found eq "" ? "no design.json" : ($found eq "unreadable" ? "an unreadable design.json" : "a $found design")}]
-        leerin::cli::fail "$command: $folder holds $what; allowed: a folder written by leerin size $kind"
+        leerin::cli::fail "$command: $folder holds $what; allowed: $allowed"
     }
     set channel [open [file join $folder design.json] r]
     set data [json::json2dict [read $channel]]
@@ -126,20 +124,62 @@ proc leerin::design::ringamp {options} {
             dict set options $key [dict get $defaults $key]
         }
     }
+    if {![dict exists $options switch]} {
+        dict set options switch lvt
+    }
     set result [leerin::ringamp::size $options]
     set devices [leerin::ringamp::devices [dict get $result sizes]]
+    within_limits $devices
+
+    # Both capacitors of a side sample the input through one switch.
+    set switch [dict create cs [expr {2.0 * [dict get $options cs]}] \
+        fin [dict get $leerin::bootsw::choices fin] switch [dict get $options switch] \
+        fs [dict get $options fs] vdd [dict get $options vdd]]
+    return [dict create \
+        kind ringamp  version $leerin::design::version  stage [dict get $options stage] \
+        options $options  sizes [dict get $result sizes]  bias [dict get $result bias] \
+        derived [dict get $result derived]  predictions [dict get $result predictions] \
+        tools [tool_versions]  devices $devices \
+        ports [leerin::ringamp::ports]  labels [leerin::ringamp::labels] \
+        bootsw [switch_part $switch]]
+}
+
+proc leerin::design::within_limits {devices} {
     foreach device $devices {
         set broken [leerin::pdk::check [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device role]]
         if {$broken ne ""} {
             leerin::cli::fail "sizing gave [dict get $device name] with $broken; the options ask for a device out of its limits"
         }
     }
+}
+
+# ----------------------------------------------------------------------------
+# Bootstrapped switch design
+# ----------------------------------------------------------------------------
+
+proc leerin::design::switch_part {options} {
+    if {[catch {leerin::bootsw::size $options} result]} {
+        leerin::cli::fail "size bootsw: $result"
+    }
+    set devices [leerin::bootsw::devices [dict get $result sizes]]
+    within_limits $devices
     return [dict create \
-        kind ringamp  version $leerin::design::version  stage [dict get $options stage] \
-        options $options  sizes [dict get $result sizes]  bias [dict get $result bias] \
-        derived [dict get $result derived]  predictions [dict get $result predictions] \
-        tools [tool_versions]  devices $devices \
-        ports [leerin::ringamp::ports]  labels [leerin::ringamp::labels]]
+        options $options  sizes [dict get $result sizes]  derived [dict get $result derived] \
+        predictions [dict get $result predictions]  devices $devices \
+        ports [leerin::bootsw::ports]  labels [leerin::bootsw::labels]]
+}
+
+proc leerin::design::bootsw {options} {
+    return [dict merge [dict create kind bootsw  version $leerin::design::version] \
+        [switch_part $options] [dict create tools [tool_versions]]]
+}
+
+# The switch part of a design of either kind.
+proc leerin::design::switch_of {design} {
+    if {[dict get $design kind] eq "bootsw"} {
+        return $design
+    }
+    return [dict get $design bootsw]
 }
 
 # ----------------------------------------------------------------------------
@@ -161,21 +201,26 @@ proc leerin::design::write {folder design} {
     file delete -force $fresh
     if {[catch {
         put [file join $fresh design.json] "[encode $design]\n"
-        put [file join $fresh report.md] [report $design]
-        leerin::xschem::write_ringamp $fresh $design
-        leerin::bench::write $fresh $design
-        leerin::xschem::netlist $fresh ringamp netlist/schematic/ringamp.spice
-        leerin::xschem::netlist $fresh ringamp_wake netlist/bench/ringamp_wake.spice
-        leerin::xschem::netlist $fresh ringamp_cycling netlist/bench/ringamp_cycling.spice
-        set written [file join $fresh netlist schematic ringamp.spice]
-        set problems [leerin::netlist::check_file $written ringamp [dict get $design ports]]
-        if {[llength $problems] > 0} {
-            return -code error "the ringamp netlist breaks the device rules: [join $problems {; }]"
+        if {[dict get $design kind] eq "ringamp"} {
+            put [file join $fresh report.md] "[report $design]\n[switch_report [switch_of $design] 6]"
+            leerin::xschem::write_cell $fresh ringamp [dict get $design ports] [dict get $design devices]
+            leerin::bench::write $fresh $design
+            leerin::xschem::netlist $fresh ringamp netlist/schematic/ringamp.spice
+            leerin::xschem::netlist $fresh ringamp_wake netlist/bench/ringamp_wake.spice
+            leerin::xschem::netlist $fresh ringamp_cycling netlist/bench/ringamp_cycling.spice
+            set written [file join $fresh netlist schematic ringamp.spice]
+            set problems [leerin::netlist::check_file $written ringamp [dict get $design ports]]
+            if {[llength $problems] > 0} {
+                return -code error "the ringamp netlist breaks the device rules: [join $problems {; }]"
+            }
+            set path [leerin::netlist::sleep_path_file $written ringamp {EN} {ENB}]
+            if {[llength $path] > 0} {
+                return -code error "the ringamp conducts from VDD to VSS in power-down through [join $path {, }]"
+            }
+        } else {
+            put [file join $fresh report.md] [switch_report $design 1]
         }
-        set path [leerin::netlist::sleep_path_file $written ringamp]
-        if {[llength $path] > 0} {
-            return -code error "the ringamp conducts from VDD to VSS in power-down through [join $path {, }]"
-        }
+        write_switch $fresh [switch_of $design]
     } message options]} {
         file delete -force $fresh
         return -options $options $message
@@ -186,6 +231,25 @@ proc leerin::design::write {folder design} {
     }
     file rename $fresh $folder
     file delete -force $old
+}
+
+# Schematic, symbol, benches and netlists of the switch. In sleep CK is low,
+# so MOFF holds GATE low and MPULL holds GATEP high.
+proc leerin::design::write_switch {folder part} {
+    leerin::xschem::write_cell $folder bootsw [dict get $part ports] [dict get $part devices]
+    leerin::bench::write_switch $folder [dict get $part options]
+    leerin::xschem::netlist $folder bootsw netlist/schematic/bootsw.spice
+    leerin::xschem::netlist $folder bootsw_thd netlist/bench/bootsw_thd.spice
+    leerin::xschem::netlist $folder bootsw_ron netlist/bench/bootsw_ron.spice
+    set written [file join $folder netlist schematic bootsw.spice]
+    set problems [leerin::netlist::check_file $written bootsw [dict get $part ports]]
+    if {[llength $problems] > 0} {
+        return -code error "the bootsw netlist breaks the device rules: [join $problems {; }]"
+    }
+    set path [leerin::netlist::sleep_path_file $written bootsw {CK GATE} {CKB GATEP}]
+    if {[llength $path] > 0} {
+        return -code error "the bootsw conducts from VDD to VSS in sleep through [join $path {, }]"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -348,6 +412,95 @@ proc leerin::design::common_mode_text {design} {
     lappend lines "| Replica current in amplify | [$f [dict get $derived irep] A] |"
     lappend lines ""
     return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Switch report
+# ----------------------------------------------------------------------------
+
+proc leerin::design::switch_report {part first} {
+    set options     [dict get $part options]
+    set sizes       [dict get $part sizes]
+    set derived     [dict get $part derived]
+    set predictions [dict get $part predictions]
+    set choices     $leerin::bootsw::choices
+    set variant     [dict get $options switch]
+    set f  {leerin::units::format}
+    set fF {apply {{value} {format %.1f [expr {$value * 1e15}]}}}
+    set um {apply {{value} {format %.2f [expr {$value * 1e6}]}}}
+    set section $first
+    set lines {}
+    if {$first == 1} {
+        lappend lines "# Bootstrapped switch sizing report" ""
+        lappend lines "Written by leerin size bootsw from the design equations of lib/leerin/bootsw.tcl." ""
+    }
+
+    lappend lines "## $section. Bootstrapped input switch" ""
+    lappend lines "The table below gives the inputs and the boost. The capacitor is sized so that the gate reaches [dict get $choices gate_limit] V, the rating of the 01v8 devices, at the top of the input range." ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| Switch device | $variant, [string map {sky130_fd_pr__ ""} [dict get $sizes model_switch]] |"
+    lappend lines "| Sampled capacitance | [$f [dict get $options cs] F] |"
+    lappend lines "| Input frequency | [$f [dict get $options fin] Hz] |"
+    lappend lines "| Input range | [dict get $choices input_low] V to [dict get $choices input_high] V |"
+    lappend lines "| Switch W / L | [{*}$um [dict get $sizes w_switch]] um / [{*}$um [dict get $sizes l_switch]] um |"
+    lappend lines "| Bootstrap capacitor | [{*}$fF [dict get $derived cboot]] fF, [{*}$um [dict get $sizes side]] um square |"
+    lappend lines "| Switch gates, coupled to the input | [{*}$fF [dict get $derived coupled]] fF |"
+    lappend lines "| Their overlaps, charged to the input while off | [{*}$fF [dict get $derived overlaps]] fF |"
+    lappend lines "| Allowance on TOP and on GATE to ground | [{*}$fF [dict get $derived top]] fF, [{*}$fF [dict get $derived gate]] fF |"
+    lappend lines "| VGS at the bottom and top of the range | [format %.3f [dict get $derived vgs_low]] V, [format %.3f [dict get $derived vgs_high]] V |"
+    lappend lines "| Gate at the top of the range | [format %.3f [dict get $derived gate_high]] V |"
+    lappend lines "| VGS on the schematic, without allowances | [format %.3f [dict get $derived vgs_bare]] V |"
+    lappend lines ""
+    incr section
+
+    lappend lines "## $section. On-resistance and distortion" ""
+    lappend lines "The table below gives the predicted on-resistance over the input range from the conductance tables, and the second harmonic of a tracked full-scale sine, omega Cs R times a quarter of the flatness. The switch is widened until the worst corner meets [format %.0f [dict get $choices hd_goal]] dB, 10 dB inside the stretch row of -66 dB." ""
+    lappend lines "| Corner | Mean R | Flatness | Second harmonic |" "|---|---:|---:|---:|"
+    foreach corner [dict keys $leerin::bootsw::conductance] {
+        lappend lines "| $corner | [format %.1f [dict get $predictions ron_$corner]] Ohm | [format %.1f [expr {100 * [dict get $predictions flatness_$corner]}]] % | [format %.1f [dict get $predictions hd_$corner]] dB |"
+    }
+    lappend lines "| tt, schematic without allowances | [format %.1f [dict get $predictions ron_bare]] Ohm | [format %.1f [expr {100 * [dict get $predictions flatness_bare]}]] % | |"
+    lappend lines ""
+    lappend lines "The worst corner is [dict get $derived worst]. The schematic netlist has no junction or wiring capacitance, so only the overlaps make its VGS fall with the level."
+    lappend lines ""
+    incr section
+
+    lappend lines "## $section. Off state" ""
+    set off [dict get $leerin::bootsw::off_current $variant]
+    lappend lines "In the off phase and in sleep CK is low. MOFF, below MRELIEF, holds GATE at ground, so the switch sees VGS of -[dict get $choices input_low] V or less, its terminals lying between [dict get $choices input_low] V and [dict get $choices input_high] V. MPULL holds GATEP at VDD, so MGATE stands off TOP. The table below gives the switch's off current at ff and 27 C (single device in ngspice, gmin lowered) and the error that it would leave on a floating sampled plate over the [format %.0f [expr {[dict get $derived off_time] * 1e9}]] ns that the switch is open in a conversion." ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| Off current per um, ff 27 C, VGS -0.4 V | [format %.3g [expr {$off * 1e12}]] pA |"
+    lappend lines "| Off current of the switch | [$f [expr {$off / 1e-6 * [dict get $sizes w_switch]}] A] |"
+    lappend lines "| Error on a floating plate | [format %.3g [expr {[dict get $predictions hold_error] * 1e6}]] uV, limit [format %.0f [expr {[dict get $choices hold_limit] * 1e6}]] uV |"
+    lappend lines ""
+    if {$variant eq "native"} {
+        lappend lines "The native switch takes L of 0.7 um: at 0.5 um it leaked 5.3 nA/um at ff and 27 C, which would leave several millivolts. Its body sits at ground while its source is at 0.4 V or more, which raises its threshold and holds it off at VGS of -0.4 V."
+        lappend lines ""
+    }
+    incr section
+
+    lappend lines "## $section. Switch devices" ""
+    lappend lines "The table below lists every device of the switch with its use." ""
+    lappend lines "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"
+    foreach device [dict get $part devices] {
+        set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
+        set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
+        lappend lines "| [dict get $device name] | $model | [{*}$um [dict get $device w]] | [{*}$um [dict get $device l]] | $nf | [dict get $device role] |"
+    }
+    lappend lines ""
+    lappend lines "MCHARGE and MGATE sit in an n-well tied to TOP, the highest node in the on phase. MGATE stands off TOP in sleep with the pull-down on below it, so it takes L of 1 um. MRELIEF, its gate at VDD, keeps the drain of MOFF within VDD while GATE is boosted. The capacitor's bottom plate is BOTTOM, so its plate capacitance to the substrate loads a driven node and not the boosted one."
+    lappend lines ""
+    return [join $lines \n]
+}
+
+proc leerin::design::bootsw_summary {design} {
+    set predictions [dict get $design predictions]
+    set derived [dict get $design derived]
+    set worst [dict get $derived worst]
+    puts "size bootsw: [dict get $design options switch] switch W [format %.2f [expr {[dict get $design sizes w_switch] * 1e6}]] um,\
+        capacitor [format %.1f [expr {[dict get $derived cboot] * 1e15}]] fF,\
+        gate [format %.3f [dict get $derived gate_high]] V,\
+        R [format %.1f [dict get $predictions ron_$worst]] Ohm and second harmonic [format %.1f [dict get $predictions hd_$worst]] dB at $worst"
 }
 
 proc leerin::design::summary {design} {

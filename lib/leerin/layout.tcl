@@ -27,20 +27,34 @@ proc leerin::layout::run_magic {script settings products} {
     }
 }
 
+# Every cell of the folder, each from its own device list, into a fresh
+# layout folder that replaces the old one only when all are drawn.
 proc leerin::layout::draw {folder design} {
     set output [file normalize [file join $folder layout]]
     set fresh "$output.new[pid]"
     file delete -force $fresh
     file mkdir $fresh
-    leerin::design::put [file join $fresh devices.json] "[devices_json $design]\n"
-    set views [lmap view {ringamp.mag ringamp.gds ringamp.lef} {file join $fresh $view}]
-    if {[catch {run_magic ringamp.tcl [list LEERIN_DESIGN [file join $fresh devices.json] LEERIN_LAYOUT $fresh] $views} message]} {
-        file delete -force $fresh
-        return -code error $message
+    set cells {}
+    if {[dict get $design kind] eq "ringamp"} {
+        lappend cells ringamp devices.json [devices_json ringamp [dict get $design ports] \
+            [dict get $design labels] [dict get $design devices]]
+    }
+    set part [leerin::design::switch_of $design]
+    lappend cells bootsw bootsw.json [devices_json bootsw [dict get $part ports] \
+        [dict get $part labels] [dict get $part devices]]
+    foreach {cell list text} $cells {
+        leerin::design::put [file join $fresh $list] "$text\n"
+        set views [lmap view [list $cell.mag $cell.gds $cell.lef] {file join $fresh $view}]
+        if {[catch {run_magic $cell.tcl [list LEERIN_DESIGN [file join $fresh $list] LEERIN_LAYOUT $fresh] $views} message]} {
+            file delete -force $fresh
+            return -code error $message
+        }
     }
     file delete -force $output
     file rename $fresh $output
-    puts "layout ringamp: [file join $folder layout ringamp.gds]"
+    foreach {cell list text} $cells {
+        puts "layout $cell: [file join $folder layout $cell.gds]"
+    }
 }
 
 # Capacitance-only extraction of the drawn ringamp; returns the netlist.
@@ -89,10 +103,10 @@ proc leerin::layout::wiring_misses {extracted model share} {
     return $misses
 }
 
-# Device list for the Magic script, in micrometres.
-proc leerin::layout::devices_json {design} {
+# Device list of one cell for the Magic script, in micrometres.
+proc leerin::layout::devices_json {cell ports labels list} {
     set devices {}
-    foreach device [dict get $design devices] {
+    foreach device $list {
         set pairs {}
         dict for {key value} $device {
             if {$key in {w l}} {
@@ -102,10 +116,10 @@ proc leerin::layout::devices_json {design} {
         }
         lappend devices [json::write object {*}$pairs]
     }
-    set ports  [lmap port [dict get $design ports]  {json::write string $port}]
-    set labels [lmap label [dict get $design labels] {json::write string $label}]
+    set ports  [lmap port $ports {json::write string $port}]
+    set labels [lmap label $labels {json::write string $label}]
     json::write indented 1
-    return [json::write object cell [json::write string ringamp] \
+    return [json::write object cell [json::write string $cell] \
         ports [json::write array {*}$ports] labels [json::write array {*}$labels] \
         devices [json::write array {*}$devices]]
 }

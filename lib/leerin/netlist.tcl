@@ -138,23 +138,23 @@ proc leerin::netlist::check_file {path cell ports} {
     return [check [read_file $path] $cell $ports]
 }
 
-proc leerin::netlist::sleep_path_file {path cell} {
-    return [sleep_path [parse [read_file $path] $cell] VDD VSS EN ENB]
+proc leerin::netlist::sleep_path_file {path cell lows highs} {
+    return [sleep_path [parse [read_file $path] $cell] VDD VSS $lows $highs]
 }
 
 # ----------------------------------------------------------------------------
 # Sleep paths (architecture section 1.3, review finding R8)
 # ----------------------------------------------------------------------------
 
-# A channel that power-down holds off: an nfet_01v8_lvt on the enable, or
-# a pfet_01v8_lvt on its complement long enough to stand off the supply.
-proc leerin::netlist::off_in_sleep {device enable disable} {
+# A channel that power-down holds off: an nfet_01v8_lvt on a net held low,
+# or a pfet_01v8_lvt on a net held high, long enough to stand off the supply.
+proc leerin::netlist::off_in_sleep {device lows highs} {
     set model [dict get $device model]
     set gate [lindex [dict get $device nodes] 1]
-    if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $gate eq $enable} {
+    if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $gate in $lows} {
         return 1
     }
-    if {$model eq "sky130_fd_pr__pfet_01v8_lvt" && $gate eq $disable} {
+    if {$model eq "sky130_fd_pr__pfet_01v8_lvt" && $gate in $highs} {
         set parameters [dict get $device parameters]
         if {![dict exists $parameters l] || ![string is double -strict [dict get $parameters l]]} {
             return -code error "[dict get $device name] has no numeric L"
@@ -167,7 +167,7 @@ proc leerin::netlist::off_in_sleep {device enable disable} {
 # A path from the supply to ground through channels that may conduct in
 # power-down, or empty. Every channel that off_in_sleep does not hold off
 # is taken as on.
-proc leerin::netlist::sleep_path {data supply ground enable disable} {
+proc leerin::netlist::sleep_path {data supply ground lows highs} {
     set edges [dict create]
     foreach device [dict get $data devices] {
         set model [dict get $device model]
@@ -175,7 +175,7 @@ proc leerin::netlist::sleep_path {data supply ground enable disable} {
             continue
         }
         lassign [dict get $device nodes] drain gate source
-        if {[off_in_sleep $device $enable $disable]} {
+        if {[off_in_sleep $device $lows $highs]} {
             continue
         }
         dict lappend edges $drain [list $source [dict get $device name]]

@@ -145,3 +145,34 @@ proc leerin::spice::settled {rows tolerance} {
     }
     return $last
 }
+
+# Record of a bootsw_thd log: its cycle count and the samples in order.
+proc leerin::spice::record {log} {
+    set cycles ""
+    set samples {}
+    foreach line [split $log \n] {
+        if {[regexp {^coherent\M} $line]} {
+            if {![regexp {^coherent cycles (\d+) count (\d+)\s*$} $line -> cycles count]} {
+                return -code error "garbled record line: $line"
+            }
+            continue
+        }
+        if {![regexp {^sample\M} $line]} {
+            continue
+        }
+        if {![regexp {^sample (\d+) (\S+)\s*$} $line -> number value] || ![string is double -strict $value]} {
+            return -code error "garbled sample line: $line"
+        }
+        if {$number != [llength $samples]} {
+            return -code error "sample $number out of order after [llength $samples] samples"
+        }
+        lappend samples $value
+    }
+    if {$cycles eq ""} {
+        return -code error "the log holds no coherent record"
+    }
+    if {[llength $samples] != $count} {
+        return -code error "the log holds [llength $samples] samples of the $count announced"
+    }
+    return [list $cycles $samples]
+}

@@ -24,8 +24,11 @@ namespace eval leerin::xschem {
         sky130_fd_pr__cap_mim_m3_1  sky130_fd_pr/cap_mim_m3_1.sym
     }
 
-    variable inputs  {INP INN EN ENB VBN VBP VCM}
-    variable outputs {OUTP OUTN}
+    # Pin directions of each cell's ports; the rest are inout
+    variable directions {
+        ringamp {inputs {INP INN EN ENB VBN VBP VCM}  outputs {OUTP OUTN}}
+        bootsw  {inputs {CK IN}                       outputs {OUT}}
+    }
 }
 
 proc leerin::xschem::micron {value} {
@@ -64,21 +67,21 @@ proc leerin::xschem::device_lines {device x y} {
 }
 
 # ----------------------------------------------------------------------------
-# Ringamp schematic and symbol
+# Cell schematics and symbols
 # ----------------------------------------------------------------------------
 
-proc leerin::xschem::ringamp_schematic {design} {
-    variable inputs
-    variable outputs
+proc leerin::xschem::cell_schematic {cell ports devices} {
+    variable directions
+    set inputs  [dict get $directions $cell inputs]
+    set outputs [dict get $directions $cell outputs]
     set lines [header]
-    set column 0
     set row 0
-    foreach port [dict get $design ports] {
+    foreach port $ports {
         set kind [expr {$port in $inputs ? "ipin" : ($port in $outputs ? "opin" : "iopin")}]
         lappend lines "C {$kind.sym} -300 [expr {$row * 30}] 0 0 {name=p[incr row] lab=$port}"
     }
     set index 0
-    foreach device [dict get $design devices] {
+    foreach device $devices {
         set x [expr {($index % 8) * 200}]
         set y [expr {($index / 8) * 160}]
         lappend lines {*}[device_lines $device $x $y]
@@ -87,9 +90,10 @@ proc leerin::xschem::ringamp_schematic {design} {
     return "[join $lines \n]\n"
 }
 
-# Pin offsets of the ringamp symbol: outputs on the right, the rest on the left.
-proc leerin::xschem::symbol_pins {ports} {
-    variable outputs
+# Pin offsets of a cell symbol: outputs on the right, the rest on the left.
+proc leerin::xschem::symbol_pins {cell ports} {
+    variable directions
+    set outputs [dict get $directions $cell outputs]
     set pins [dict create]
     set rows [dict create -100 0 100 0]
     foreach port $ports {
@@ -100,10 +104,11 @@ proc leerin::xschem::symbol_pins {ports} {
     return $pins
 }
 
-proc leerin::xschem::ringamp_symbol {design} {
-    variable inputs
-    variable outputs
-    set pins [symbol_pins [dict get $design ports]]
+proc leerin::xschem::cell_symbol {cell ports} {
+    variable directions
+    set inputs  [dict get $directions $cell inputs]
+    set outputs [dict get $directions $cell outputs]
+    set pins [symbol_pins $cell $ports]
     set lowest 0
     dict for {port place} $pins {
         set lowest [expr {max($lowest, [lindex $place 1])}]
@@ -133,9 +138,9 @@ proc leerin::xschem::ringamp_symbol {design} {
     return "[join $lines \n]\n"
 }
 
-proc leerin::xschem::write_ringamp {folder design} {
-    leerin::design::put [file join $folder xschem ringamp.sch] [ringamp_schematic $design]
-    leerin::design::put [file join $folder xschem ringamp.sym] [ringamp_symbol $design]
+proc leerin::xschem::write_cell {folder cell ports devices} {
+    leerin::design::put [file join $folder xschem $cell.sch] [cell_schematic $cell $ports $devices]
+    leerin::design::put [file join $folder xschem $cell.sym] [cell_symbol $cell $ports]
 }
 
 # ----------------------------------------------------------------------------

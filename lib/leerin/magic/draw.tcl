@@ -534,12 +534,10 @@ proc draw::mos_pins {geometry nets rail} {
     return $pins
 }
 
-# Transistor wiring up to the channel edge and down to the rail
-proc draw::mos_wire {geometry nets rail rail_y top} {
+# Gate bars and column, with its pin up to the channel edge
+proc draw::mos_gate {geometry top} {
     variable wire
     variable bar
-    variable vias
-    lassign $nets drain gate source
     set half [expr {$wire / 2}]
     set gx   [gate_column $geometry]
 
@@ -564,6 +562,15 @@ proc draw::mos_wire {geometry nets rail rail_y top} {
     set gate_y [expr {$y1 + $bar / 2}]
     via via1 $gx $gate_y
     rect metal2 [expr {$gx - $half}] $gate_y [expr {$gx + $half}] $top
+}
+
+# Transistor wiring up to the channel edge and down to the rail
+proc draw::mos_wire {geometry nets rail rail_y top} {
+    variable wire
+    variable vias
+    lassign $nets drain gate source
+    set half [expr {$wire / 2}]
+    mos_gate $geometry $top
 
     # Take each contact up at the end its wire leaves by, which keeps the
     # metal2 of neighbouring contacts from running side by side along W.

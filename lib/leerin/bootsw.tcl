@@ -1,0 +1,339 @@
+# ============================================================================
+# bootsw.tcl  Design equations of the bootstrapped input switch
+# ============================================================================
+
+namespace eval leerin::bootsw {
+
+    # ------------------------------------------------------------------------
+    # Switch devices of the two variants
+    # ------------------------------------------------------------------------
+    variable variants {
+        lvt    {model sky130_fd_pr__nfet_01v8_lvt  length 0.15e-6  cox 8.5e-3}
+        native {model sky130_fd_pr__nfet_03v3_nvt  length 0.7e-6   cox 4.6e-3}
+    }
+
+    # ------------------------------------------------------------------------
+    # Switch conductance, uS per um of width
+    # ------------------------------------------------------------------------
+    # Single 4 um devices in ngspice 45 (tests/cases/bootsw_switch.spice),
+    # 10 mV about the level, body at ground. Rows are the level, columns the
+    # gate-source voltage; lvt at L 0.15 um, native at L 0.7 um.
+    variable gates {0.8 0.9 1.0 1.1 1.2}
+    variable conductance {
+        ss_cold {
+          lvt {
+            0.4 {  96.6  296.3  513.0  708.4  880.4}
+            0.5 {  81.7  274.6  492.8  690.5  864.2}
+            0.6 {  69.2  254.7  474.0  673.8  849.3}
+            0.7 {  58.7  236.4  456.5  658.4  835.6}
+            0.8 {  50.0  219.6  440.3  644.1  823.0}
+          }
+          native {
+            0.4 { 262.6  296.6  328.3  357.9  385.5}
+            0.5 { 255.5  289.6  321.5  351.3  379.0}
+            0.6 { 248.6  283.0  315.0  344.9  372.9}
+            0.7 { 242.1  276.6  308.8  338.9  367.0}
+            0.8 { 235.8  270.4  302.8  333.0  361.3}
+          }
+        }
+        ss_hot {
+          lvt {
+            0.4 { 139.2  262.3  384.5  496.0  596.6}
+            0.5 { 128.2  250.2  373.1  485.4  586.6}
+            0.6 { 118.0  238.7  362.4  475.5  577.3}
+            0.7 { 108.8  227.9  352.3  466.3  568.7}
+            0.8 { 100.3  217.8  342.8  457.6  560.6}
+          }
+          native {
+            0.4 { 165.4  182.8  199.1  214.5  229.0}
+            0.5 { 161.2  178.6  195.1  210.5  225.1}
+            0.6 { 157.2  174.7  191.2  206.7  221.4}
+            0.7 { 153.3  170.9  187.5  203.1  217.8}
+            0.8 { 149.6  167.2  183.9  199.5  214.3}
+          }
+        }
+        tt {
+          lvt {
+            0.4 { 202.7  373.3  536.0  683.4  815.9}
+            0.5 { 188.3  358.6  522.6  671.1  804.5}
+            0.6 { 175.1  344.9  510.2  659.8  794.0}
+            0.7 { 163.0  332.1  498.6  649.3  784.3}
+            0.8 { 151.9  320.1  487.8  639.7  775.5}
+          }
+          native {
+            0.4 { 215.1  238.6  260.7  281.3  300.7}
+            0.5 { 209.7  233.3  255.5  276.2  295.7}
+            0.6 { 204.5  228.2  250.5  271.4  290.9}
+            0.7 { 199.5  223.4  245.7  266.7  286.4}
+            0.8 { 194.7  218.7  241.1  262.2  282.0}
+          }
+        }
+    }
+
+    # Off current per um at ff and 27 C, gate at ground, terminals at 0.4
+    # and 0.8 V (tests/cases/bootsw_off.spice), in amperes.
+    variable off_current {
+        lvt    2.7e-15
+        native 0.66e-12
+    }
+
+    # ------------------------------------------------------------------------
+    # Design choices
+    # ------------------------------------------------------------------------
+    variable choices {
+        fin             12e6
+        gate_limit      1.8
+        input_low       0.4
+        input_high      0.8
+        amplitude       0.2
+        hd_goal         -76.0
+        hold_limit      0.1e-3
+        sample_share    0.375
+        bottom_share    0.25
+        overlap         0.4e-9
+        top_parasite    12e-15
+        gate_parasite   10e-15
+        w_logic         1.0e-6
+        w_pull          2.0e-6
+        w_gate          4.0e-6
+        w_charge        2.0e-6
+        w_inverter      0.5e-6
+        w_min           0.42e-6
+        l_n             0.15e-6
+        l_p             0.35e-6
+        l_standoff      1.0e-6
+        w_step          0.5e-6
+        w_most          60e-6
+        side_grid       0.05e-6
+        levels          9
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Switch resistance
+# ----------------------------------------------------------------------------
+
+# Conductance per metre of width (uS per um) at a level and gate-source voltage, linear in both
+# between the table's points; outside the table is an error.
+proc leerin::bootsw::conductance {variant corner level vgs} {
+    variable conductance
+    variable gates
+    if {![dict exists $conductance $corner $variant]} {
+        return -code error "no conductance table for $variant at $corner"
+    }
+    set table [dict get $conductance $corner $variant]
+    set levels [dict keys $table]
+    set row_low [interval $level $levels "level"]
+    set column [interval $vgs $gates "gate-source voltage"]
+    set values {}
+    foreach row [list $row_low [expr {$row_low + 1}]] {
+        set entries [dict get $table [lindex $levels $row]]
+        lassign [lrange $gates $column $column+1] x1 x2
+        lassign [lrange $entries $column $column+1] g1 g2
+        lappend values [expr {$g1 + ($vgs - $x1) / ($x2 - $x1) * ($g2 - $g1)}]
+    }
+    lassign [lrange $levels $row_low $row_low+1] y1 y2
+    lassign $values g1 g2
+    return [expr {($g1 + ($level - $y1) / ($y2 - $y1) * ($g2 - $g1)) * 1.0}]
+}
+
+# Index of the table interval that holds a value.
+proc leerin::bootsw::interval {value points what} {
+    set last [expr {[llength $points] - 1}]
+    if {$value < [lindex $points 0] - 1e-9 || $value > [lindex $points $last] + 1e-9} {
+        return -code error "[format %.3f $value] V $what lies outside the table ([lindex $points 0] to [lindex $points $last] V)"
+    }
+    for {set index 0} {$index < $last - 1} {incr index} {
+        if {$value <= [lindex $points $index+1]} {
+            break
+        }
+    }
+    return $index
+}
+
+# Gate capacitance of a switch in the on state, channel and overlaps.
+proc leerin::bootsw::gate_load {width length cox} {
+    variable choices
+    return [expr {$cox * $width * $length + 2.0 * [dict get $choices overlap] * $width}]
+}
+
+# Gate-source voltage at an input level. TOP starts at VDD and GATE at
+# ground; in the on phase they share the capacitor's charge with the switch
+# gates, whose far side sits at the input. The overlaps already held the
+# input while the switch was off, so they, like the parasitics to ground,
+# make the voltage fall with the level.
+proc leerin::bootsw::vgs_at {cboot coupled overlaps top gate vdd level} {
+    return [expr {(($cboot + $top) * $vdd - ($top + $gate + $overlaps) * $level) / ($cboot + $coupled + $top + $gate)}]
+}
+
+# Capacitor that brings the gate to its limit at the top of the input range.
+proc leerin::bootsw::capacitor_for {coupled overlaps top gate vdd limit high} {
+    set vgs [expr {$limit - $high}]
+    if {$vgs >= $vdd} {
+        return -code error "a gate limit of $limit V leaves no boost to size for"
+    }
+    return [expr {($vgs * ($coupled + $top + $gate) + ($top + $gate + $overlaps) * $high - $top * $vdd) / ($vdd - $vgs)}]
+}
+
+# Largest MIM side on the grid whose capacitance stays within a value.
+proc leerin::bootsw::mim_side_within {capacitance} {
+    variable choices
+    set grid [dict get $choices side_grid]
+    set side [leerin::ringamp::mim_side $capacitance]
+    while {[leerin::ringamp::mim_value $side] > $capacitance && $side > 2e-6 + $grid / 2} {
+        set side [expr {$side - $grid}]
+    }
+    return $side
+}
+
+# On-resistance over the input range: mean, flatness and the levels.
+proc leerin::bootsw::resistance {variant corner width cboot coupled overlaps top gate vdd} {
+    variable choices
+    set low   [dict get $choices input_low]
+    set high  [dict get $choices input_high]
+    set count [dict get $choices levels]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set level [expr {$low + ($high - $low) * $index / ($count - 1.0)}]
+        set vgs [vgs_at $cboot $coupled $overlaps $top $gate $vdd $level]
+        set g [expr {[conductance $variant $corner $level $vgs] * $width}]
+        lappend values [expr {1.0 / $g}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [dict create mean $mean flatness [expr {$spread / $mean}] values $values]
+}
+
+# Second harmonic of a tracked sine: the phase lag R C dv/dt, with R linear
+# in the level, leaves omega R C times a quarter of the flatness.
+proc leerin::bootsw::second_harmonic {fin cs mean flatness} {
+    set ratio [expr {2.0 * acos(-1) * $fin * $cs * $mean * $flatness / 4.0}]
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# Error that the off switch's current leaves on a floating plate.
+proc leerin::bootsw::hold_error {variant width cs off_time} {
+    variable off_current
+    return [expr {[dict get $off_current $variant] / 1e-6 * $width * $off_time / $cs}]
+}
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# Widen the switch in steps until the second harmonic meets its goal at
+# every tabled corner, with the capacitor resized at each step for the gate
+# limit.
+proc leerin::bootsw::size {options} {
+    variable variants
+    variable choices
+    variable conductance
+    set variant [dict get $options switch]
+    set cs      [dict get $options cs]
+    set fin     [dict get $options fin]
+    set vdd     [dict get $options vdd]
+    dict with variants $variant {}
+    set lvt     [dict get $variants lvt]
+    set top     [dict get $choices top_parasite]
+    set gate    [dict get $choices gate_parasite]
+    set step    [dict get $choices w_step]
+    set limit   [dict get $choices gate_limit]
+    set high    [dict get $choices input_high]
+    set goal    [dict get $choices hd_goal]
+
+    for {set width $step} {$width <= [dict get $choices w_most] + 1e-12} {set width [expr {$width + $step}]} {
+        set bottom [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $width}]]
+        set coupled [expr {[gate_load $width $length $cox] \
+            + [gate_load $bottom [dict get $choices l_n] [dict get $lvt cox]]}]
+        set overlaps [expr {2.0 * [dict get $choices overlap] * ($width + $bottom)}]
+        set side [mim_side_within [capacitor_for $coupled $overlaps $top $gate $vdd $limit $high]]
+        set cboot [leerin::ringamp::mim_value $side]
+        set corners [dict create]
+        set worst ""
+        foreach corner [dict keys $conductance] {
+            set found [resistance $variant $corner $width $cboot $coupled $overlaps $top $gate $vdd]
+            dict set found hd [second_harmonic $fin $cs [dict get $found mean] [dict get $found flatness]]
+            dict set corners $corner $found
+            if {$worst eq "" || [dict get $found hd] > [dict get $corners $worst hd]} {
+                set worst $corner
+            }
+        }
+        if {[dict get $corners $worst hd] <= $goal} {
+            break
+        }
+    }
+    if {[dict get $corners $worst hd] > $goal} {
+        return -code error "no $variant switch up to [leerin::units::format [dict get $choices w_most] m] meets the second-harmonic goal of $goal dB"
+    }
+
+    set bare [resistance $variant tt $width $cboot $coupled $overlaps 0.0 0.0 $vdd]
+    set off_time [expr {(1.0 - [dict get $choices sample_share]) / [dict get $options fs]}]
+    set sizes [dict create \
+        model_switch $model  w_switch $width  l_switch $length  w_bottom $bottom \
+        w_logic [dict get $choices w_logic]  w_charge [dict get $choices w_charge] \
+        w_gate [dict get $choices w_gate]  w_pull [dict get $choices w_pull] \
+        w_inverter [dict get $choices w_inverter]  side $side]
+    set derived [dict create \
+        cboot $cboot  coupled $coupled  overlaps $overlaps  top $top  gate $gate \
+        vgs_low  [vgs_at $cboot $coupled $overlaps $top $gate $vdd [dict get $choices input_low]] \
+        vgs_high [vgs_at $cboot $coupled $overlaps $top $gate $vdd $high] \
+        vgs_bare [vgs_at $cboot $coupled $overlaps 0.0 0.0 $vdd $high] \
+        off_time $off_time  worst $worst]
+    dict set derived gate_high [expr {$high + [dict get $derived vgs_high]}]
+    set predictions [dict create \
+        ron_bare [dict get $bare mean]  flatness_bare [dict get $bare flatness] \
+        hold_error [hold_error $variant $width $cs $off_time]]
+    dict for {corner found} $corners {
+        dict set predictions ron_$corner      [dict get $found mean]
+        dict set predictions flatness_$corner [dict get $found flatness]
+        dict set predictions hd_$corner       [dict get $found hd]
+    }
+    return [dict create sizes $sizes derived $derived predictions $predictions]
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Tie the n-well of MCHARGE and MGATE to TOP, the highest node of the cell
+# in the on phase. MGATE stands off the supply in the off phase and in
+# sleep, with the pull-down on below it, so it takes the stand-off length.
+proc leerin::bootsw::devices {sizes} {
+    set n  sky130_fd_pr__nfet_01v8_lvt
+    set p  sky130_fd_pr__pfet_01v8_lvt
+    set c  sky130_fd_pr__cap_mim_m3_1
+    variable choices
+    dict with sizes {}
+    set ln [dict get $choices l_n]
+    set lp [dict get $choices l_p]
+    set ls [dict get $choices l_standoff]
+    set wm [dict get $choices w_min]
+    set list {}
+    foreach {name model w l d g s b role} [list \
+        MSWITCH    $model_switch $w_switch $l_switch OUT GATE IN VSS switch \
+        MBOTTOM    $n $w_bottom   $ln BOTTOM GATE IN VSS "input to the capacitor" \
+        MDISCHARGE $n $w_logic    $ln BOTTOM CKB VSS VSS "capacitor discharge" \
+        MCHARGE    $p $w_charge   $lp VDD GATE TOP TOP "capacitor charge" \
+        MGATE      $p $w_gate     $ls GATE GATEP TOP TOP "gate charge" \
+        MPULL      $p $wm         $lp GATEP GATE VDD VDD "gate pfet turn-off" \
+        MTURN      $n $w_logic    $ln GATEP CK BOTTOM VSS "gate pfet turn-on" \
+        MRELIEF    $n $w_pull     $ln GATE VDD STACK VSS "stress relief" \
+        MOFF       $n $w_pull     $ln STACK CKB VSS VSS "gate pull-down" \
+        MINVP      $p $w_logic    $lp CKB CK VDD VDD "clock inverter" \
+        MINVN      $n $w_inverter $ln CKB CK VSS VSS "clock inverter"] {
+        lappend list [dict create name $name model $model w $w l $l \
+            nf [leerin::ringamp::fingers $w] d $d g $g s $s b $b half "" role $role]
+    }
+    lappend list [dict create name CBOOT model $c w $side l $side \
+        c0 TOP c1 BOTTOM half "" role "bootstrap capacitor"]
+    return $list
+}
+
+proc leerin::bootsw::ports {} {
+    return {VDD VSS CK IN OUT}
+}
+
+# Inner nets labelled in the top cell, for signoff and the planted fault.
+proc leerin::bootsw::labels {} {
+    return {GATE TOP BOTTOM}
+}

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, two commands do everything.
 
 | Command | Result |
 |---------|--------|
-| `make` | Sizes the ringamp into `build/ra1` with the default options and draws its layout |
+| `make` | Sizes the ringamp and its input switch into `build/ra1` with the default options and draws both layouts |
 | `make test` | Runs tcltest and, beside it in the background, `signoff run signoff/mdac1p5.toml`, and ends with a line `N passed, N failed` |
 
 `.ci/run` installs what the tests use and then calls `make test`.
@@ -40,8 +40,10 @@ The table below lists the commands built so far.
 
 | Command | Result |
 |---------|--------|
-| `bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out build/ra1` | Sizes the ringamp and writes `design.json`, `report.md`, the xschem schematic and symbol, the netlist, and the wake and cycling benches |
-| `bin/leerin layout build/ra1` | Draws the ringamp with Magic and writes `.mag`, GDS and LEF under `layout/` |
+| `bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 [-switch lvt\|native] -out build/ra1` | Sizes the ringamp and the MDAC's bootstrapped input switch, records the switch variant, and writes `design.json`, `report.md`, the xschem schematics and symbols, the netlists, and the wake, cycling, THD and on-resistance benches |
+| `bin/leerin size bootsw -cs 400f -fin 12e6 -switch lvt\|native [-out build/bootsw]` | Sizes a bootstrapped switch on its own and writes its folder with the same views and its two benches |
+| `bin/leerin layout build/ra1` | Draws every cell of the folder with Magic and writes `.mag`, GDS and LEF under `layout/` |
+| `bin/leerin thd LOG` | Prints the THD of the record that a `bootsw_thd` run wrote into its log, from leerin's own FFT |
 
 Values take SPICE suffixes. An error names the option and its allowed range
 in one line and leaves earlier results untouched.
