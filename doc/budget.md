@@ -65,19 +65,21 @@ it. The other runs keep the architecture's budget or an estimate.
 | sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
 | cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 80 s, measured | 19 min |
 | offset | 40 | 40 samples at tt | 15 s budget | 10 min |
-| bootsw_thd and bootsw_ron | 14 | seven corners each | 20 s estimate | 5 min |
+| bootsw_thd and bootsw_ron | 14 | seven corners each, on R/C extraction | 41 s and 9 s, measured at ss_cold | 6 min |
 | fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 95 s | 11 min |
 | fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 80 s | 19 min |
 | faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
 | fault ktc_units (own test) | 0 | no simulation | - | - |
-| Total | 105 | | | 79 min |
+| Total | 105 | | | 80 min |
 
 The count holds the 100 CPU-min of the architecture's budget table on C-only
-extraction with 21 CPU-min to spare for the MDAC's own devices, which the
+extraction with 20 CPU-min to spare for the MDAC's own devices, which the
 ringamp-alone figures leave out. On R/C extraction the two cycling items
-alone would take about 320 CPU-min. Today's sign-off runs the wake bench at
-seven corners and the cycling bench at seven corners from both rails, about
-23 CPU-min at the measured cost.
+alone would take about 320 CPU-min. The switch's two benches were timed on
+the decks of the `signoff run` at commit 497fb14, one ngspice thread each,
+at ss_cold. Today's sign-off runs the wake bench at seven corners, the
+cycling bench at seven corners from both rails and the switch's two benches
+at seven corners, about 29 CPU-min at the measured cost.
 
 ## 4. Wall time of CI
 
