@@ -2,6 +2,8 @@
 # draw.tcl  Device placement and wiring procs for Magic
 # ============================================================================
 
+package require json
+
 # Coordinates are Magic's internal units of 5 nm, in the current frame:
 # global x = sx * x + ox, global y = sy * y + oy.
 
@@ -12,6 +14,7 @@ namespace eval draw {
     variable scratch ""
     variable devices [dict create]
     variable saved   {}
+    variable models  {}
 
     # Cut as Magic draws it, with its least enclosure, and each metal's pad
     # {across along}, the along side lying on the wire.
@@ -39,10 +42,156 @@ namespace eval draw {
     variable track_least 150    ;# shortest track, 0.75 um
     variable track_space 80     ;# end to end on one level, 0.4 um
     variable riser       80     ;# metal4 riser, 0.4 um
+    variable riser_pitch 160    ;# metal4 risers and jumpers
+    variable channel_gap 140    ;# between two facing channels' nearest tracks
+
+    variable thick_gap   200    ;# between 1.8 V and 3.3 V devices
+    variable well_margin 60     ;# n-well beyond the p-type rail and its row
+    variable well_space  254    ;# n-wells at different potentials, 1.27 um
+    variable tap_width   100    ;# island tap, 0.5 um
+    variable tap_length  160    ;# 0.8 um
+    variable rail_gap    80     ;# lowest device core to its rail
+    variable rail_height 160
+    variable rail_inset  30     ;# rail edge to its tap
+    variable ring_margin 200
+    variable ring_width  100
+
+    # Allow rounding half of the 1% to which LVS matches sizes.
+    variable finger_error 0.005
 }
 
 proc draw::fail {message} {
     return -code error -errorcode {LEERIN LAYOUT} $message
+}
+
+# ----------------------------------------------------------------------------
+# Device lists
+# ----------------------------------------------------------------------------
+
+proc draw::require {record keys what} {
+    foreach key $keys {
+        if {![dict exists $record $key]} {
+            fail "$what has no field '$key'"
+        }
+    }
+}
+
+proc draw::positive {record key what} {
+    set value [dict get $record $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$what: $key = '$value' is not a positive number"
+    }
+}
+
+# Device list checked against the cell's models table {model {band body
+# nwell ...}}, each device holding the cell's own fields too. Keep the
+# table: band_of, nets_of, gather and well_of read it.
+proc draw::read_design {path table rails {fields {}}} {
+    variable models $table
+    variable finger_error
+    if {![file readable $path]} {
+        fail "cannot read the design $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} design]} {
+        fail "$path is not JSON: $design"
+    }
+    require $design {cell ports labels devices} $path
+    foreach net $rails {
+        if {$net ni [dict get $design ports]} {
+            fail "$path: the ports do not list $net"
+        }
+    }
+
+    set names {}
+    foreach device [dict get $design devices] {
+        require $device [concat {name model} $fields] "a device of $path"
+        set name  [dict get $device name]
+        set model [dict get $device model]
+        if {$name in $names} {
+            fail "device $name is listed twice"
+        }
+        lappend names $name
+        if {![dict exists $models $model]} {
+            fail "$name: no layout for model $model"
+        }
+        if {[dict get $models $model band] eq "caps"} {
+            require $device {w l c0 c1} $name
+            set gridded {w l}
+        } else {
+            require $device {w l nf d g s b} $name
+            set gridded {l}
+        }
+        positive $device w $name
+        positive $device l $name
+        foreach key $gridded {
+            set value [dict get $device $key]
+            if {abs($value * 100 - round($value * 100)) > 1e-6} {
+                fail "$name: $key = $value um is off the 10 nm grid"
+            }
+        }
+        if {[dict get $models $model band] eq "caps"} {
+            continue
+        }
+
+        positive $device nf $name
+        if {![string is integer -strict [dict get $device nf]]} {
+            fail "$name: nf = [dict get $device nf] is not a whole number"
+        }
+        set body [dict get $models $model body]
+        set own  [dict get $device b]
+        if {$own ne $body && (![dict get $models $model nwell] || $own in $rails)} {
+            fail "$name: body $own, but this layout ties it to $body"
+        }
+        set drawn [expr {[finger $device] * [dict get $device nf]}]
+        set error [expr {abs($drawn / [dict get $device w] - 1)}]
+        if {$error > $finger_error} {
+            fail "$name: W = [dict get $device w] in [dict get $device nf] fingers\
+                  is drawn as $drawn, [format %.2f [expr {100 * $error}]]% off"
+        }
+    }
+    return $design
+}
+
+# Round a finger to 10 nm, which keeps the generator's half widths on
+# Magic's 5 nm grid.
+proc draw::finger {device} {
+    return [format %.2f [expr {double([dict get $device w]) / [dict get $device nf]}]]
+}
+
+proc draw::band_of {device} {
+    variable models
+    return [dict get $models [dict get $device model] band]
+}
+
+proc draw::nets_of {device} {
+    if {[band_of $device] eq "caps"} {
+        return [list [dict get $device c0] [dict get $device c1]]
+    }
+    return [list [dict get $device d] [dict get $device g] [dict get $device s]]
+}
+
+# Devices of one island side by side, at the first one's place
+proc draw::gather {devices} {
+    variable models
+    set gathered {}
+    set islands {}
+    foreach device $devices {
+        set body [dict get $device b]
+        if {$body eq [dict get $models [dict get $device model] body]} {
+            lappend gathered $device
+        } elseif {$body ni $islands} {
+            lappend islands $body
+            foreach other $devices {
+                if {[dict get $other b] eq $body} {
+                    lappend gathered $other
+                }
+            }
+        }
+    }
+    return $gathered
 }
 
 # ----------------------------------------------------------------------------
@@ -67,6 +216,13 @@ proc draw::area {x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
+
+proc draw::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "the environment variable $name is not set"
+    }
+    return $::env($name)
+}
 
 # Build in a scratch folder beside the views, so that no instance records a
 # path to a cell and a failed run leaves the earlier views alone.
@@ -112,6 +268,19 @@ proc draw::abandon {} {
     cd $home
     if {$scratch ne ""} {
         file delete -force $scratch
+    }
+}
+
+# Run a layout script's main; on failure clean up, say why and exit 1
+proc draw::run {script command} {
+    if {[catch {uplevel #0 $command} message options]} {
+        abandon
+        if {[dict get $options -errorcode] eq {LEERIN LAYOUT}} {
+            puts stderr "$script: $message"
+        } else {
+            puts stderr "$script: [dict get $options -errorinfo]"
+        }
+        exit 1
     }
 }
 
@@ -219,6 +388,23 @@ proc draw::ring {kind x1 y1 x2 y2 width} {
     tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# Guard ring round all drawn so far; returns its outer edge
+proc draw::guard_ring {} {
+    variable ring_margin
+    variable ring_width
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set outset [expr {$ring_margin + $ring_width}]
+    set x1 [expr {$x1 - $outset}]
+    set y1 [expr {$y1 - $outset}]
+    set x2 [expr {$x2 + $outset}]
+    set y2 [expr {$y2 + $outset}]
+    frame 1 1 0 0
+    ring psub $x1 $y1 $x2 $y2 $ring_width
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # ----------------------------------------------------------------------------
 # Labels and ports
 # ----------------------------------------------------------------------------
@@ -233,6 +419,30 @@ proc draw::pin {text layer x1 y1 x2 y2 index {use signal}} {
     port make $index
     port use $use
     port class inout
+}
+
+# Metal3 of a net's track in the first channel that holds it
+proc draw::track_rect {net tracks spans} {
+    variable track_width
+    set half [expr {$track_width / 2}]
+    foreach track $tracks span $spans {
+        if {[dict exists $track $net]} {
+            set y [dict get $track $net]
+            lassign [dict get $span $net] x1 x2
+            return [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        }
+    }
+    fail "net $net has no wire to label"
+}
+
+# Net label on metal3, made a port where index is above 0
+proc draw::label_net {net rect index} {
+    frame 1 1 0 0
+    if {$index > 0} {
+        pin $net metal3 {*}$rect $index
+    } else {
+        mark $net metal3 {*}$rect
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -598,6 +808,257 @@ proc draw::mos_tie {geometry rail_y} {
 }
 
 # ----------------------------------------------------------------------------
+# Slots
+# ----------------------------------------------------------------------------
+
+# A slot is a device's place in a band, its core at x in the frame that
+# turn and side give.
+
+# Generator parameters of nf fingers as wide as the device's
+proc draw::mos_parameters {device nf} {
+    return [list w [finger $device] l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
+}
+
+# N-well of a transistor, named by its body
+proc draw::well_of {model body} {
+    variable models
+    if {[dict get $models $model nwell]} {
+        return $body
+    }
+    return ""
+}
+
+# Transistor slot on its diffusion bottom, its gate column at gap if given
+proc draw::make_mos {name model parameters role row nets well {gap ""}} {
+    set geometry [device_make $name $model $parameters]
+    set lift [expr {-[lindex [dict get $geometry diffusion] 0]}]
+    set geometry [shifted $geometry 0 $lift]
+    if {$gap ne ""} {
+        dict set geometry column_gap $gap
+    }
+    if {$role eq "dummy"} {
+        set core [dict get $geometry bbox]
+    } else {
+        set core [mos_core $geometry]
+    }
+    return [dict create name $name role $role row $row nets $nets well $well \
+                lift $lift geometry $geometry core $core x 0 turn 1 side 1]
+}
+
+# N-tap of an island, wired as a pin of its body net
+proc draw::make_tap {net row} {
+    variable tap_width
+    variable tap_length
+    set core [list 0 0 $tap_width $tap_length]
+    return [dict create name TAP_$net role tap row $row nets [list $net] well $net \
+                lift 0 geometry [dict create bbox $core] core $core x 0 turn 1 side 1]
+}
+
+# Slots with each island led by its tap
+proc draw::with_taps {slots supply} {
+    set led {}
+    set well ""
+    foreach slot $slots {
+        set next [dict get $slot well]
+        if {$next ne $well && $next ni [list "" $supply]} {
+            lappend led [make_tap $next [dict get $slot row]]
+        }
+        set well $next
+        lappend led $slot
+    }
+    return $led
+}
+
+# Core to core, wider between n-wells apart and between oxides
+proc draw::spacing {one other gap} {
+    variable thick_gap
+    variable well_space
+    variable well_margin
+    if {[dict get $one row] ne [dict get $other row]} {
+        return [expr {max($gap, $thick_gap)}]
+    }
+    set a [dict get $one well]
+    set b [dict get $other well]
+    if {$a ne $b && $a ne "" && $b ne ""} {
+        return [expr {max($gap, $well_space + 2 * $well_margin)}]
+    }
+    return $gap
+}
+
+# Slots left to right from x, to the last one's right edge
+proc draw::lay {slotsVar x gap} {
+    upvar $slotsVar slots
+    set laid {}
+    foreach slot $slots {
+        if {[llength $laid] > 0} {
+            incr x [spacing [lindex $laid end] $slot $gap]
+        }
+        lassign [dict get $slot core] x1 -> x2
+        if {[dict get $slot turn] > 0} {
+            dict set slot x [expr {$x - $x1}]
+        } else {
+            dict set slot x [expr {$x + $x2}]
+        }
+        set x [expr {$x - $x1 + $x2}]
+        lappend laid $slot
+    }
+    set slots $laid
+    return $x
+}
+
+proc draw::width_of {slots gap} {
+    return [lay slots 0 $gap]
+}
+
+# Slot moved up by rise
+proc draw::raised {slot rise} {
+    dict set slot geometry [shifted [dict get $slot geometry] 0 $rise]
+    dict set slot core [shift_rect [dict get $slot core] 0 $rise]
+    dict set slot lift [expr {[dict get $slot lift] + $rise}]
+    return $slot
+}
+
+# Frame {sx ox} of a slot: global x = sx * x + ox
+proc draw::frame_of {slot} {
+    set side [dict get $slot side]
+    return [list [expr {$side * [dict get $slot turn]}] [expr {$side * [dict get $slot x]}]]
+}
+
+proc draw::span_of {slots} {
+    set edges {}
+    foreach slot $slots {
+        lassign [dict get $slot core] a -> b
+        lassign [frame_of $slot] sx ox
+        lappend edges [expr {$sx * $a + $ox}] [expr {$sx * $b + $ox}]
+    }
+    set edges [lsort -integer $edges]
+    return [list [lindex $edges 0] [lindex $edges end]]
+}
+
+# Runs {value x1 x2} of neighbouring slots alike in a key
+proc draw::runs {slots key} {
+    set pieces [lmap slot $slots {
+        list [dict get $slot $key] {*}[span_of [list $slot]]
+    }]
+    set runs {}
+    foreach piece [lsort -integer -index 1 $pieces] {
+        lassign $piece value a b
+        if {[llength $runs] > 0 && [lindex $runs end 0] eq $value} {
+            lset runs end 2 [expr {max([lindex $runs end 2], $b)}]
+        } else {
+            lappend runs $piece
+        }
+    }
+    return $runs
+}
+
+# Rail and channel edge of a band
+proc draw::band_extent {slots} {
+    variable rail_gap
+    variable rail_height
+    variable vias
+    set low  0
+    set high 0
+    foreach slot $slots {
+        lassign [dict get $slot core] -> y1 -> y2
+        set low  [expr {min($low, $y1)}]
+        set high [expr {max($high, $y2)}]
+    }
+    # Set the rail's vias at its edge on the band's side, clear of those of
+    # the band across a shared rail.
+    set rail_top [expr {$low - $rail_gap}]
+    set pad      [lindex [dict get $vias via1 lower] 2]
+    return [dict create rail_top $rail_top \
+                rail_bottom [expr {$rail_top - $rail_height}] \
+                rail_y [expr {$rail_top - $pad / 2}] edge $high]
+}
+
+# ----------------------------------------------------------------------------
+# Rails
+# ----------------------------------------------------------------------------
+
+# Rail with taps {x1 x2} under the row
+proc draw::rail {extent origin flip kind x1 x2 taps} {
+    variable rail_inset
+    frame 1 $flip 0 $origin
+    set bottom [dict get $extent rail_bottom]
+    set top    [dict get $extent rail_top]
+    rect metal1 $x1 $bottom $x2 $top
+    foreach tap $taps {
+        lassign $tap a b
+        tap $kind $a [expr {$bottom + $rail_inset}] $b [expr {$top - $rail_inset}]
+    }
+}
+
+# P-type rail from x1 to x2, tapped under the supply's n-well; returns the
+# band's runs of n-well
+proc draw::supply_rail {slots extent origin flip x1 x2 supply} {
+    set runs [runs $slots well]
+    set taps [lmap run $runs {
+        if {[lindex $run 0] ne $supply} continue
+        lrange $run 1 2
+    }]
+    rail $extent $origin $flip nsub $x1 $x2 $taps
+    return $runs
+}
+
+# Thin runs of n-type bands, clear of their 3.3 V devices
+proc draw::rail_taps {bands} {
+    variable thick_gap
+    variable contact
+    variable tap_inset
+    set thin  {}
+    set thick {}
+    foreach slots $bands {
+        foreach run [runs $slots row] {
+            lassign $run row a b
+            if {$row eq "thin"} {
+                lappend thin [list $a $b]
+            } else {
+                lappend thick [list [expr {$a - $thick_gap}] [expr {$b + $thick_gap}]]
+            }
+        }
+    }
+    set least [expr {$contact + 2 * $tap_inset}]
+    set taps {}
+    foreach run [merged $thin] {
+        set pieces [list $run]
+        foreach cut $thick {
+            lassign $cut c d
+            set pieces [concat {*}[lmap piece $pieces {
+                lassign $piece a b
+                if {$d <= $a || $c >= $b} {
+                    list $piece
+                } else {
+                    list [list $a $c] [list $d $b]
+                }
+            }]]
+        }
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$b - $a >= $least} {
+                lappend taps $piece
+            }
+        }
+    }
+    return $taps
+}
+
+# Overlapping spans {x1 x2} joined
+proc draw::merged {spans} {
+    set joined {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span a b
+        if {[llength $joined] > 0 && $a <= [lindex $joined end 1]} {
+            lset joined end 1 [expr {max([lindex $joined end 1], $b)}]
+        } else {
+            lappend joined $span
+        }
+    }
+    return $joined
+}
+
+# ----------------------------------------------------------------------------
 # Channels
 # ----------------------------------------------------------------------------
 
@@ -777,5 +1238,55 @@ proc draw::channel {pins spans track} {
                 fail "a channel pin on $layer"
             }
         }
+    }
+}
+
+# Height between two facing channels' edges
+proc draw::channel_depth {lower upper} {
+    variable channel_gap
+    variable track_first
+    variable track_pitch
+    return [expr {2 * $track_first + $channel_gap
+                  + ([level_count $lower] - 1) * $track_pitch
+                  + ([level_count $upper] - 1) * $track_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Jumpers
+# ----------------------------------------------------------------------------
+
+proc draw::reach {pins net} {
+    set xs [lsort -integer [lmap pin $pins {
+        if {[lindex $pin 0] ne $net} continue
+        lindex $pin 1
+    }]]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+proc draw::free_at {x taken {room 1}} {
+    variable riser_pitch
+    foreach other $taken {
+        if {abs($x - $other) < $room * $riser_pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc draw::risers {pins layer from} {
+    return [lmap pin $pins {list [lindex $pin 0] $layer [lindex $pin 1] $from}]
+}
+
+# Metal4 between two track heights
+proc draw::jumpers {jumpers from to} {
+    variable riser
+    set half [expr {$riser / 2}]
+    frame 1 1 0 0
+    foreach jumper $jumpers {
+        lassign $jumper net x
+        set a [dict get $from $net]
+        set b [dict get $to $net]
+        rect metal4 [expr {$x - $half}] [expr {min($a, $b)}] \
+            [expr {$x + $half}] [expr {max($a, $b)}]
     }
 }
