@@ -310,9 +310,8 @@ settling repair took up R16, R20 and R21.
 5. Planted faults
 =================
 
-The architecture names five planted faults (section 3 of the plan). The
-table below gives each with the check that must catch it and where it
-stands. A built fault is a patch under ``tests/faults/`` that says in its
+leerin Architecture, section 3, names five planted faults. The table below
+gives each with the check that must catch it and where it stands. A built fault is a patch under ``tests/faults/`` that says in its
 first lines that it is a deliberate test bug, with a ``[[fault]]`` entry in
 ``signoff/mdac1p5.toml``.
 

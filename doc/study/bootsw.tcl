@@ -3,10 +3,6 @@
 # bootsw.tcl  Extracted THD and flatness of both switch variants
 # ============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require leerin
-
 namespace eval study {
     variable corners  {tt ss_cold ss_hot ff_cold ff_hot sf fs}
     variable variants {lvt native}
@@ -15,6 +11,8 @@ namespace eval study {
         bootsw_ron {ron_flatness_pct ron_mean_ohm}
     }
 }
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ----------------------------------------------------------------------------
 # One variant
@@ -29,17 +27,6 @@ proc study::build {variant out} {
         }
     }
     return $folder
-}
-
-# Signoff's configuration, pointed at the variant's folder.
-proc study::configuration {folder out variant} {
-    global root
-    set text [leerin::netlist::read_file [file join $root signoff mdac1p5.toml]]
-    set text [string map [list build/ra1/ [file normalize $folder]/] $text]
-    regsub {include = "signoff/} $text "include = \"[file join $root signoff]/" text
-    set path [file join $out $variant mdac1p5.toml]
-    leerin::design::put $path $text
-    return $path
 }
 
 # Both benches on the extracted switch at every corner, side by side.

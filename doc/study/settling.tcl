@@ -3,10 +3,6 @@
 # settling.tcl  Extracted wake-bench settling of sizing variants
 # ============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require leerin
-
 namespace eval study {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot sf fs}
     variable figures {last_step_mv hold_error_mv settle_err_mv}
@@ -23,6 +19,8 @@ namespace eval study {
         feedback_small {feedback_share 0.15}
     }
 }
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ----------------------------------------------------------------------------
 # One variant
@@ -46,17 +44,6 @@ proc study::build {name changes out} {
         return -code error "$name: $message"
     }
     return $folder
-}
-
-# Signoff's configuration, pointed at the variant's folder.
-proc study::configuration {folder out name} {
-    global root
-    set text [leerin::netlist::read_file [file join $root signoff mdac1p5.toml]]
-    set text [string map [list build/ra1/ [file normalize $folder]/] $text]
-    regsub {include = "signoff/} $text "include = \"[file join $root signoff]/" text
-    set path [file join $out $name mdac1p5.toml]
-    leerin::design::put $path $text
-    return $path
 }
 
 # The wake bench on the extracted netlist at every corner, side by side.

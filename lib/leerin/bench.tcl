@@ -505,25 +505,8 @@ proc leerin::bench::thd_schematic {options} {
     return [switch_schematic [leerin::bootsw::ports] $sources $capacitors $switches $code]
 }
 
-# A level for each cycle that moves while the switch is open: on extracted
-# netlists a step on the edge that closes it stopped ngspice with a time
-# step too small.
-proc leerin::bench::steps {design values moment} {
-    variable timing
-    set rise [dict get $timing clock]
-    set period [dict get $design derived period]
-    set points [list 0 [lindex $values 0]]
-    for {set cycle 1} {$cycle < [llength $values]} {incr cycle} {
-        set start [expr {($cycle - 1) * $period + $moment}]
-        lappend points $start [lindex $values $cycle-1] [expr {$start + $rise}] [lindex $values $cycle]
-    }
-    return [pwl $points]
-}
-
 # The switch closed at one level per cycle, 10 mV across it, read late in
 # the sample phase. The first cycle repeats the lowest level as warm-up.
-# Close the switch 0.5 ns into each cycle: closed from the operating point
-# under KLU, the extracted switch stopped ngspice at ss -40 C within 5 ps.
 proc leerin::bench::ron_schematic {options} {
     variable timing
     variable switch_bench
@@ -547,9 +530,9 @@ proc leerin::bench::ron_schematic {options} {
 
     set sources [list \
         V1 vdd "\{vdd\}" \
-        V2 in  [steps $frame $below [dict get $times hold]] \
-        V3 far [steps $frame $above [dict get $times hold]] \
-        V4 ck  [train $frame $count [dict get $timing plates] $opened {} "\{vdd\}"]]
+        V2 in  [levels $frame $below] \
+        V3 far [levels $frame $above] \
+        V4 ck  [train $frame $count 0 $opened {} "\{vdd\}"]]
     set code [join [list \
         "Vsense far bottom 0" \
         ".option reltol=$reltol $ron_solver" \

@@ -303,16 +303,22 @@ proc leerin::design::report {design} {
     lappend lines [speed_text $derived]
     lappend lines "## 5. Devices" ""
     lappend lines "The table below lists every device with its use." ""
-    lappend lines "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"
-    foreach device [dict get $design devices] {
-        set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
-        set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
-        lappend lines "| [dict get $device name] | $model | [format %.2f [expr {[dict get $device w] * 1e6}]] | [format %.2f [expr {[dict get $device l] * 1e6}]] | $nf | [dict get $device role] |"
-    }
+    lappend lines {*}[device_rows [dict get $design devices]]
     lappend lines ""
     lappend lines "Each device type is used for one reason. nfet_01v8_lvt serves the inverter stages, the switches, the replica and every power-down footer, because an off lvt nfet leaks about 11 pA/um at ff. pfet_01v8_lvt serves the inverter stages, the switches and the gate drivers at L of 0.35 um or more. Every pfet has an off nfet on EN below it in sleep, except the two gate-driver pfets on ENB, which stand off their boosted line with L of 1 um. The booster pfets sit in n-wells of their own, tied to the boosted line. nfet_03v3_nvt forms the n branch of the dead-zone resistor only. It sits in a sleep path, so its L is at least 0.7 um and its gate VBN must be held 0.4 V below its source in power-down. cap_mim_m3_1 forms C_FB, C_SMALL, C_HOLD and the booster capacitors."
     lappend lines ""
     return [join $lines \n]
+}
+
+# Device table of a report: model, size and use of each device
+proc leerin::design::device_rows {devices} {
+    set rows [list "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"]
+    foreach device $devices {
+        set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
+        set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
+        lappend rows "| [dict get $device name] | $model | [format %.2f [expr {[dict get $device w] * 1e6}]] | [format %.2f [expr {[dict get $device l] * 1e6}]] | $nf | [dict get $device role] |"
+    }
+    return $rows
 }
 
 # Node loads and speed at tt and at ss -40 C
@@ -481,12 +487,7 @@ proc leerin::design::switch_report {part first} {
 
     lappend lines "## $section. Switch devices" ""
     lappend lines "The table below lists every device of the switch with its use." ""
-    lappend lines "| Device | Model | W | L | Fingers | Use |" "|---|---|---|---|---|---|"
-    foreach device [dict get $part devices] {
-        set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
-        set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
-        lappend lines "| [dict get $device name] | $model | [{*}$um [dict get $device w]] | [{*}$um [dict get $device l]] | $nf | [dict get $device role] |"
-    }
+    lappend lines {*}[device_rows [dict get $part devices]]
     lappend lines ""
     lappend lines "MCHARGE and MGATE sit in an n-well tied to TOP, the highest node in the on phase. MGATE stands off TOP in sleep with the pull-down on below it, so it takes L of 1 um. MRELIEF, its gate at VDD, keeps the drain of MOFF within VDD while GATE is boosted. The capacitor's bottom plate is BOTTOM, so its plate capacitance to the substrate loads a driven node and not the boosted one."
     lappend lines ""
