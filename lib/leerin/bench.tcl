@@ -49,6 +49,7 @@ namespace eval leerin::bench {
     # holds 5 mOhm pieces, stopped ngspice with a time step too small as it
     # closed, at one corner or another for every reltol and gmin tried.
     variable switch_bench {
+        cycles     31
         record     64
         warmup     4
         step       50e-12
@@ -100,19 +101,28 @@ proc leerin::bench::times {design} {
         connect [expr {$wake + [dict get $timing kick]}]]
 }
 
-# Switch control closed from a time to a time in every cycle; an open time
-# per cycle may replace the fixed one.
+# Switch control closed from a time to a time in every cycle: one PULSE
+# source, or a PWL where each cycle has its own open time. A switch closed
+# from the start of the period starts closed, so the operating point sees it
+# closed as the cycles that follow do.
 proc leerin::bench::train {design count from to {opens {}} {high 1}} {
     variable timing
     set edge   [dict get $timing edge]
     set period [dict get $design derived period]
+    if {[llength [lsort -unique $opens]] == 1} {
+        set to [lindex $opens 0]
+        set opens {}
+    }
+    if {[llength $opens] == 0} {
+        if {$from <= 0} {
+            return [pulse $high 0 $to $edge [expr {$period - $to - $edge}] $period]
+        }
+        return [pulse 0 $high $from $edge [expr {$to - $from - $edge}] $period]
+    }
     set points {0 0}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set start [expr {$cycle * $period}]
-        set open $to
-        if {[llength $opens] > 0} {
-            set open [lindex $opens $cycle]
-        }
+        set open [lindex $opens $cycle]
         if {$from <= 0 && $cycle == 0} {
             set points [list 0 $high]
         } else {
@@ -123,28 +133,35 @@ proc leerin::bench::train {design count from to {opens {}} {high 1}} {
     return [pwl $points]
 }
 
+# Periodic source from one level to another and back, equal edges.
+proc leerin::bench::pulse {from to delay edge width period} {
+    set times [lmap time [list $delay $edge $edge $width $period] {format %.6gn [expr {$time * 1e9}]}]
+    return "pulse($from $to [join $times { }])"
+}
+
 # Clock high from wake to power-down in every cycle.
 proc leerin::bench::clock {design count low high} {
     variable timing
     set rise [dict get $timing clock]
     set times [times $design]
-    set points [list 0 $low]
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set start [expr {$cycle * [dict get $times period]}]
-        set up    [expr {$start + [dict get $times wake]}]
-        set down  [expr {$start + [dict get $times down]}]
-        lappend points $up $low [expr {$up + $rise}] $high $down $high [expr {$down + $rise}] $low
-    }
-    return [pwl $points]
+    return [pulse $low $high [dict get $times wake] $rise \
+        [expr {[dict get $design derived amplify] - $rise}] [dict get $times period]]
 }
 
-# A level that changes at the start of each cycle.
+# A level that changes at the start of each cycle: a constant when it never
+# changes, else a PWL with a point at each change.
 proc leerin::bench::levels {design values} {
     variable timing
+    if {[llength [lsort -unique $values]] == 1} {
+        return [lindex $values 0]
+    }
     set rise [dict get $timing clock]
     set period [dict get $design derived period]
     set points [list 0 [lindex $values 0]]
     for {set cycle 1} {$cycle < [llength $values]} {incr cycle} {
+        if {[lindex $values $cycle] eq [lindex $values $cycle-1]} {
+            continue
+        }
         set start [expr {$cycle * $period}]
         lappend points $start [lindex $values $cycle-1] [expr {$start + $rise}] [lindex $values $cycle]
     }
@@ -284,12 +301,14 @@ proc leerin::bench::cycle_reader {design count from {extra {}}} {
         "end"]
 }
 
-# Control opening: one thread, a transient over whole cycles.
+# Control opening: one thread, a transient over whole cycles. Run one step
+# past the last cycle, so that a measure at its very end stays inside the run.
 proc leerin::bench::transient {design count} {
     variable timing
-    set f {leerin::units::format}
+    set step [dict get $timing step]
+    set stop [expr {$count * [dict get $design derived period] + $step}]
     return [list ".control" "set num_threads=1" \
-        "tran [$f [dict get $timing step]] [$f [expr {$count * [dict get $design derived period]}]]"]
+        "tran [leerin::units::format $step] [format %.6gn [expr {$stop * 1e9}]]"]
 }
 
 # ----------------------------------------------------------------------------
@@ -411,18 +430,6 @@ proc leerin::bench::switch_frame {options} {
     return [dict create derived [dict create period $period amplify $amplify]]
 }
 
-# Whole input cycles in the record: the odd count nearest the asked input.
-proc leerin::bench::coherent_cycles {fin fs record} {
-    set cycles [expr {int(round($fin / $fs * $record))}]
-    if {$cycles % 2 == 0} {
-        set cycles [expr {$fin / $fs * $record >= $cycles ? $cycles + 1 : $cycles - 1}]
-    }
-    if {$cycles < 1 || $cycles >= $record / 2} {
-        return -code error "no coherent input near [leerin::units::format $fin Hz] in $record samples at [leerin::units::format $fs Hz]"
-    }
-    return $cycles
-}
-
 # Switch, sampling capacitor, X switch and the plates' move to VCM.
 proc leerin::bench::switch_schematic {ports sources capacitors switches code} {
     dict set leerin::xschem::pins bootsw.sym [leerin::xschem::symbol_pins bootsw $ports]
@@ -452,9 +459,10 @@ proc leerin::bench::switch_schematic {ports sources capacitors switches code} {
     return "[join $lines \n]\n"
 }
 
-# A coherent full-scale sine sampled on the bottom plate as in the MDAC:
-# X opens first, the switch after it, then the plate moves to VCM and X
-# holds the sample until the amplify phase would start.
+# A full-scale sine of 31 cycles in 64 conversions, just below Nyquist at
+# any rate, sampled on the bottom plate as in the MDAC: X opens first, the
+# switch after it, then the plate moves to VCM and X holds the sample until
+# the amplify phase would start.
 proc leerin::bench::thd_schematic {options} {
     variable timing
     variable switch_bench
@@ -464,7 +472,6 @@ proc leerin::bench::thd_schematic {options} {
     set times  [times $frame]
     set period [dict get $times period]
     set count  [expr {$warmup + $record}]
-    set cycles [coherent_cycles [dict get $options fin] [dict get $options fs] $record]
     set fin    [expr {$cycles * [dict get $options fs] / $record}]
     set vcm    0.6
     set amplitude [dict get $leerin::bootsw::choices amplitude]

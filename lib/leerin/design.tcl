@@ -221,6 +221,7 @@ proc leerin::design::write {folder design} {
             put [file join $fresh report.md] [switch_report $design 1]
         }
         write_switch $fresh [switch_of $design]
+        name_folder $fresh $folder
     } message options]} {
         file delete -force $fresh
         return -options $options $message
@@ -231,6 +232,30 @@ proc leerin::design::write {folder design} {
     }
     file rename $fresh $folder
     file delete -force $old
+}
+
+# A path as the project names it: relative to the project root where it
+# lies inside the root, else absolute.
+proc leerin::design::project_path {path} {
+    set path [file normalize $path]
+    set root [file split [file normalize $leerin::root]]
+    set parts [file split $path]
+    if {[lrange $parts 0 [llength $root]-1] eq $root && [llength $parts] > [llength $root]} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return $path
+}
+
+# Point the path comments of the written netlists at the final folder, not
+# at the temporary one that xschem read.
+proc leerin::design::name_folder {fresh folder} {
+    set final [project_path $folder]
+    foreach netlist [glob -nocomplain -directory [file join $fresh netlist] */*.spice] {
+        set channel [open $netlist r]
+        set text [read $channel]
+        close $channel
+        put $netlist [string map [list "$fresh/" "$final/"] $text]
+    }
 }
 
 # Schematic, symbol, benches and netlists of the switch. In sleep CK is low,
