@@ -118,9 +118,9 @@ proc study::sleep {bench corner folder groups} {
         lappend edits {^(\.control)$} ".save all [join $saves { }]\n\\1"
     }
     lappend edits \
-        {^(V4 vbn 0 )pwl\(.*\)$} {\1pwl(0 0 21n 0 21.1n 1.2 39n 1.2 39.1n 0)} \
-        {^(V5 en 0 )pwl\(.*\)$}  {\1pwl(0 0 21n 0 21.1n {vdd} 39n {vdd} 39.1n 0)} \
-        {^(V6 enb 0 )pwl\(.*\)$} {\1pwl(0 {vdd} 21n {vdd} 21.1n 0 39n 0 39.1n {vdd})} \
+        {^(V4 vbn 0 )pulse\(.*\)$} {\1pwl(0 0 21n 0 21.1n 1.2 39n 1.2 39.1n 0)} \
+        {^(V5 en 0 )pulse\(.*\)$}  {\1pwl(0 0 21n 0 21.1n {vdd} 39n {vdd} 39.1n 0)} \
+        {^(V6 enb 0 )pulse\(.*\)$} {\1pwl(0 {vdd} 21n {vdd} 21.1n 0 39n 0 39.1n {vdd})} \
         {^(tran \S+ )\S+} "\\1${stop}n" \
         {^(let asked = .*)$} "\\1\nmeas tran ileak avg i(v1) $window\n[join $lines \n]"
     set log [leerin::spice::run $bench $corner $folder [cut 1 0.66 $edits]]

@@ -135,8 +135,15 @@ proc leerin::bench::train {design count from to {opens {}} {high 1}} {
 
 # Periodic source from one level to another and back, equal edges.
 proc leerin::bench::pulse {from to delay edge width period} {
-    set times [lmap time [list $delay $edge $edge $width $period] {format %.6gn [expr {$time * 1e9}]}]
+    set times [lmap time [list $delay $edge $edge $width $period] {nanoseconds $time}]
     return "pulse($from $to [join $times { }])"
+}
+
+# A time in ns to 1 fs, so that a measure late in a long run keeps its
+# place: four digits would put 1078.5 ns at 1079 ns.
+proc leerin::bench::nanoseconds {time} {
+    set digits [string trimright [format %.6f [expr {$time * 1e9}]] 0]
+    return "[string trimright $digits .]n"
 }
 
 # Clock high from wake to power-down in every cycle.
@@ -308,7 +315,7 @@ proc leerin::bench::transient {design count} {
     set step [dict get $timing step]
     set stop [expr {$count * [dict get $design derived period] + $step}]
     return [list ".control" "set num_threads=1" \
-        "tran [leerin::units::format $step] [format %.6gn [expr {$stop * 1e9}]]"]
+        "tran [leerin::units::format $step] [nanoseconds $stop]"]
 }
 
 # ----------------------------------------------------------------------------
@@ -316,7 +323,9 @@ proc leerin::bench::transient {design count} {
 # ----------------------------------------------------------------------------
 
 # Warm-up cycles at mid-scale, then a full-scale step read with the next
-# stage opening late, and the opposite step with it opening early.
+# stage opening late, and the opposite step with it opening early. Each
+# held value is read against the output at power-down, the settled value
+# that the next stage should hold (review finding R12).
 proc leerin::bench::wake_schematic {design} {
     variable timing
     variable counts
@@ -325,7 +334,6 @@ proc leerin::bench::wake_schematic {design} {
     set times  [times $design]
     set period [dict get $times period]
     set down   [dict get $times down]
-    set f {leerin::units::format}
 
     set inputs   [concat [lrepeat $warm 0] [list $step_input -$step_input]]
     set previous [concat [lrepeat $warm [expr {-2.0 * $step_input}]] \
@@ -340,8 +348,8 @@ proc leerin::bench::wake_schematic {design} {
     set before [expr {$end - 3e-9}]
     set after  [expr {$end + 1e-9}]
     set wake   [expr {$late + [dict get $times wake]}]
-    set open   [expr {$early + $down - [dict get $timing early]}]
-    set after2 [expr {$early + $down + 1e-9}]
+    set end2   [expr {$early + $down}]
+    set after2 [expr {$end2 + 1e-9}]
     set target [expr {2.0 * $step_input}]
     set vcm    [format %.4g [dict get $design bias vcm]]
     variable wake_reltol
@@ -350,20 +358,20 @@ proc leerin::bench::wake_schematic {design} {
         [transient $design $count] [list \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
-        "meas tran vod_end find vod at=[$f $end]" \
-        "meas tran vod_before find vod at=[$f $before]" \
-        "meas tran vnext_late find vnext at=[$f $after]" \
-        "meas tran vcm_end find v(outp) at=[$f $end]" \
-        "meas tran vcm_endn find v(outn) at=[$f $end]" \
-        "meas tran charge integ i(v1) from=[$f $wake] to=[$f $end]" \
-        "meas tran vod_open find vod at=[$f $open]" \
-        "meas tran vnext_early find vnext at=[$f $after2]" \
+        "meas tran vod_end find vod at=[nanoseconds $end]" \
+        "meas tran vod_before find vod at=[nanoseconds $before]" \
+        "meas tran vnext_late find vnext at=[nanoseconds $after]" \
+        "meas tran vcm_end find v(outp) at=[nanoseconds $end]" \
+        "meas tran vcm_endn find v(outn) at=[nanoseconds $end]" \
+        "meas tran charge integ i(v1) from=[nanoseconds $wake] to=[nanoseconds $end]" \
+        "meas tran vod_end_early find vod at=[nanoseconds $end2]" \
+        "meas tran vnext_early find vnext at=[nanoseconds $after2]" \
         "let settle_err_mv = 1000 * (vod_end - [format %.4g $target])" \
         "let step_mv = 1000 * (vod_end - vod_before)" \
         "let held_late_mv = 1000 * (vnext_late - vod_end)" \
         "let cm_mv = 1000 * ((vcm_end + vcm_endn) / 2 - $vcm)" \
         "let q_wake_pc = -1e12 * charge" \
-        "let held_early_mv = 1000 * (vnext_early - vod_open)" \
+        "let held_early_mv = 1000 * (vnext_early - vod_end_early)" \
         "let hold_error_mv = abs(held_early_mv)" \
         "let last_step_mv = abs(step_mv)" \
         "print settle_err_mv step_mv last_step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
@@ -491,7 +499,7 @@ proc leerin::bench::thd_schematic {options} {
         ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e12" \
         ".option reltol=$reltol" \
         ".control" "set num_threads=1" \
-        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "tran [$f $step] [nanoseconds [expr {$count * $period}]]" \
         "let held = $vcm - v(x)" \
         "linearize held" \
         "echo coherent cycles $cycles count $record" \
@@ -544,7 +552,7 @@ proc leerin::bench::ron_schematic {options} {
         "Vsense far bottom 0" \
         ".option reltol=$reltol $ron_solver" \
         ".control" "set num_threads=1" \
-        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "tran [$f $step] [nanoseconds [expr {$count * $period}]]" \
         "let current = i(vsense)" \
         "linearize current" \
         "let cycle = 1" \
