@@ -141,7 +141,7 @@ proc leerin::bootsw::conductance {variant corner level vgs} {
 proc leerin::bootsw::interval {value points what} {
     set last [expr {[llength $points] - 1}]
     if {$value < [lindex $points 0] - 1e-9 || $value > [lindex $points $last] + 1e-9} {
-        return -code error "[format %.3f $value] V $what lies outside the table ([lindex $points 0] to [lindex $points $last] V)"
+        return -code error -errorcode {LEERIN SIZING} "[format %.3f $value] V $what of the switch lies outside its conductance table ([lindex $points 0] to [lindex $points $last] V)"
     }
     for {set index 0} {$index < $last - 1} {incr index} {
         if {$value <= [lindex $points $index+1]} {
@@ -170,7 +170,7 @@ proc leerin::bootsw::vgs_at {cboot coupled overlaps top gate vdd level} {
 proc leerin::bootsw::capacitor_for {coupled overlaps top gate vdd limit high} {
     set vgs [expr {$limit - $high}]
     if {$vgs >= $vdd} {
-        return -code error "a gate limit of $limit V leaves no boost to size for"
+        return -code error -errorcode {LEERIN SIZING} "a gate limit of $limit V leaves no boost to size for"
     }
     return [expr {($vgs * ($coupled + $top + $gate) + ($top + $gate + $overlaps) * $high - $top * $vdd) / ($vdd - $vgs)}]
 }
@@ -221,53 +221,100 @@ proc leerin::bootsw::hold_error {variant width cs off_time} {
 # Sizing
 # ----------------------------------------------------------------------------
 
+# One switch width: its capacitor for the gate limit, the second harmonic
+# at each tabled corner, and the time to settle a full-scale step to the
+# hold limit at the largest resistance.
+proc leerin::bootsw::trial {variant width cs fin vdd sample} {
+    variable variants
+    variable choices
+    variable conductance
+    dict with variants $variant {}
+    set lvt     [dict get $variants lvt]
+    set top     [dict get $choices top_parasite]
+    set gate    [dict get $choices gate_parasite]
+    set bottom  [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $width}]]
+    set coupled [expr {[gate_load $width $length $cox] \
+        + [gate_load $bottom [dict get $choices l_n] [dict get $lvt cox]]}]
+    set overlaps [expr {2.0 * [dict get $choices overlap] * ($width + $bottom)}]
+    set side    [mim_side_within [capacitor_for $coupled $overlaps $top $gate $vdd \
+                     [dict get $choices gate_limit] [dict get $choices input_high]]]
+    set cboot   [leerin::ringamp::mim_value $side]
+    set corners [dict create]
+    set worst   ""
+    set largest 0.0
+    foreach corner [dict keys $conductance] {
+        set found [resistance $variant $corner $width $cboot $coupled $overlaps $top $gate $vdd]
+        dict set found hd [second_harmonic $fin $cs [dict get $found mean] [dict get $found flatness]]
+        dict set corners $corner $found
+        if {$worst eq "" || [dict get $found hd] > [dict get $corners $worst hd]} {
+            set worst $corner
+        }
+        set largest [expr {max($largest, [tcl::mathfunc::max {*}[dict get $found values]])}]
+    }
+    set steps  [expr {log([dict get $choices amplitude] / [dict get $choices hold_limit])}]
+    set settle [expr {$steps * $largest * $cs}]
+    set met    [expr {[dict get $corners $worst hd] <= [dict get $choices hd_goal] && $settle <= $sample}]
+    return [dict create width $width bottom $bottom coupled $coupled overlaps $overlaps \
+        side $side cboot $cboot corners $corners worst $worst settle $settle met $met]
+}
+
 # Widen the switch in steps until the second harmonic meets its goal at
 # every tabled corner, with the capacitor resized at each step for the gate
 # limit.
 proc leerin::bootsw::size {options} {
     variable variants
     variable choices
-    variable conductance
     set variant [dict get $options switch]
     set cs      [dict get $options cs]
     set fin     [dict get $options fin]
     set vdd     [dict get $options vdd]
     dict with variants $variant {}
-    set lvt     [dict get $variants lvt]
     set top     [dict get $choices top_parasite]
     set gate    [dict get $choices gate_parasite]
     set step    [dict get $choices w_step]
-    set limit   [dict get $choices gate_limit]
     set high    [dict get $choices input_high]
     set goal    [dict get $choices hd_goal]
 
-    for {set width $step} {$width <= [dict get $choices w_most] + 1e-12} {set width [expr {$width + $step}]} {
-        set bottom [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $width}]]
-        set coupled [expr {[gate_load $width $length $cox] \
-            + [gate_load $bottom [dict get $choices l_n] [dict get $lvt cox]]}]
-        set overlaps [expr {2.0 * [dict get $choices overlap] * ($width + $bottom)}]
-        set side [mim_side_within [capacitor_for $coupled $overlaps $top $gate $vdd $limit $high]]
-        set cboot [leerin::ringamp::mim_value $side]
-        set corners [dict create]
-        set worst ""
-        foreach corner [dict keys $conductance] {
-            set found [resistance $variant $corner $width $cboot $coupled $overlaps $top $gate $vdd]
-            dict set found hd [second_harmonic $fin $cs [dict get $found mean] [dict get $found flatness]]
-            dict set corners $corner $found
-            if {$worst eq "" || [dict get $found hd] > [dict get $corners $worst hd]} {
-                set worst $corner
-            }
-        }
-        if {[dict get $corners $worst hd] <= $goal} {
+    set sample  [expr {[dict get $choices sample_share] / [dict get $options fs]}]
+
+    # Widen in coarse strides, then step back to the first width that meets
+    # both goals; the second harmonic and the settling time fall with width.
+    set stride  8
+    set most    [expr {int(round([dict get $choices w_most] / $step))}]
+    set found   0
+    for {set index $stride} {$index < $most + $stride} {incr index $stride} {
+        set index [expr {min($index, $most)}]
+        set trial [trial $variant [expr {$index * $step}] $cs $fin $vdd $sample]
+        if {[dict get $trial met]} {
+            set found $index
             break
         }
     }
+    if {$found > 0} {
+        for {set index [expr {max(1, $found - $stride + 1)}]} {$index <= $found} {incr index} {
+            set trial [trial $variant [expr {$index * $step}] $cs $fin $vdd $sample]
+            if {[dict get $trial met]} {
+                break
+            }
+        }
+    }
+    dict with trial {}
     if {[dict get $corners $worst hd] > $goal} {
-        return -code error "no $variant switch up to [leerin::units::format [dict get $choices w_most] m] meets the second-harmonic goal of $goal dB"
+        return -code error -errorcode {LEERIN SIZING} "no $variant switch up to [leerin::units::format [dict get $choices w_most] m] meets the second-harmonic goal of $goal dB"
+    }
+    if {$settle > $sample} {
+        return -code error -errorcode {LEERIN SIZING} "no $variant switch up to [leerin::units::format [dict get $choices w_most] m] settles a full-scale step to [leerin::units::format [dict get $choices hold_limit] V] within the [leerin::units::format $sample s] sample phase"
+    }
+    if {$width <= $step + 1e-12} {
+        return -code error -errorcode {LEERIN SIZING} "the least $variant switch, [leerin::units::format $step m], meets the second-harmonic goal of $goal dB and settles in the sample phase already, so nothing sizes it"
     }
 
     set bare [resistance $variant tt $width $cboot $coupled $overlaps 0.0 0.0 $vdd]
     set off_time [expr {(1.0 - [dict get $choices sample_share]) / [dict get $options fs]}]
+    set held [hold_error $variant $width $cs $off_time]
+    if {$held > [dict get $choices hold_limit]} {
+        return -code error -errorcode {LEERIN SIZING} "the off $variant switch moves a floating plate by [leerin::units::format $held V] at ff and 27 C over the [leerin::units::format $off_time s] that it is open, more than [leerin::units::format [dict get $choices hold_limit] V]"
+    }
     set sizes [dict create \
         model_switch $model  w_switch $width  l_switch $length  w_bottom $bottom \
         w_logic [dict get $choices w_logic]  w_charge [dict get $choices w_charge] \
@@ -278,11 +325,11 @@ proc leerin::bootsw::size {options} {
         vgs_low  [vgs_at $cboot $coupled $overlaps $top $gate $vdd [dict get $choices input_low]] \
         vgs_high [vgs_at $cboot $coupled $overlaps $top $gate $vdd $high] \
         vgs_bare [vgs_at $cboot $coupled $overlaps 0.0 0.0 $vdd $high] \
-        off_time $off_time  worst $worst]
+        off_time $off_time  settle $settle  sample $sample  worst $worst]
     dict set derived gate_high [expr {$high + [dict get $derived vgs_high]}]
     set predictions [dict create \
         ron_bare [dict get $bare mean]  flatness_bare [dict get $bare flatness] \
-        hold_error [hold_error $variant $width $cs $off_time]]
+        hold_error $held]
     dict for {corner found} $corners {
         dict set predictions ron_$corner      [dict get $found mean]
         dict set predictions flatness_$corner [dict get $found flatness]

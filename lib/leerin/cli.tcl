@@ -5,46 +5,38 @@
 namespace eval leerin::cli {
 
     # ------------------------------------------------------------------------
-    # Options of size ringamp: kind, default, low, high, what the range is
+    # Options of size ringamp
     # ------------------------------------------------------------------------
+    # A number's span is where its range is searched; the range itself is
+    # where the sizing succeeds with the other options held. A length or
+    # width is searched within its device's limits.
     variable ringamp_options {
-        -stage            {choice  mdac1p5  {mdac1p5}  {}     "stage type"}
-        -cs               {number  200f     50f        1p     "sampling capacitor per side"}
-        -fs               {number  25e6     1e6        50e6   "sample rate"}
-        -vdd              {number  1.2      1.1        1.3    "supply"}
-        -out              {path    build/ra1 {}        {}     "design folder"}
-        -input_length     {length  0.5u     sky130_fd_pr__pfet_01v8_lvt {}        "pfet_01v8_lvt L of the input inverter"}
-        -output_nlength   {length  0.3u     sky130_fd_pr__nfet_01v8_lvt {}        "nfet_01v8_lvt L of the output stage"}
-        -output_plength   {length  0.5u     sky130_fd_pr__pfet_01v8_lvt {}        "pfet_01v8_lvt L of the output stage"}
-        -output_nwidth    {width   {}       sky130_fd_pr__nfet_01v8_lvt {}        "nfet_01v8_lvt W of the output stage"}
-        -output_pwidth    {width   {}       sky130_fd_pr__pfet_01v8_lvt {}        "pfet_01v8_lvt W of the output stage"}
-        -resistor_nlength {length  0.9u     sky130_fd_pr__nfet_03v3_nvt sleep     "nfet_03v3_nvt L of the dead-zone resistor in a sleep path"}
-        -resistor_nwidth  {width   0.42u    sky130_fd_pr__nfet_03v3_nvt {}        "nfet_03v3_nvt W of the dead-zone resistor"}
-        -switch           {choice  lvt      {lvt native} {}   "input switch device"}
+        -stage            {kind choice  key stage        default mdac1p5   allowed {mdac1p5}   what "stage type"}
+        -cs               {kind number  key cs           default 200f      unit F   span {1f 100p}     scale log     what "sampling capacitor per side"}
+        -fs               {kind number  key fs           default 25meg     unit Hz  span {100 100g}    scale log     what "sample rate"}
+        -vdd              {kind number  key vdd          default 1.2       unit V   span {0.5 2.5}     scale linear  what "supply"}
+        -switch           {kind choice  key switch       default lvt       allowed {lvt native} what "input switch device"}
+        -out              {kind path    key out          default build/ra1 what "design folder"}
+        -input_length     {kind length  key l_input      default 0.5u      model sky130_fd_pr__pfet_01v8_lvt  role {}     what "pfet_01v8_lvt L of the input inverter"}
+        -output_nlength   {kind length  key l_out_n      default 0.3u      model sky130_fd_pr__nfet_01v8_lvt  role {}     what "nfet_01v8_lvt L of the output stage"}
+        -output_plength   {kind length  key l_out_p      default 0.5u      model sky130_fd_pr__pfet_01v8_lvt  role {}     what "pfet_01v8_lvt L of the output stage"}
+        -output_nwidth    {kind width   key w_out_n      default {}        model sky130_fd_pr__nfet_01v8_lvt  role {}     what "nfet_01v8_lvt W of the output stage"}
+        -output_pwidth    {kind width   key w_out_p      default {}        model sky130_fd_pr__pfet_01v8_lvt  role {}     what "pfet_01v8_lvt W of the output stage"}
+        -resistor_nlength {kind length  key l_resistor_n default 0.9u      model sky130_fd_pr__nfet_03v3_nvt  role sleep  what "nfet_03v3_nvt L of the dead-zone resistor in a sleep path"}
+        -resistor_nwidth  {kind width   key w_resistor_n default 0.42u     model sky130_fd_pr__nfet_03v3_nvt  role sleep  what "nfet_03v3_nvt W of the dead-zone resistor"}
     }
 
     # ------------------------------------------------------------------------
     # Options of size bootsw
     # ------------------------------------------------------------------------
     variable bootsw_options {
-        -cs      {number  400f       100f  2p     "sampled capacitance"}
-        -fin     {number  12e6       1e6   25e6   "input frequency"}
-        -switch  {choice  lvt        {lvt native} {} "switch device"}
-        -fs      {number  25e6       1e6   50e6   "sample rate"}
-        -vdd     {number  1.2        1.1   1.3    "supply"}
-        -out     {path    build/bootsw {}  {}     "design folder"}
+        -cs      {kind number  key cs      default 400f          unit F   span {1f 100p}   scale log     what "sampled capacitance"}
+        -fin     {kind number  key fin     default 12meg         unit Hz  span {0 100g}    scale log     what "input frequency"}
+        -switch  {kind choice  key switch  default lvt           allowed {lvt native} what "switch device"}
+        -fs      {kind number  key fs      default 25meg         unit Hz  span {100 100g}  scale log     what "sample rate"}
+        -vdd     {kind number  key vdd     default 1.2           unit V   span {0.5 2.5}   scale linear  what "supply"}
+        -out     {kind path    key out     default build/bootsw  what "design folder"}
     }
-
-    variable option_keys {
-        -input_length l_input  -output_nlength l_out_n  -output_plength l_out_p
-        -output_nwidth w_out_n  -output_pwidth w_out_p
-        -resistor_nlength l_resistor_n  -resistor_nwidth w_resistor_n
-    }
-
-    variable usage {usage: leerin size ringamp -stage mdac1p5 [-cs 200f] [-fs 25e6] [-vdd 1.2] [-switch lvt|native] [-out DIR]
-       leerin size bootsw [-cs 400f] [-fin 12e6] [-switch lvt|native] [-out DIR]
-       leerin layout DIR
-       leerin thd LOG}
 }
 
 # One line on standard error, exit code 2.
@@ -52,94 +44,246 @@ proc leerin::cli::fail {message} {
     return -code error -errorcode {LEERIN USAGE} $message
 }
 
-proc leerin::cli::range_text {spec} {
-    lassign $spec kind default low high
-    switch -- $kind {
-        choice { return "one of [join $low {, }]" }
-        number { return "$low to $high" }
-        length {
-            lassign [leerin::pdk::length_range $low $high] lmin lmax
-            return "[leerin::units::format $lmin m] to [leerin::units::format $lmax m]"
+# ----------------------------------------------------------------------------
+# Usage
+# ----------------------------------------------------------------------------
+
+# Flags of a table in brackets, each with its default or a placeholder.
+proc leerin::cli::flags {table} {
+    set words {}
+    dict for {option spec} $table {
+        set default [dict get $spec default]
+        switch -- [dict get $spec kind] {
+            choice  { set shown [join [dict get $spec allowed] |] }
+            path    { set shown DIR }
+            length  { set shown L }
+            width   { set shown W }
+            default { set shown $default }
         }
+        lappend words "\[$option $shown\]"
+    }
+    return $words
+}
+
+proc leerin::cli::usage {} {
+    variable ringamp_options
+    variable bootsw_options
+    set ringamp [flags $ringamp_options]
+    return [join [list \
+        "usage: leerin size ringamp [join [lrange $ringamp 0 5] { }]" \
+        "                           [join [lrange $ringamp 6 end] { }]" \
+        "       leerin size bootsw [join [flags $bootsw_options] { }]" \
+        "       leerin layout DIR" \
+        "       leerin thd LOG" \
+        "       leerin -h | --help" \
+        "Values take SPICE suffixes and may end in their unit, as SPICE reads them: 200fF, 1.2V, 25megHz (25MHz is 25 mHz)."] \n]
+}
+
+# ----------------------------------------------------------------------------
+# Values
+# ----------------------------------------------------------------------------
+
+# The span a number's range is searched in, or a device's limits.
+proc leerin::cli::span {spec} {
+    switch -- [dict get $spec kind] {
+        number { return [lmap value [dict get $spec span] {leerin::units::parse $value}] }
+        length { return [leerin::pdk::length_range [dict get $spec model] [dict get $spec role]] }
         width {
-            return "[leerin::units::format [leerin::pdk::limit $low wmin] m] to [leerin::units::format [leerin::pdk::limit $low wmax] m]"
+            set model [dict get $spec model]
+            return [list [leerin::pdk::limit $model wmin] [leerin::pdk::limit $model wmax]]
         }
-        path { return "a folder path" }
     }
 }
 
-# Check one option value; returns the value in SI units or a path.
+proc leerin::cli::unit {spec} {
+    if {[dict get $spec kind] in {length width}} {
+        return m
+    }
+    return [dict get $spec unit]
+}
+
+# A value as a range shows it; lengths and widths carry their metre.
+proc leerin::cli::shown {spec value} {
+    if {[dict get $spec kind] in {length width}} {
+        return [leerin::units::format $value m]
+    }
+    return [leerin::units::format $value]
+}
+
+# Read one value: a choice, a folder or a number in SI units.
 proc leerin::cli::value {option spec text} {
-    lassign $spec kind default low high what
-    set allowed [range_text $spec]
-    switch -- $kind {
+    set what [dict get $spec what]
+    switch -- [dict get $spec kind] {
         choice {
-            if {$text ni $low} {
-                fail "$option '$text' is not allowed; $what is $allowed"
+            if {$text ni [dict get $spec allowed]} {
+                fail "$option '$text' is not allowed; $what is one of [join [dict get $spec allowed] {, }]"
             }
             return $text
         }
         path {
             if {$text eq "" || [string match -* $text]} {
-                fail "$option '$text' is not a folder; $what is $allowed"
+                fail "$option '$text' is not a folder; $what is a folder path"
             }
             return $text
         }
     }
-    if {[catch {leerin::units::parse $text} number]} {
-        fail "$option '$text' is not a number; $what is $allowed"
+    set unit [unit $spec]
+    if {[catch {leerin::units::parse $text $unit} number]} {
+        fail "$option '$text' is not a number in $unit; $what takes a SPICE number such as [dict get $spec default]"
     }
-    switch -- $kind {
-        number {
-            set low  [leerin::units::parse $low]
-            set high [leerin::units::parse $high]
-            set tolerance [expr {abs($high) * 1e-9}]
-            if {$number < $low - $tolerance || $number > $high + $tolerance} {
-                fail "$option [leerin::units::format $number] is outside $allowed ($what)"
-            }
-        }
-        length {
-            lassign [leerin::pdk::length_range $low $high] lmin lmax
-            if {$number < $lmin - 1e-12 || $number > $lmax + 1e-12} {
-                fail "$option [leerin::units::format $number m] is outside $allowed ($what)"
-            }
-        }
-        width {
-            set wmin [leerin::pdk::limit $low wmin]
-            set wmax [leerin::pdk::limit $low wmax]
-            if {$number < $wmin - 1e-12 || $number > $wmax + 1e-12} {
-                fail "$option [leerin::units::format $number m] is outside $allowed ($what)"
-            }
-        }
+    if {$number <= 0} {
+        fail "$option '$text' is not above zero; $what takes a SPICE number such as [dict get $spec default]"
     }
     return $number
 }
 
-# Parse -name value pairs against a table; every option checked first.
+# Parse -name value pairs against a table: the options as the sizing takes
+# them, and the text of each, typed or default, in the order typed.
 proc leerin::cli::parse {table arguments command} {
-    set result [dict create]
-    set names [dict keys $table]
+    set values [dict create]
+    set texts [dict create]
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set option [lindex $arguments $index]
         if {![dict exists $table $option]} {
-            fail "unknown option '$option' for $command; options are [join $names { }]"
+            fail "unknown option '$option' for $command; options are [join [dict keys $table] { }]"
         }
-        set spec [dict get $table $option]
         if {$index + 1 >= [llength $arguments]} {
-            fail "$option needs a value; [lindex $spec 4] is [range_text $spec]"
+            fail "$option needs a value; see leerin -h"
         }
         incr index
-        dict set result $option [value $option $spec [lindex $arguments $index]]
+        set text [lindex $arguments $index]
+        dict set values $option [value $option [dict get $table $option] $text]
+        dict set texts $option $text
     }
     dict for {option spec} $table {
-        if {![dict exists $result $option]} {
-            set default [lindex $spec 1]
-            if {$default ne ""} {
-                dict set result $option [value $option $spec $default]
-            }
+        set default [dict get $spec default]
+        if {![dict exists $values $option] && $default ne ""} {
+            dict set values $option [value $option $spec $default]
+        }
+    }
+    return [list $values $texts]
+}
+
+# Sizing options keyed as the sizing reads them.
+proc leerin::cli::sizing_options {table values} {
+    set options [dict create]
+    dict for {option value} $values {
+        set key [dict get $table $option key]
+        if {$key ne "out"} {
+            dict set options $key $value
+        }
+    }
+    return $options
+}
+
+# ----------------------------------------------------------------------------
+# Ranges
+# ----------------------------------------------------------------------------
+
+# Range of one option with the others held, with the reason at each end.
+proc leerin::cli::range_of {block table options option} {
+    set spec [dict get $table $option]
+    set key [dict get $spec key]
+    lassign [span $spec] low high
+    set scale [expr {[dict get $spec kind] eq "number" ? [dict get $spec scale] : "log"}]
+    set start {}
+    set default [dict get $spec default]
+    if {$default ne ""} {
+        lappend start [leerin::units::parse $default [unit $spec]]
+    } elseif {[dict exists $options $key]} {
+        lappend start [dict get $options $key]
+    }
+    # A span open at zero is searched down to a millionth of a millionth of
+    # the default; a value that still sizes there leaves the range open.
+    set open [expr {$low == 0}]
+    if {$open} {
+        set low [expr {1e-12 * [lindex $start 0]}]
+    }
+    set found [leerin::range::find $block [dict remove $options $key] $key [list $low $high] $scale $start]
+    if {[dict size $found] == 0} {
+        return {}
+    }
+    if {$open && [dict get $found below] eq ""} {
+        dict set found low 0
+        dict set found below "no lower end, any value above zero sizes"
+    }
+    foreach {end side limit} [list low below least high above greatest] {
+        if {[dict get $found $side] eq ""} {
+            dict set found $side [limit_reason $spec $limit]
+        }
+    }
+    return $found
+}
+
+# Reason of a range end that lies on its span.
+proc leerin::cli::limit_reason {spec limit} {
+    switch -- [dict get $spec kind] {
+        length - width {
+            set model [string map {sky130_fd_pr__ ""} [dict get $spec model]]
+            set quantity [expr {[dict get $spec kind] eq "length" ? "L" : "W"}]
+            set place [expr {[dict get $spec role] eq "sleep" ? " in a sleep path" : ""}]
+            return "the $limit $quantity of $model$place"
+        }
+        default {
+            return "the $limit value that leerin searches"
+        }
+    }
+}
+
+# Every numeric option's range, for the documents and the tests.
+proc leerin::cli::ranges {block {typed {}}} {
+    set table [table_of $block]
+    lassign [parse $table $typed "size $block"] values
+    set options [sizing_options $table $values]
+    set result [dict create]
+    dict for {option spec} $table {
+        if {[dict get $spec kind] in {number length width}} {
+            dict set result $option [range_of $block $table $options $option]
         }
     }
     return $result
+}
+
+proc leerin::cli::table_of {block} {
+    variable ringamp_options
+    variable bootsw_options
+    return [set ${block}_options]
+}
+
+# The option to name when a sizing fails: the first one typed, then the
+# first by default, whose range holds some values but not this one.
+proc leerin::cli::refuse {block table values texts reason} {
+    set options [sizing_options $table $values]
+    set order [dict keys $texts]
+    dict for {option spec} $table {
+        if {$option ni $order && [dict exists $values $option]} {
+            lappend order $option
+        }
+    }
+    foreach option $order {
+        set spec [dict get $table $option]
+        if {[dict get $spec kind] ni {number length width}} {
+            continue
+        }
+        set range [range_of $block $table $options $option]
+        if {[dict size $range] == 0} {
+            continue
+        }
+        set value [dict get $values $option]
+        if {$value > [dict get $range low] * (1 - 1e-12) && $value <= [dict get $range high]} {
+            continue
+        }
+        set text [dict get $spec default]
+        if {[dict exists $texts $option]} {
+            set text [dict get $texts $option]
+        }
+        set hint ""
+        if {[dict get $spec kind] eq "number" && [dict get $spec unit] eq "Hz" && [regexp {[0-9.]M[Hh][Zz]?$} $text]} {
+            set hint "; SPICE reads M as milli, so write meg"
+        }
+        fail "$option '$text' is outside [shown $spec [dict get $range low]] to [shown $spec [dict get $range high]] ([dict get $spec what]): $reason$hint"
+    }
+    fail "size $block: no option alone can be moved to size this: $reason"
 }
 
 # ----------------------------------------------------------------------------
@@ -147,44 +291,32 @@ proc leerin::cli::parse {table arguments command} {
 # ----------------------------------------------------------------------------
 
 proc leerin::cli::size {arguments} {
-    variable ringamp_options
-    variable bootsw_options
-    variable option_keys
     set block [lindex $arguments 0]
+    if {$block ni {ringamp bootsw}} {
+        fail "size takes a block; allowed: ringamp, bootsw (got '$block')"
+    }
+    set table [table_of $block]
+    lassign [parse $table [lrange $arguments 1 end] "size $block"] values texts
+    set options [sizing_options $table $values]
+    set folder [dict get $values -out]
+    leerin::design::claim $folder $block -out
+    lassign [leerin::range::try $block $options] sized design
+    if {!$sized} {
+        refuse $block $table $values $texts $design
+    }
     if {$block eq "bootsw"} {
-        set parsed [parse $bootsw_options [lrange $arguments 1 end] "size bootsw"]
-        set options [dict create]
-        foreach key {cs fin switch fs vdd} {
-            dict set options $key [dict get $parsed -$key]
-        }
-        set folder [dict get $parsed -out]
-        leerin::design::claim $folder bootsw -out
-        set design [leerin::design::bootsw $options]
         leerin::design::write $folder $design
         leerin::design::bootsw_summary $design
         return 0
     }
-    if {$block ne "ringamp"} {
-        fail "size takes a block; allowed: ringamp, bootsw (got '$block')"
-    }
-    set parsed [parse $ringamp_options [lrange $arguments 1 end] "size ringamp"]
-    set options [dict create \
-        stage  [dict get $parsed -stage] \
-        cs     [dict get $parsed -cs] \
-        fs     [dict get $parsed -fs] \
-        vdd    [dict get $parsed -vdd] \
-        switch [dict get $parsed -switch]]
-    dict for {option key} $option_keys {
-        if {[dict exists $parsed $option]} {
-            dict set options $key [dict get $parsed $option]
-        }
-    }
-    set folder [dict get $parsed -out]
-    leerin::design::claim $folder ringamp -out
-    set design [leerin::design::ringamp $options]
+    set misses [leerin::design::misses $design]
+    dict set design misses $misses
     leerin::design::write $folder $design
     leerin::design::summary $design
-    return 0
+    foreach miss $misses {
+        puts stderr "leerin: predicted miss: [leerin::design::miss_text $miss]"
+    }
+    return [expr {[llength $misses] > 0 ? 3 : 0}]
 }
 
 proc leerin::cli::layout {arguments} {
@@ -223,15 +355,18 @@ proc leerin::cli::thd {arguments} {
 }
 
 proc leerin::cli::main {arguments} {
-    variable usage
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
+    if {$command in {"" help -h -help --help} || [lsearch -exact $arguments -h] >= 0
+            || [lsearch -exact $arguments --help] >= 0} {
+        puts [usage]
+        return 0
+    }
     set code [catch {
         switch -- $command {
             size    { size $rest }
             layout  { layout $rest }
             thd     { thd $rest }
-            help - -help - "" { puts $usage; return 0 }
             default { fail "unknown command '$command'; commands are size, layout, thd" }
         }
     } result options]
@@ -242,5 +377,5 @@ proc leerin::cli::main {arguments} {
         }
         return 2
     }
-    return 0
+    return $result
 }

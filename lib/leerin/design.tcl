@@ -32,8 +32,8 @@ proc leerin::design::encode {design} {
     dict for {key value} $design {
         switch -- $key {
             kind - version - stage { lappend pairs $key [scalar $value] }
-            devices {
-                lappend pairs $key [json::write array {*}[lmap device $value {object $device}]]
+            devices - misses {
+                lappend pairs $key [json::write array {*}[lmap item $value {object $item}]]
             }
             ports - labels {
                 lappend pairs $key [json::write array {*}[lmap item $value {json::write string $item}]]
@@ -107,14 +107,19 @@ proc leerin::design::load {folder kinds command} {
 # Ringamp design
 # ----------------------------------------------------------------------------
 
+# Asked once a run: the range search sizes many designs.
 proc leerin::design::tool_versions {} {
-    set versions [dict create tclsh [info patchlevel] leerin $leerin::design::version]
-    if {![catch {exec xschem --version 2>@1} text] && [regexp {XSCHEM V([0-9.]+)} $text -> number]} {
-        dict set versions xschem $number
-    } else {
-        dict set versions xschem missing
+    variable tools
+    if {[info exists tools]} {
+        return $tools
     }
-    return $versions
+    set tools [dict create tclsh [info patchlevel] leerin $leerin::design::version]
+    if {![catch {exec xschem --version 2>@1} text] && [regexp {XSCHEM V([0-9.]+)} $text -> number]} {
+        dict set tools xschem $number
+    } else {
+        dict set tools xschem missing
+    }
+    return $tools
 }
 
 proc leerin::design::ringamp {options} {
@@ -135,20 +140,26 @@ proc leerin::design::ringamp {options} {
     set switch [dict create cs [expr {2.0 * [dict get $options cs]}] \
         fin [dict get $leerin::bootsw::choices fin] switch [dict get $options switch] \
         fs [dict get $options fs] vdd [dict get $options vdd]]
+    if {[catch {switch_part $switch} part info]} {
+        if {[dict get $info -errorcode] ne {LEERIN SIZING}} {
+            return -options $info $part
+        }
+        return -code error -errorcode {LEERIN SIZING} "the input switch on 2 Cs: $part"
+    }
     return [dict create \
         kind ringamp  version $leerin::design::version  stage [dict get $options stage] \
         options $options  sizes [dict get $result sizes]  bias [dict get $result bias] \
         derived [dict get $result derived]  predictions [dict get $result predictions] \
         tools [tool_versions]  devices $devices \
         ports [leerin::ringamp::ports]  labels [leerin::ringamp::labels] \
-        bootsw [switch_part $switch]]
+        bootsw $part]
 }
 
 proc leerin::design::within_limits {devices} {
     foreach device $devices {
         set broken [leerin::pdk::check [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device role]]
         if {$broken ne ""} {
-            leerin::cli::fail "sizing gave [dict get $device name] with $broken; the options ask for a device out of its limits"
+            return -code error -errorcode {LEERIN SIZING} "[dict get $device name] ([dict get $device role]) would take $broken"
         }
     }
 }
@@ -157,10 +168,15 @@ proc leerin::design::within_limits {devices} {
 # Bootstrapped switch design
 # ----------------------------------------------------------------------------
 
+# Sized once for each set of options: a range search sizes the ringamp many
+# times over with the same switch.
 proc leerin::design::switch_part {options} {
-    if {[catch {leerin::bootsw::size $options} result]} {
-        leerin::cli::fail "size bootsw: $result"
+    variable switch_sizes
+    set key [list $options $leerin::bootsw::choices $leerin::bootsw::conductance $leerin::bootsw::variants]
+    if {![info exists switch_sizes] || ![dict exists $switch_sizes $key]} {
+        dict set switch_sizes $key [leerin::bootsw::size $options]
     }
+    set result [dict get $switch_sizes $key]
     set devices [leerin::bootsw::devices [dict get $result sizes]]
     within_limits $devices
     return [dict create \
@@ -202,7 +218,8 @@ proc leerin::design::write {folder design} {
     if {[catch {
         put [file join $fresh design.json] "[encode $design]\n"
         if {[dict get $design kind] eq "ringamp"} {
-            put [file join $fresh report.md] "[report $design]\n[switch_report [switch_of $design] 6]"
+            set next [expr {[llength [dict get $design misses]] > 0 ? 7 : 6}]
+            put [file join $fresh report.md] "[report $design]\n[switch_report [switch_of $design] $next]"
             leerin::xschem::write_cell $fresh ringamp [dict get $design ports] [dict get $design devices]
             leerin::bench::write $fresh $design
             leerin::xschem::netlist $fresh ringamp netlist/schematic/ringamp.spice
@@ -278,6 +295,45 @@ proc leerin::design::write_switch {folder part} {
 }
 
 # ----------------------------------------------------------------------------
+# Predicted misses
+# ----------------------------------------------------------------------------
+
+# Predictions of figures that the specification's table binds, against
+# their limits: settling within the amplify phase at tt and at ss -40 C,
+# and the average current.
+proc leerin::design::misses {design} {
+    set predictions [dict get $design predictions]
+    set amplify [dict get $design derived amplify]
+    set current [dict get $leerin::ringamp::choices current_limit]
+    set misses {}
+    foreach {figure prediction limit unit} [list \
+            "settling to 1 mV at tt"      [dict get $predictions settle]      $amplify s \
+            "settling to 1 mV at ss -40 C" [dict get $predictions settle_cold] $amplify s \
+            "average supply current at tt" [dict get $predictions iavg]       $current A] {
+        if {!($prediction <= $limit)} {
+            lappend misses [dict create figure $figure prediction $prediction limit $limit unit $unit]
+        }
+    }
+    return $misses
+}
+
+proc leerin::design::miss_value {miss key} {
+    set value [dict get $miss $key]
+    if {![string is double -strict $value] || $value == Inf} {
+        return "none, the output devices carry no current"
+    }
+    set text [leerin::units::format $value [dict get $miss unit]]
+    if {$key eq "limit" && [dict get $miss unit] eq "s"} {
+        return "$text, the amplify phase"
+    }
+    return $text
+}
+
+proc leerin::design::miss_text {miss} {
+    return "[dict get $miss figure] [miss_value $miss prediction] against [miss_value $miss limit]"
+}
+
+# ----------------------------------------------------------------------------
 # Sizing report
 # ----------------------------------------------------------------------------
 
@@ -326,7 +382,18 @@ proc leerin::design::report {design} {
     lappend lines "| Sampled kT/C noise, differential, input-referred | [format %.1f [expr {[dict get $predictions noise] * 1e6}]] uV rms |"
     lappend lines ""
     lappend lines [speed_text $derived]
-    lappend lines "## 5. Devices" ""
+    set section 5
+    if {[llength [dict get $design misses]] > 0} {
+        lappend lines "## $section. Predicted misses" ""
+        lappend lines "The sizing's own predictions miss the figures below, which the specification's table binds. leerin size wrote this folder and exited with status 3." ""
+        lappend lines "| Figure | Prediction | Limit |" "|---|---:|---:|"
+        foreach miss [dict get $design misses] {
+            lappend lines "| [dict get $miss figure] | [miss_value $miss prediction] | [miss_value $miss limit] |"
+        }
+        lappend lines ""
+        incr section
+    }
+    lappend lines "## $section. Devices" ""
     lappend lines "The table below lists every device with its use." ""
     lappend lines {*}[device_rows [dict get $design devices]]
     lappend lines ""

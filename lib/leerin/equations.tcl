@@ -55,6 +55,18 @@ namespace eval leerin::ringamp {
     }
 
     # ------------------------------------------------------------------------
+    # Leakage off a boosted gate line, ff 85 C, A per um of width
+    # ------------------------------------------------------------------------
+    # The driver nfet at L 0.5 um with 1.6 V across it and the precharge pfet
+    # at L 1 um with 0.4 V across it and its gate on its source, each with
+    # the layout's drain area (tests/cases/boost_leak.spice reruns them).
+    # The n-well's junction to the substrate is left out.
+    variable boost_leak {
+        nfet 0.0349e-9
+        pfet 1.15e-9
+    }
+
+    # ------------------------------------------------------------------------
     # Block and design choices
     # ------------------------------------------------------------------------
     variable choices {
@@ -80,6 +92,8 @@ namespace eval leerin::ringamp {
         boost_parasite  9e-15
         gate_parasite   5.8e-15
         boost_target    1.6
+        droop_limit     0.05
+        current_limit   200e-6
         replica_scale   0.25
         replica_footer  0.75
         trip_pfet       1.1
@@ -219,7 +233,7 @@ proc leerin::ringamp::node_a {sizes vdd x b1} {
     set push [list [list $w1n $l1 $x] [list $w1nc $l1 $b1]]
     set low 0.0
     set high $vdd
-    for {set step 0} {$step < 60} {incr step} {
+    while {$high - $low > 1e-11} {
         set a [expr {($low + $high) / 2.0}]
         set up [square_law $kp $vtp $wdp $ldp [expr {$vdd - $a}] [expr {$vdd - $a}]]
         foreach device $pull {
@@ -257,7 +271,7 @@ proc leerin::ringamp::b1_balance {sizes vdd x} {
     set target [trip_stage2 $sizes $vdd]
     set low 0.0
     set high $vdd
-    for {set step 0} {$step < 60} {incr step} {
+    while {$high - $low > 1e-9} {
         set b1 [expr {($low + $high) / 2.0}]
         if {[node_a $sizes $vdd $x $b1] > $target} {
             set low $b1
@@ -292,7 +306,7 @@ proc leerin::ringamp::contraction {cgate cfb_total csmall_total lever share sett
 # Power cycles until an error shrinks below a tolerance.
 proc leerin::ringamp::cycles {contraction error tolerance} {
     if {$contraction <= 0 || $contraction >= 1} {
-        return -code error "contraction [format %.3g $contraction] per cycle does not converge"
+        return -code error -errorcode {LEERIN SIZING} "contraction [format %.3g $contraction] per cycle does not converge"
     }
     if {abs($error) <= $tolerance} {
         return 0
@@ -304,7 +318,7 @@ proc leerin::ringamp::cycles {contraction error tolerance} {
 # C_SMALL must carry the same charge back, so the offset has its sign.
 proc leerin::ringamp::injection_offset {charge moving} {
     if {$moving <= 0} {
-        return -code error "no C_SMALL moves charge"
+        return -code error -errorcode {LEERIN SIZING} "no C_SMALL moves charge"
     }
     return [expr {$charge / $moving}]
 }
@@ -324,9 +338,16 @@ proc leerin::ringamp::boost_level {vdd cboost parasite gate} {
 # Booster capacitor for a target gate level.
 proc leerin::ringamp::boost_capacitor {vdd target parasite gate} {
     if {$target >= 2.0 * $vdd} {
-        return -code error "a gate level of $target V needs more than twice the supply"
+        return -code error -errorcode {LEERIN SIZING} "a gate level of $target V needs more than twice the supply"
     }
     return [expr {($target * ($parasite + $gate) - $vdd * $parasite) / (2.0 * $vdd - $target)}]
+}
+
+# Leakage off one lifted gate line at ff and 85 C: its driver nfet and its
+# precharge pfet.
+proc leerin::ringamp::line_leakage {wn wp} {
+    variable boost_leak
+    return [expr {[dict get $boost_leak nfet] * $wn / 1e-6 + [dict get $boost_leak pfet] * $wp / 1e-6}]
 }
 
 # Transmission gate on-resistance at ss and -40 C, nfet gate boosted.
@@ -459,14 +480,21 @@ proc leerin::ringamp::size {options} {
     set period  [expr {1.0 / $fs}]
     set amplify [expr {[dict get $choices amplify_share] * $period}]
     set window  [expr {$amplify - [dict get $choices kick_delay]}]
+    if {$window <= 0} {
+        return -code error -errorcode {LEERIN SIZING} "the amplify phase of [leerin::units::format $amplify s] leaves no time after the next stage connects [leerin::units::format [dict get $choices kick_delay] s] into it"
+    }
 
     # input stage from the offset target
     set l1      [dict get $options l_input]
     set sigma_in [expr {[dict get $choices offset_target] / 3.0}]
     set cshare  [dict get $choices cm_share]
     set ratio   [centre_ratio $vdd $vcm]
+    # Stop once the snapped widths repeat. Below the least Cs the pair's own
+    # gate capacitance lowers beta faster than its area lowers the offset,
+    # and the widths grow without end.
     set beta    0.4
-    for {set pass 0} {$pass < 20} {incr pass} {
+    set seen    {}
+    for {set pass 0} {$pass < 500} {incr pass} {
         set sigma_x [expr {$sigma_in * 2.0 * $beta / sqrt(2.0)}]
         set area    [expr {($pelgrom / $sigma_x)**2}]
         set a_input [expr {$area / (1.0 + $cshare)}]
@@ -475,6 +503,13 @@ proc leerin::ringamp::size {options} {
         set cin     [expr {$cox * ($w1n + $w1p) * $l1}]
         set cx      [expr {$cin + [dict get $choices tap] + [dict get $choices node_parasite]}]
         set beta    [beta $cs $cf $cx]
+        if {$w1n in [lrange $seen end-1 end] || $w1p > 1e-3} {
+            break
+        }
+        lappend seen $w1n
+    }
+    if {$w1p > 1e-3 || $w1n ni [lrange $seen end-1 end]} {
+        return -code error -errorcode {LEERIN SIZING} "no input pair meets the [format %.1f [expr {1e3 * [dict get $choices offset_target]}]] mV offset target: its gate capacitance lowers beta faster than its area lowers the offset"
     }
     set area_a  [expr {($w1n + $w1p) * $l1 * (1.0 + $cshare)}]
     set sigma_a [expr {$pelgrom / sqrt($area_a)}]
@@ -569,6 +604,14 @@ proc leerin::ringamp::size {options} {
     set gate_line [boost_level $vdd $cboost $wired_parasite $wired_line]
     set gate_bare [boost_level $vdd $cboost $parasite $line]
 
+    # a lifted line and its boost node hold their charge through the longer
+    # phase, leaking through the driver nfet and the precharge pfet
+    set held_for [expr {max($amplify, $period - $amplify)}]
+    set droop   [expr {[line_leakage $wm $wm] * $held_for / ($cboost + $wired_parasite + $wired_line)}]
+    if {$droop > [dict get $choices droop_limit]} {
+        return -code error -errorcode {LEERIN SIZING} "a boosted gate line loses [leerin::units::format $droop V] at ff and 85 C over the [leerin::units::format $held_for s] that it is lifted, more than [leerin::units::format [dict get $choices droop_limit] V]"
+    }
+
     # C_SMALL switches: minimum on the B1 side, output-side pfets widened
     # until the time constant at ss and -40 C meets its limit, with B1 at B1*
     set limit   [dict get $choices tau_limit]
@@ -589,7 +632,7 @@ proc leerin::ringamp::size {options} {
         set wbp [snap [expr {$wbp + 0.02e-6}]]
     }
     if {$worst > $limit} {
-        return -code error "no output-side switch width meets the C_SMALL time constant"
+        return -code error -errorcode {LEERIN SIZING} "no output-side switch width meets the C_SMALL time constant"
     }
     set tau_switch $worst
     set settled [expr {(1.0 - exp(-$amplify / $tau_switch)) * (1.0 - exp(-($period - $amplify) / $tau_switch))}]
@@ -644,7 +687,7 @@ proc leerin::ringamp::size {options} {
         rnative $rnative  deadzone $deadzone  i1 $i1  i2 $i2  islew $islew \
         cfb $cfb  csmall $csmall  chold $chold  cboost $cboost  cgate $cgate \
         b1star $b1star  lever $lever  hold_share $share  settled $settled  tau_switch $tau_switch \
-        gate_line $gate_line  gate_bare $gate_bare  charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
+        gate_line $gate_line  gate_bare $gate_bare  droop $droop  charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
         contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2 \
         loads $loads  speed [dict create tt $fast ss_cold $cold]]
     set predictions [dict create \

@@ -115,7 +115,7 @@ proc leerin::pdk::check {model w l {role ""}} {
 proc leerin::pdk::log_between {x xs gs} {
     set last [expr {[llength $xs] - 1}]
     if {$x < [lindex $xs 0] - 1e-9 || $x > [lindex $xs $last] + 1e-9} {
-        return -code error "[format %.3g $x] V lies outside the conductance table ([lindex $xs 0] to [lindex $xs $last] V)"
+        return -code error -errorcode {LEERIN SIZING} "[format %.3g $x] V lies outside the C_SMALL switch table at ss and -40 C ([lindex $xs 0] to [lindex $xs $last] V)"
     }
     for {set index 0} {$index < $last} {incr index} {
         if {$x <= [lindex $xs $index+1] + 1e-9} {

@@ -4,16 +4,21 @@
 
 namespace eval leerin::units {
     variable scale {
-        t 1e12  g 1e9  meg 1e6  k 1e3  m 1e-3  u 1e-6  n 1e-9  p 1e-12  f 1e-15  a 1e-18
+        t 1e12  g 1e9  meg 1e6  k 1e3  mil 25.4e-6  m 1e-3  u 1e-6  n 1e-9  p 1e-12  f 1e-15  a 1e-18
     }
 }
 
-# SPICE reads a trailing M as milli, so "25MHz" is refused rather than taken as 25 mHz.
-proc leerin::units::parse {text} {
+# Read a number as SPICE does: a scale suffix, then the unit if one is
+# given, in any case. SPICE takes M for milli, so 25MHz is 25 mHz, and a
+# bare F for femto, so 1F is 1 fF.
+proc leerin::units::parse {text {unit ""}} {
     variable scale
-    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$}
-    if {![regexp -nocase -- $pattern [string trim $text] -> mantissa suffix]} {
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|mil|t|g|k|m|u|n|p|f|a)?([A-Za-z]*)$}
+    if {![regexp -nocase -- $pattern [string trim $text] -> mantissa suffix tail]} {
         return -code error "not a number with a SPICE suffix: '$text'"
+    }
+    if {$tail ne "" && ($unit eq "" || ![string equal -nocase $tail $unit])} {
+        return -code error "'$text' ends in '$tail', not a unit of [expr {$unit eq {} ? {a bare number} : $unit}]"
     }
     set value [expr {double($mantissa)}]
     if {$suffix ne ""} {
