@@ -11,6 +11,23 @@ set folder [file join [temporaryDirectory] layout]
 file delete -force $folder
 leerin_run size ringamp -stage mdac1p5 -out $folder
 
+# Layout views with their times, set in the past so that a rewrite shows.
+proc backdate {path} {
+    foreach view [glob -directory [file join $path layout] -types f *] {
+        file mtime $view [expr {[clock seconds] - 3600}]
+    }
+}
+
+proc views {path} {
+    lmap view [lsort [glob -nocomplain -directory [file join $path layout] *]] {
+        list [file tail $view] [file mtime $view]
+    }
+}
+
+proc leftovers {path} {
+    glob -nocomplain -tails -directory $path layout.new*
+}
+
 proc edit_design {path script} {
     set channel [open [file join $path design.json] r]
     set text [read $channel]
@@ -66,17 +83,17 @@ test wiring-3 {an extraction without a node fails} -body {
     leerin::layout::wiring_misses {AP 1e-15} {a 1e-15 stage2 1e-15 output 1e-15 gate 1e-15 boost 1e-15} 0.3
 } -returnCodes error -result {the extraction has no node AN}
 
-test layout-2 {a device without its width fails and keeps the earlier views} -setup {
+test layout-2 {a device without its width fails before magic and keeps the earlier views} -setup {
     set broken [file join [temporaryDirectory] broken]
     file delete -force $broken
     file copy $folder $broken
-    set before [file mtime [file join $broken layout ringamp.gds]]
+    backdate $broken
+    set before [views $broken]
     edit_design $broken {regsub {"w"\s*:\s*[0-9.eE+-]+,} $text ""}
-    after 1100
 } -body {
     set result [leerin_run layout $broken]
-    list [lindex $result 0] [expr {[file mtime [file join $broken layout ringamp.gds]] == $before}]
-} -result {1 1}
+    list {*}$result [leftovers $broken] [expr {[views $broken] eq $before}]
+} -result [list 2 "leerin: layout: [file join [temporaryDirectory] broken design.json]: devices\[0\].w is missing" {} 1]
 
 test layout-3 {a garbled design.json fails before magic runs} -setup {
     edit_design $broken {string range $text 0 200}
@@ -84,5 +101,152 @@ test layout-3 {a garbled design.json fails before magic runs} -setup {
     leerin_run layout $broken
 } -result [list 2 "leerin: layout: [file join [temporaryDirectory] broken] holds an unreadable design.json; allowed: a folder written by leerin size ringamp or size bootsw"]
 
-file delete -force $folder $broken
+# ----------------------------------------------------------------------------
+# Garbled values, refused before magic runs (issue 14)
+# ----------------------------------------------------------------------------
+
+set garbled [file join [temporaryDirectory] garbled]
+file delete -force $garbled
+file copy $folder $garbled
+backdate $garbled
+set channel [open [file join $folder design.json] r]
+set pristine [json::json2dict [read $channel]]
+close $channel
+
+proc device_set {design part index key value} {
+    set devices [dict get $design {*}$part devices]
+    set device [lindex $devices $index]
+    dict set device $key $value
+    lset devices $index $device
+    dict set design {*}$part devices $devices
+    return $design
+}
+
+proc index_of {design part name} {
+    lsearch -exact [lmap device [dict get $design {*}$part devices] {dict get $device name}] $name
+}
+
+# The good design changed by a script on its dictionary.
+proc garble {script} {
+    global pristine
+    apply [list design $script] $pristine
+}
+
+proc write_design {path design} {
+    set channel [open [file join $path design.json] w]
+    puts $channel [leerin::design::encode $design]
+    close $channel
+}
+
+# Status, message, fresh folders left and whether the earlier views stand.
+proc planted {script} {
+    global garbled
+    write_design $garbled [garble $script]
+    set before [views $garbled]
+    set result [leerin_run layout $garbled]
+    list {*}$result [leftovers $garbled] [expr {[views $garbled] eq $before}]
+}
+
+proc refused {text} {
+    global garbled
+    list 2 "leerin: layout: [file join $garbled design.json]: $text" {} 1
+}
+
+# Message of the check on a garbled design, empty when it passes.
+proc refusal {script} {
+    catch {leerin::layout::check_design design.json [garble $script]} message
+    string map {"layout: design.json: " ""} $message
+}
+
+set resistor [index_of $pristine {} MRN_P]
+set feedback [index_of $pristine {} CFB_P]
+
+test garbled-1 {a text width in the ringamp} -body {
+    planted {device_set $design {} 0 w banana}
+} -result [refused {devices[0].w 'banana' is not a number}]
+
+test garbled-2 {a text width in the bootsw part} -body {
+    planted {device_set $design bootsw 0 w banana}
+} -result [refused {bootsw.devices[0].w 'banana' is not a number}]
+
+test garbled-3 {no device list in the ringamp} -body {
+    planted {dict unset design devices}
+} -result [refused {devices is missing}]
+
+test garbled-4 {no device list in the bootsw part} -body {
+    planted {dict unset design bootsw devices}
+} -result [refused {bootsw.devices is missing}]
+
+test garbled-5 {a negative width in the ringamp} -body {
+    planted {device_set $design {} 0 w -4.2e-7}
+} -result [refused {devices[0].w '-4.2e-07' is not a positive number}]
+
+test garbled-6 {a negative width in the bootsw part} -body {
+    planted {device_set $design bootsw 0 w -4.2e-7}
+} -result [refused {bootsw.devices[0].w '-4.2e-07' is not a positive number}]
+
+# 0.69 um keeps to the native's own 0.5 um but not to the 0.7 um of a sleep path.
+test garbled-7 {the dead-zone native just shorter than a sleep device may be} -body {
+    planted {device_set $design {} [index_of $design {} MRN_P] l 0.69e-6}
+} -result [refused "devices\[$resistor\].l '6.9e-07' leaves MRN_P with L 690nm outside 700nm to 900nm"]
+
+test garbled-8 {the switch just shorter than its least length} -body {
+    planted {device_set $design bootsw 0 l 0.14e-6}
+} -result [refused {bootsw.devices[0].l '1.4e-07' leaves MSWITCH with L 140nm outside 150nm to 20um}]
+
+test garbled-9 {a text width in a bootsw folder leaves no layout behind} -setup {
+    set switch [file join [temporaryDirectory] switch]
+    file delete -force $switch
+    leerin_run size bootsw -out $switch
+    edit_design $switch {regsub {"w"(\s*):\s*[0-9.eE+-]+,} $text {"w"\1: "banana",}}
+} -body {
+    set result [leerin_run layout $switch]
+    list {*}$result [glob -nocomplain -tails -directory $switch layout*]
+} -cleanup {
+    file delete -force $switch
+} -result [list 2 "leerin: layout: [file join [temporaryDirectory] switch design.json]: devices\[0\].w 'banana' is not a number" {}]
+
+test garbled-10 {every other key is checked} -body {
+    list \
+        [refusal {device_set $design {} 0 model sky130_fd_pr__nfet_01v8}] \
+        [refusal {device_set $design {} 0 nf 2.5}] \
+        [refusal {device_set $design bootsw 0 nf 0}] \
+        [refusal {device_set $design {} 0 g ""}] \
+        [refusal {device_set $design {} [index_of $design {} CFB_P] c1 "C B"}] \
+        [refusal {device_set $design {} 0 half Q}] \
+        [refusal {device_set $design {} 1 name M1P_P}] \
+        [refusal {dict set design devices [lmap device [dict get $design devices] {dict remove $device role}]}] \
+        [refusal {dict set design bootsw devices {}}] \
+        [refusal {dict unset design bootsw}] \
+        [refusal {dict lappend design labels FLOATING}] \
+        [refusal {dict set design bootsw ports {VDD CK IN OUT}}] \
+        [refusal {device_set $design {} 0 w NaN}] \
+        [refusal {device_set $design {} [index_of $design {} MRN_P] l 0.7e-6}]
+} -result [list \
+    {devices[0].model 'sky130_fd_pr__nfet_01v8' is not one of the block's devices} \
+    {devices[0].nf '2.5' is not a positive whole number} \
+    {bootsw.devices[0].nf '0' is not a positive whole number} \
+    {devices[0].g '' is not a name} \
+    "devices\[$feedback\].c1 'C B' is not a name" \
+    {devices[0].half 'Q' is not P, N or empty} \
+    {devices[1].name 'M1P_P' is listed twice} \
+    {devices[0].role is missing} \
+    {bootsw.devices holds no device} \
+    {bootsw is missing} \
+    {labels[16] 'FLOATING' is no net of the devices} \
+    {bootsw.ports 'VDD CK IN OUT' lack VSS} \
+    {devices[0].w 'NaN' is not a number} \
+    {}]
+
+test garbled-11 {a design.json that holds no object fails before magic runs} -body {
+    edit_design $garbled {return {[1, 2, 3]}}
+    leerin_run layout $garbled
+} -result [list 2 "leerin: layout: $garbled holds an unreadable design.json; allowed: a folder written by leerin size ringamp or size bootsw"]
+
+test garbled-12 {a failure in magic leaves no fresh folder and keeps the earlier views} -body {
+    set result [planted {device_set $design {} 1 b VDD}]
+    list [lindex $result 0] [string match {*M1N_P: body VDD, but this layout ties it to VSS*} [lindex $result 1]] {*}[lrange $result 2 3]
+} -result {1 1 {} 1}
+
+file delete -force $folder $broken $garbled
 cleanupTests

@@ -10,8 +10,13 @@ namespace eval leerin::design {
 # JSON
 # ----------------------------------------------------------------------------
 
+# A finite number; Tcl also reads NaN and Inf as doubles.
+proc leerin::design::numeric {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
+}
+
 proc leerin::design::scalar {value} {
-    if {[string is double -strict $value] && ![string match -nocase *n* $value]} {
+    if {[numeric $value]} {
         return [format %.6g $value]
     }
     return [json::write string $value]
@@ -58,7 +63,7 @@ proc leerin::design::kind_of {folder} {
     set channel [open $file r]
     set text [read $channel]
     close $channel
-    if {[catch {json::json2dict $text} data] || ![dict exists $data kind]} {
+    if {[catch {json::json2dict $text} data] || [catch {dict exists $data kind} found] || !$found} {
         return "unreadable"
     }
     return [dict get $data kind]

@@ -30,28 +30,31 @@ proc leerin::layout::run_magic {script settings products} {
 # Every cell of the folder, each from its own device list, into a fresh
 # layout folder that replaces the old one only when all are drawn.
 proc leerin::layout::draw {folder design} {
+    check_design [file join $folder design.json] $design
     set output [file normalize [file join $folder layout]]
     set fresh "$output.new[pid]"
     file delete -force $fresh
     file mkdir $fresh
-    set cells {}
-    if {[dict get $design kind] eq "ringamp"} {
-        lappend cells ringamp devices.json [devices_json ringamp [dict get $design ports] \
-            [dict get $design labels] [dict get $design devices]]
-    }
-    set part [leerin::design::switch_of $design]
-    lappend cells bootsw bootsw.json [devices_json bootsw [dict get $part ports] \
-        [dict get $part labels] [dict get $part devices]]
-    foreach {cell list text} $cells {
-        leerin::design::put [file join $fresh $list] "$text\n"
-        set views [lmap view [list $cell.mag $cell.gds $cell.lef] {file join $fresh $view}]
-        if {[catch {run_magic $cell.tcl [list LEERIN_DESIGN [file join $fresh $list] LEERIN_LAYOUT $fresh] $views} message]} {
-            file delete -force $fresh
-            return -code error $message
+    try {
+        set cells {}
+        if {[dict get $design kind] eq "ringamp"} {
+            lappend cells ringamp devices.json [devices_json ringamp [dict get $design ports] \
+                [dict get $design labels] [dict get $design devices]]
         }
+        set part [leerin::design::switch_of $design]
+        lappend cells bootsw bootsw.json [devices_json bootsw [dict get $part ports] \
+            [dict get $part labels] [dict get $part devices]]
+        foreach {cell list text} $cells {
+            leerin::design::put [file join $fresh $list] "$text\n"
+            set views [lmap view [list $cell.mag $cell.gds $cell.lef] {file join $fresh $view}]
+            run_magic $cell.tcl [list LEERIN_DESIGN [file join $fresh $list] LEERIN_LAYOUT $fresh] $views
+        }
+        file delete -force $output
+        file rename $fresh $output
+    } on error {message options} {
+        file delete -force $fresh
+        return -options $options $message
     }
-    file delete -force $output
-    file rename $fresh $output
     foreach {cell list text} $cells {
         puts "layout $cell: [file join $folder layout $cell.gds]"
     }
@@ -122,4 +125,128 @@ proc leerin::layout::devices_json {cell ports labels list} {
     return [json::write object cell [json::write string $cell] \
         ports [json::write array {*}$ports] labels [json::write array {*}$labels] \
         devices [json::write array {*}$devices]]
+}
+
+# ----------------------------------------------------------------------------
+# Design check
+# ----------------------------------------------------------------------------
+
+# Every value that draw reads from design.json, checked before Magic runs; a
+# bad one fails as a usage error naming its key there.
+proc leerin::layout::check_design {path design} {
+    try {
+        check_cell $design ""
+        if {[dict get $design kind] eq "ringamp"} {
+            check_cell [field $design bootsw ""] bootsw.
+        }
+    } trap {LEERIN USAGE} message {
+        leerin::cli::fail "layout: $path: $message"
+    }
+}
+
+# Value of a key, where being the path of its record in design.json.
+proc leerin::layout::field {record key where} {
+    if {[catch {dict exists $record $key} found] || !$found} {
+        leerin::cli::fail "$where$key is missing"
+    }
+    return [dict get $record $key]
+}
+
+proc leerin::layout::items {record key where} {
+    set value [field $record $key $where]
+    if {![string is list $value]} {
+        leerin::cli::fail "$where$key '$value' is not a list"
+    }
+    return $value
+}
+
+proc leerin::layout::named {value key where} {
+    if {![regexp {^\S+$} $value]} {
+        leerin::cli::fail "$where$key '$value' is not a name"
+    }
+    return $value
+}
+
+# Devices of one cell, and its ports and labels on their nets.
+proc leerin::layout::check_cell {cell where} {
+    set nets [check_devices [items $cell devices $where] $where]
+    foreach key {ports labels} {
+        check_nets [items $cell $key $where] $nets $where$key
+    }
+    foreach rail {VDD VSS} {
+        if {$rail ni [dict get $cell ports]} {
+            leerin::cli::fail "${where}ports '[dict get $cell ports]' lack $rail"
+        }
+    }
+}
+
+# Devices each named once; returns the nets that they reach.
+proc leerin::layout::check_devices {devices where} {
+    if {[llength $devices] == 0} {
+        leerin::cli::fail "${where}devices holds no device"
+    }
+    set names {}
+    set nets  {}
+    set index 0
+    foreach device $devices {
+        set at "${where}devices\[$index\]."
+        lassign [check_device $device $at] name terminals
+        if {$name in $names} {
+            leerin::cli::fail "${at}name '$name' is listed twice"
+        }
+        lappend names $name
+        lappend nets {*}$terminals
+        incr index
+    }
+    return $nets
+}
+
+proc leerin::layout::check_nets {list nets where} {
+    set index 0
+    foreach net $list {
+        if {$net ni $nets} {
+            leerin::cli::fail "$where\[$index\] '$net' is no net of the devices"
+        }
+        incr index
+    }
+}
+
+# One device's keys; returns its name and its nets.
+proc leerin::layout::check_device {device where} {
+    set name  [named [field $device name $where] name $where]
+    set model [field $device model $where]
+    if {![leerin::pdk::allowed $model]} {
+        leerin::cli::fail "${where}model '$model' is not one of the block's devices"
+    }
+    foreach key {w l} {
+        set value [field $device $key $where]
+        if {![leerin::design::numeric $value]} {
+            leerin::cli::fail "$where$key '$value' is not a number"
+        }
+        if {$value <= 0} {
+            leerin::cli::fail "$where$key '$value' is not a positive number"
+        }
+    }
+    set broken [leerin::pdk::check $model [dict get $device w] [dict get $device l] [leerin::pdk::role_of $model]]
+    if {$broken ne ""} {
+        # The model is allowed, so the text opens with the broken size, W or L.
+        set key [string tolower [lindex $broken 0]]
+        leerin::cli::fail "$where$key '[dict get $device $key]' leaves $name with $broken"
+    }
+    if {[leerin::pdk::limit $model kind] eq "mim"} {
+        set terminals {c0 c1}
+    } else {
+        set terminals {d g s b}
+        set nf [field $device nf $where]
+        if {![regexp {^[1-9][0-9]*$} $nf]} {
+            leerin::cli::fail "${where}nf '$nf' is not a positive whole number"
+        }
+    }
+    set nets [lmap key $terminals {named [field $device $key $where] $key $where}]
+    set half [field $device half $where]
+    if {$half ni {P N ""}} {
+        leerin::cli::fail "${where}half '$half' is not P, N or empty"
+    }
+    field $device role $where
+    return [list $name $nets]
 }

@@ -108,8 +108,7 @@ proc leerin::netlist::check {text cell ports} {
             continue
         }
         lassign $sizes w l
-        set role [expr {$model eq "sky130_fd_pr__nfet_03v3_nvt" ? "sleep" : ""}]
-        set broken [leerin::pdk::check $model $w $l $role]
+        set broken [leerin::pdk::check $model $w $l [leerin::pdk::role_of $model]]
         if {$broken ne ""} {
             lappend problems "$name $broken"
         }

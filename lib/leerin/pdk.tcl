@@ -89,6 +89,15 @@ proc leerin::pdk::length_range {model {role ""}} {
     return [list $low $high]
 }
 
+# Role under which a device is held to its limits when nothing else names
+# it: every native may sit in a sleep path.
+proc leerin::pdk::role_of {model} {
+    if {$model eq "sky130_fd_pr__nfet_03v3_nvt"} {
+        return sleep
+    }
+    return ""
+}
+
 # Empty when the device keeps to its limits, else the broken limit in words.
 proc leerin::pdk::check {model w l {role ""}} {
     if {![allowed $model]} {

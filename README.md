@@ -46,4 +46,10 @@ The table below lists the commands built so far.
 | `bin/leerin thd LOG` | Prints the THD of the record that a `bootsw_thd` run wrote into its log, from leerin's own FFT |
 
 Values take SPICE suffixes. An error names the option and its allowed range
-in one line and leaves earlier results untouched.
+in one line and leaves earlier results untouched. `leerin layout` checks every
+value that it reads from `design.json` before Magic runs. A bad one fails
+with exit status 2 in one line that names its key, such as
+`devices[0].w 'banana' is not a number`, and leaves no new layout behind.
+A device that Magic cannot draw, such as one tied to a body that the layout
+does not give it, fails in Magic with exit status 1 and also keeps the
+earlier layout.
