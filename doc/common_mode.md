@@ -216,10 +216,16 @@ regulated booster) is the better fix.
 
 ## 7. Currents, power-down, offset and noise
 
-The replica runs only in amplify, and its current appears in the table of
-section 4. The sizing report's square-law estimate at tt is 21.7 uA against
-21.9 uA in the study run. At ff_hot the replica draws 50 uA during amplify,
-about 23 uA averaged over the period.
+The replica runs only in amplify. Its current is the replica column of the
+table of section 4, from the study run of 2026-12-19 on the repair of
+commit f5b5729 (`tclsh doc/study/common_mode.tcl run` at each corner, then
+`table`). That column sums the pfets of the replica, its trip reference and
+its amplifier over the last amplify phase of a 100-cycle run from B1 at
+0 V. The sizing report of commit f5b5729 estimates 21.7 uA at tt from the
+square law, against 21.9 uA in the study run. At ff_hot the replica draws
+50 uA during amplify in the same run, about 23 uA averaged over the period.
+With the sizes of the settling repair the sizing report of commit 2b74c19
+estimates 24.55 uA at tt, and the study has not been rerun on those sizes.
 
 The table below gives the supply current after one wake-up and 300 ns of
 power-down at 27 C, from the study run of section 4. The booster and

@@ -1,48 +1,105 @@
 # First Look at the Ringamp
 
-## 1. Bench
+## 1. Wake bench
 
-Sections 1 to 4 record the first cut, commit c34a8bd, and sections 5 to 7
-the settling repair that followed. The common-mode repair since
-gave the wake bench 25 warm-up cycles and the full conversion timing, and
-Common-Mode Path of the Ringamp, section 3, describes it as it is now.
+The wake bench `ringamp_wake` places the ringamp in a flip-around gain-of-2
+loop and runs it through whole conversions, waking it from power-down in
+each. `leerin size` writes it as an xschem schematic and netlists it, and
+`signoff sim` runs it on the schematic or on the extracted netlist. No row
+of the specification reads it, but the own stretch rows `next_stage_hold`
+and `ringamp_step` hold two of its figures (sections 3 and 6).
 
-The wake bench `ringamp_wake` places the ringamp in a capacitive gain-of-2
-loop and wakes it from power-down. `leerin size` writes it as an xschem
-schematic and netlists it, and `signoff sim` runs it on the schematic or on
-the extracted netlist. It is not a row of the specification. Each side has
-Cs = Cf = 200 fF, and a switched copy of the next stage (200 fF, holding the
-previous output) connects 3 ns after wake-up. The input is a differential
-0.2 V, so the ideal output is 0.4 V, and the previous output was -0.4 V, a
-full-scale step. B1 is preset with `.ic`, without `uic`, to the value that
-`size` writes. The sources, switches and capacitors of the bench are ideal.
+Each side has Cs = Cf = 200 fF and a switched copy of the next stage, a
+200 fF capacitor that is reset to its previous level and then connects to
+the output. The sources, switches and capacitors of the bench are ideal.
+B1 and VB1REF are preset with `.ic`, without `uic`, to the values of the
+sizing report, and the outputs and the next stage start at VCM.
 
-The table below gives the bench's timing. Times are counted from the start
-of the run. The ringamp wakes at 2 ns, so 18 ns of amplify end at 20 ns.
+The bench runs 27 conversions. The first 25 amplify a zero input against a
+next stage that starts from -0.4 V, the opposite full-scale level, so that
+B1 settles. The 26th, the late conversion, amplifies a differential 0.2 V,
+whose ideal output is 0.4 V, against a next stage at that same level, a
+full-scale step, and its next stage opens after power-down. The 27th, the
+early conversion, takes the opposite step, and its next stage opens before
+power-down, as in warm-up.
+
+The table below gives the timing within each 40 ns period at 25 MS/s. The
+amplify phase runs from wake-up to power-down.
+
+| Event | Time in the period |
+|-------|-------------------:|
+| X to VCM, bottom plates of Cs and Cf to the input | 0 ns |
+| Next stage to its previous level | 0.5 ns |
+| X released | 15 ns |
+| Input switches open | 15.5 ns |
+| Bottom plates to VCM | 16 ns |
+| Wake-up, EN and VBN rise and ENB falls in 0.1 ns | 21 ns |
+| Cf flips to the output | 21.05 ns |
+| Next stage leaves its previous level | 23.5 ns |
+| Next stage connects to the output | 24 ns |
+| Next stage opens, warm-up and early conversion | 38.5 ns |
+| Power-down edge starts | 39 ns |
+| Next stage opens, late conversion | 39.2 ns |
+| Cs leaves VCM and Cf the output | 39.5 ns |
+
+EN, ENB and VBN are periodic PULSE sources. So is every switch control
+that repeats in each period, with edges of 50 ps. The input, the next
+stage's previous level and the next stage's switch change from one
+conversion to another and are PWL sources. VBP is a constant source. The
+bench runs at a relative tolerance of 1e-4 and a print step of 100 ps,
+which also caps the time step. Sections 4 and 6 give the reasons for both.
+
+The bench prints the figures in the table below. All but the last two come
+from the late conversion.
+
+| Figure | Meaning |
+|--------|---------|
+| `settle_err_mv` | Differential output at power-down minus the ideal 0.4 V |
+| `step_mv` | Change of the differential output over the last 3 ns before power-down |
+| `last_step_mv` | Magnitude of `step_mv` |
+| `cm_mv` | Output common mode at power-down minus VCM |
+| `q_wake_pc` | Charge drawn from VDD from wake-up to power-down |
+| `held_late_mv` | Next stage's value 1 ns after power-down minus the output at power-down |
+| `held_early_mv` | The same in the early conversion |
+| `hold_error_mv` | Magnitude of `held_early_mv` |
+
+The bench asks for the output of `held_early_mv` at the opening of the next
+stage, but it writes the time of each measure to four significant digits,
+and 1078.5 ns into the run becomes 1079 ns. The deck therefore reads that
+output at power-down, as the table says.
+
+## 2. Results of the first cut
+
+Sections 2 to 4 record the first cut, commit c34a8bd, on the wake bench it
+had then, and sections 5 to 7 the settling repair that followed, on the
+bench of section 1. Between the two, the common-mode repair gave the bench
+its warm-up conversions and the full conversion timing (Common-Mode Path
+of the Ringamp, section 3), and section 6 gives what the settling repair
+changed. Commit 2b74c19 wrote the periodic controls as PULSE sources with
+the edges that their PWL sources had.
+
+The first cut's bench woke the ringamp once from power-down, in a
+transient of 22 ns, and repeated the run for the early case. The outputs
+and the next stage started at the previous output of -0.4 V, B1 at the
+value of the first cut's sizing report, and VB1REF was a port tied to VCM.
+It ran at ngspice's default tolerance. The table below gives its timing,
+counted from the start of the run.
 
 | Event | Time |
 |-------|------|
 | X released from VCM | 0.5 ns |
-| Bottom plates from VIN to VCM | 1 ns |
+| Bottom plates from the input to VCM | 1 ns |
 | Wake-up, Cf flips to the output, VBN rises from 0 V | 2 ns |
 | Next stage connects | 5 ns |
+| Next stage opens, early case | 19.5 ns |
 | Power-down, VBN back to 0 V | 20 ns |
 | Next stage opens, late case | 20.2 ns |
-| Next stage opens, early case | 19.5 ns |
 
-The bench prints the figures in the table below.
-
-| Figure | Meaning |
-|--------|---------|
-| `settle_err_mv` | Differential output at 20 ns minus the ideal 0.4 V |
-| `step_mv` | Change of the differential output from 17 ns to 20 ns |
-| `cm_mv` | Output common mode at 20 ns minus VCM |
-| `q_wake_pc` | Charge drawn from VDD from 2 ns to 20 ns |
-| `held_late_mv` | Next stage's held value minus the output at 20 ns, opening 0.2 ns after power-down |
-| `held_early_mv` | The same, opening 0.5 ns before power-down |
-| `hold_error_mv` | Magnitude of `held_early_mv` |
-
-## 2. Results
+Its figures have the meanings of section 1 within this single wake, except
+that `held_early_mv` took the output at the opening of the next stage. The
+first cut printed neither `last_step_mv` nor `hold_error_mv`. Commit
+88bb726 added `hold_error_mv` with this document, and the settling repair
+added `last_step_mv` (section 6).
 
 All figures below come from one run, the first-look run of 2026-12-19 at
 commit c34a8bd: `signoff sim signoff/mdac1p5.toml ringamp_wake --corner C`,
@@ -85,8 +142,9 @@ open until the sizes account for the wiring and the common-mode loop runs
 (steps 3 to 5).
 
 The charge per wake is 0.59 to 5.23 pC, so the ringamp alone averages 15 to
-131 uA over a 40 ns period, within the 200 uA row. The sizing report predicts
-2.93 pC at tt from its hand formula, 1.23 times the schematic's 2.38 pC.
+131 uA over a 40 ns period, within the 200 uA row. The first cut's sizing
+report predicts 2.93 pC at tt from its hand formula, 1.23 times the
+schematic's 2.38 pC.
 
 A next stage that opens 0.2 ns after power-down holds up to 1.7 mV more than
 the output before the edge on the schematic, and one that opens 0.5 ns
@@ -98,11 +156,12 @@ corners, since the output is still moving at 19.5 ns.
 
 ## 4. Simulation cost
 
-The table below gives the CPU time of one wake bench run at tt, which
-simulates two transients of 22 ns each, 44 ns in all, with a 100 ps print
-step. Each figure is the mean of two runs of signoff's own deck with
-`/usr/bin/time` on this machine, one thread. Loading is a run of the same
-deck stopped after 0.1 ns, which covers models, netlist and operating point.
+The table below gives the CPU time of one run of the first cut's wake
+bench at tt, whose two transients simulate 44 ns in all at the print step
+of section 1. Each figure is the mean of two runs of 2026-12-19 of
+signoff's own deck with `/usr/bin/time` on this machine, one thread.
+Loading is a run of the same deck stopped after 0.1 ns, which covers
+models, netlist and operating point.
 
 | Netlist | Whole run | Loading | Per 40 ns conversion |
 |---------|----------:|--------:|---------------------:|
@@ -111,7 +170,8 @@ deck stopped after 0.1 ns, which covers models, netlist and operating point.
 
 Halving the print step to 50 ps moved `settle_err_mv` by 0.04 mV on the
 extracted netlist at tt and took 21 s in place of 14 s. A 10 ps step, which
-also caps the time step, took 93 s for the same run. The 100 ps step stays.
+also caps the time step, took 93 s for the same run. The bench keeps the
+step of section 1.
 
 A residue run of 72 conversions would thus spend about 12 CPU minutes in the
 ringamp alone, six times the 120 s that the architecture's budget table
@@ -137,7 +197,10 @@ and of the compact layout, split into device and wiring parts. The device
 part is the sizing's hand estimate, gates in saturation and drain junctions.
 The wiring part is the sum of every capacitor on the node in a C-only
 extraction by Magic, coupling to other nets included. The table comes from
-`doc/study/node_capacitance.tcl`, run of 2026-12-20 at commit 791a5d1 against a checkout of the first cut, commit c34a8bd, redrawn by its own scripts with the inner nets labelled. Values are in fF, and the device part is the same for both halves.
+`doc/study/node_capacitance.tcl`, run of 2026-12-20 at commit 791a5d1
+against a checkout of the first cut, commit c34a8bd, redrawn by its own
+scripts with the inner nets labelled. Values are in fF, and the device part
+is the same for both halves.
 
 | Node | First cut, device | First cut, wiring P / N | Compact, device | Compact, wiring P / N |
 |---|---:|---:|---:|---:|
@@ -174,13 +237,13 @@ stage-1 gain from 2.7 to 3.1. Stage 2 is 1.5 times wider (fanout 6). The
 dead-zone pfet MRP is 1.5 um wide with its gate on VBP at 0 V, so it
 conducts at every corner and its resistance falls at fast corners, where
 the native branch alone left too wide a dead zone and the output crept. The
-wake bench runs at a relative tolerance of 1e-4, because at ngspice's
-default a settled output still moved 0.1 to 0.15 mV in the last 3 ns from
-solver error alone. Halving the print step to 50 ps moved
-`settle_err_mv`, `last_step_mv` and `hold_error_mv` by at most 0.003 mV on
-the extracted netlist at tt. The wake bench now also prints
-`last_step_mv`, the magnitude of `step_mv`, which the own stretch row
-`ringamp_step` holds to at most 0.2 mV at every corner.
+repair also tightened the wake bench's relative tolerance to that of
+section 1, because at ngspice's default a settled output still moved 0.1 to
+0.15 mV in the last 3 ns from solver error alone. Halving the print step to
+50 ps moved `settle_err_mv`, `last_step_mv` and `hold_error_mv` by at most
+0.003 mV on the extracted netlist at tt. The wake bench now also prints
+`last_step_mv`, which the own stretch row `ringamp_step` holds to at most
+0.2 mV at every corner.
 
 The table below gives the wake bench on the schematic and after C-only
 extraction of the compact layout. The extracted rows come from
