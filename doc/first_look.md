@@ -63,10 +63,12 @@ from the late conversion.
 | `held_early_mv` | The same in the early conversion |
 | `hold_error_mv` | Magnitude of `held_early_mv` |
 
-The bench asks for the output of `held_early_mv` at the opening of the next
-stage, but it writes the time of each measure to four significant digits,
-and 1078.5 ns into the run becomes 1079 ns. The deck therefore reads that
-output at power-down, as the table says.
+Until commit bba01e5 the deck asked for the output of `held_early_mv` at
+the opening of the next stage, but wrote the time of each measure to four
+significant digits, so 1078.5 ns into the run became 1079 ns and the deck
+read the output at power-down. Since bba01e5 it reads the output at
+power-down by name and writes every time to the femtosecond, so the
+figures of earlier runs keep the meaning of the table.
 
 ## 2. Results of the first cut
 
