@@ -45,7 +45,7 @@ test bootsw-5 {a level or VGS outside the table fails} -body {
     list [catch {leerin::bootsw::conductance lvt tt 0.85 1.0} first] $first \
          [catch {leerin::bootsw::conductance lvt tt 0.6 0.75} second] $second \
          [catch {leerin::bootsw::conductance lvt ff_hot 0.6 1.0} third] $third
-} -result {1 {0.850 V level lies outside the table (0.4 to 0.8 V)} 1 {0.750 V gate-source voltage lies outside the table (0.8 to 1.2 V)} 1 {no conductance table for lvt at ff_hot}}
+} -result {1 {0.85 V level of the switch lies outside its conductance table (0.4 to 0.8 V)} 1 {0.75 V gate-source voltage of the switch lies outside its conductance table (0.8 to 1.2 V)} 1 {no conductance table for lvt at ff_hot}}
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -115,6 +115,32 @@ test bootsw-9 {no width up to the most meets an unreachable goal} -body {
     set leerin::bootsw::choices $saved
     list $code $message
 } -result {1 {no lvt switch up to 60um meets the second-harmonic goal of -200.0 dB}}
+
+# ln(0.2 V / 0.1 mV) = 7.601 time constants of the largest resistance on
+# the sampled capacitance.
+test bootsw-13 {settling time of a full-scale step against a hand calculation} -body {
+    set result [leerin::bootsw::size $switch_defaults]
+    set largest 0.0
+    foreach corner [dict keys $leerin::bootsw::conductance] {
+        set found [leerin::bootsw::resistance lvt $corner [dict get $result sizes w_switch] \
+            [dict get $result derived cboot] [dict get $result derived coupled] [dict get $result derived overlaps] \
+            12e-15 10e-15 1.2]
+        set largest [expr {max($largest, [tcl::mathfunc::max {*}[dict get $found values]])}]
+    }
+    list [near [dict get $result derived settle] [expr {7.601 * $largest * 400e-15}] 1e-3] \
+         [format %.1f [expr {[dict get $result derived sample] * 1e9}]]
+} -result {1 15.0}
+
+# Goals that only the least width meets, settling that no width meets, and
+# a native switch open for 4.167 ms, which leaks 0.66 pA/um * 24 um *
+# 4.167 ms / 400 fF = 165 mV: each refused with its reason.
+test bootsw-14 {the least width, the settling and the hold limit refuse a sizing} -body {
+    lmap options [list [dict replace $switch_defaults cs 5e-15] [dict replace $switch_defaults fs 3e9] \
+                       [dict replace $switch_defaults switch native fs 150]] {
+        catch {leerin::bootsw::size $options} message info
+        list [dict get $info -errorcode] [lindex [split $message ,] 0]
+    }
+} -result {{{LEERIN SIZING} {the least lvt switch}} {{LEERIN SIZING} {no lvt switch up to 60um settles a full-scale step to 100uV within the 125ps sample phase}} {{LEERIN SIZING} {the off native switch moves a floating plate by 165mV at ff and 27 C over the 4.167ms that it is open}}}
 
 # ----------------------------------------------------------------------------
 # Tables and the off state against ngspice

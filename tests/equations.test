@@ -218,4 +218,51 @@ test cmodel-13 {the sizing meets its contraction, time constant and boost target
          [expr {abs([dict get $derived gate_line] - 1.6) < 0.05}]
 } -result {1 1 1}
 
+# ----------------------------------------------------------------------------
+# Limits of the sizing
+# ----------------------------------------------------------------------------
+
+# Each lifted line leaks through 0.42 um of driver nfet and of precharge
+# pfet: 0.42 * (0.0349 + 1.15) nA = 0.4977 nA. Over the 22 ns power-down
+# phase it loses I t / C, C being the booster MIM, the boost node and the
+# line with their wiring; 50 mV is lost at fs = 0.55 I / (C 50 mV).
+test limits-1 {droop of a lifted line and the least sample rate, by hand} -body {
+    set result [leerin::ringamp::size $defaults]
+    set derived [dict get $result derived]
+    set wiring $leerin::ringamp::wiring
+    set line [expr {2 * 8.5e-3 * 0.42e-6 * 0.15e-6 + 5.8e-15 + [dict get $wiring gate]}]
+    set node [expr {[dict get $derived cboost] + 9e-15 + [dict get $wiring boost] + $line}]
+    set current [expr {0.42 * (0.0349 + 1.15) * 1e-9}]
+    set least [expr {0.55 * $current / ($node * 0.05)}]
+    set found [leerin::ringamp::size [dict replace $defaults fs [expr {$least * 1.01}]]]
+    list [near [dict get $derived droop] [expr {$current * 22e-9 / $node}] 1e-6] \
+         [dict exists $found sizes] \
+         [catch {leerin::ringamp::size [dict replace $defaults fs [expr {$least * 0.99}]]} message] \
+         [string match "a boosted gate line loses*" $message]
+} -result {1 1 1 1}
+
+# The stored leakage against a fresh run of the same devices at ff 85 C.
+test limits-2 {boosted-line leakage per um against ngspice} -body {
+    set log [leerin::spice::run [file join $root tests cases boost_leak.spice] ff_hot \
+                 [file join [temporaryDirectory] boost_leak]]
+    set figures [leerin::spice::figures $log]
+    set stored $leerin::ringamp::boost_leak
+    list [near [dict get $stored nfet] [expr {[dict get $figures nfet_na_per_um] * 1e-9}] 0.05] \
+         [near [dict get $stored pfet] [expr {[dict get $figures pfet_na_per_um] * 1e-9}] 0.05]
+} -result {1 1}
+
+# The next stage connects 3 ns into amplify: 0.45 / 3 ns = 150 MHz.
+test limits-3 {the amplify phase must outlast the next stage's connection at 3 ns} -body {
+    lmap rate {149e6 151e6} {
+        catch {leerin::ringamp::size [dict replace $defaults fs $rate]} message
+        string match "the amplify phase of * leaves no time*" $message
+    }
+} -result {0 1}
+
+test limits-4 {below the least Cs no input pair meets the offset target} -body {
+    list [catch {leerin::ringamp::size [dict replace $defaults cs 100e-15]} message info] \
+         [dict get $info -errorcode] [string range $message 0 43] \
+         [dict exists [leerin::ringamp::size [dict replace $defaults cs 140e-15]] sizes]
+} -result {1 {LEERIN SIZING} {no input pair meets the 8.5 mV offset target} 1}
+
 cleanupTests

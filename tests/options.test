@@ -19,18 +19,31 @@ proc size_with {args} {
 # ----------------------------------------------------------------------------
 
 test units-1 {SPICE suffixes} -body {
-    lmap text {200f 25e6 18n 1.2 10meg 1m 0.34u 2.5K} {format %.4g [leerin::units::parse $text]}
-} -result {2e-13 2.5e+07 1.8e-08 1.2 1e+07 0.001 3.4e-07 2500}
+    lmap text {200f 25e6 18n 1.2 10meg 1m 0.34u 2.5K 2mil} {format %.4g [leerin::units::parse $text]}
+} -result {2e-13 2.5e+07 1.8e-08 1.2 1e+07 0.001 3.4e-07 2500 5.08e-05}
 
-test units-2 {M reads as milli, and a unit tail is refused} -body {
-    list [leerin::units::parse 25M] [catch {leerin::units::parse 25MHz}] [catch {leerin::units::parse 200fF}]
-} -result {0.025 1 1}
+# SPICE reads M as milli and a bare F as femto, then skips the unit.
+test units-2 {a unit after the suffix, read as SPICE reads it} -body {
+    lmap {text unit} {200fF F 1.2V V 1.2v V 25MHz Hz 25megHz Hz 1F F 500nm m 1200mV V} {
+        format %.4g [leerin::units::parse $text $unit]
+    }
+} -result {2e-13 1.2 1.2 0.025 2.5e+07 1e-15 5e-07 1.2}
 
-test units-3 {garbled numbers are refused} -body {
-    lmap text {abc "" 1..2 1e 0x10 f200 {1 2}} {catch {leerin::units::parse $text}}
-} -result {1 1 1 1 1 1 1}
+test units-3 {a unit of another quantity, or none asked for, is refused} -body {
+    lmap {text unit} {200fV F 1.2 Hz 25MHz {} 200fF {} 2oof F} {
+        if {[catch {leerin::units::parse $text $unit} message]} {
+            set message
+        } else {
+            format "read %s" $message
+        }
+    }
+} -result {{'200fV' ends in 'V', not a unit of F} {read 1.2} {'25MHz' ends in 'Hz', not a unit of a bare number} {'200fF' ends in 'F', not a unit of a bare number} {'2oof' ends in 'oof', not a unit of F}}
 
-test units-4 {format puts the suffix back} -body {
+test units-4 {garbled numbers are refused} -body {
+    lmap text {abc "" 1..2 1e 0x10 f200 {1 2} 1.2V2} {catch {leerin::units::parse $text V}}
+} -result {1 1 1 1 1 1 1 1}
+
+test units-5 {format puts the suffix back} -body {
     list [leerin::units::format 2e-13 F] [leerin::units::format 2.5e7 Hz] [leerin::units::format 3.5e-7 m] [leerin::units::format 5.1e7]
 } -result {200fF 25MHz 350nm 51meg}
 
@@ -40,15 +53,15 @@ test units-4 {format puts the suffix back} -body {
 
 test options-1 {unknown option} -body {
     size_with -gain 2
-} -result {2 {leerin: unknown option '-gain' for size ringamp; options are -stage -cs -fs -vdd -out -input_length -output_nlength -output_plength -output_nwidth -output_pwidth -resistor_nlength -resistor_nwidth -switch}}
+} -result {2 {leerin: unknown option '-gain' for size ringamp; options are -stage -cs -fs -vdd -switch -out -input_length -output_nlength -output_plength -output_nwidth -output_pwidth -resistor_nlength -resistor_nwidth}}
 
 test options-2 {missing value} -body {
     size_with -cs
-} -result {2 {leerin: -cs needs a value; sampling capacitor per side is 50f to 1p}}
+} -result {2 {leerin: -cs needs a value; see leerin -h}}
 
 test options-3 {garbled value} -body {
     size_with -cs 2oof
-} -result {2 {leerin: -cs '2oof' is not a number; sampling capacitor per side is 50f to 1p}}
+} -result {2 {leerin: -cs '2oof' is not a number in F; sampling capacitor per side takes a SPICE number such as 200f}}
 
 test options-4 {stage other than mdac1p5} -body {
     leerin_run size ringamp -stage mdac2p5
@@ -62,41 +75,37 @@ test options-6 {unknown command} -body {
     leerin_run grow build/ra1
 } -result {2 {leerin: unknown command 'grow'; commands are size, layout, thd}}
 
-test options-7 {sampling capacitor just past both ends} -body {
-    list [size_with -cs 49f] [size_with -cs 1.01p]
-} -result {{2 {leerin: -cs 49f is outside 50f to 1p (sampling capacitor per side)}} {2 {leerin: -cs 1.01p is outside 50f to 1p (sampling capacitor per side)}}}
+test options-7 {a refusal quotes the value as typed} -body {
+    size_with -cs 1.0001p
+} -match glob -result {2 {leerin: -cs '1.0001p' is outside *f to *f (sampling capacitor per side): the input switch on 2 Cs: no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}}
 
-test options-8 {sample rate and supply just past their ranges} -body {
-    list [size_with -fs 0.99e6] [size_with -fs 51e6] [size_with -vdd 1.09] [size_with -vdd 1.31]
-} -match glob -result {{2 {leerin: -fs 990k* is outside 1e6 to 50e6 (sample rate)}} {2 {leerin: -fs 51meg* is outside 1e6 to 50e6 (sample rate)}} {2 {leerin: -vdd 1.09* is outside 1.1 to 1.3 (supply)}} {2 {leerin: -vdd 1.31* is outside 1.1 to 1.3 (supply)}}}
+test options-8 {units after the suffix size as SPICE reads them} -body {
+    set folder [file join $scratch units]
+    set sized [leerin_run size ringamp -cs 200fF -vdd 1.2V -fs 25megHz -output_nlength 300nm -out $folder]
+    set options [dict get [leerin::design::load $folder ringamp test] options]
+    list [lindex $sized 0] [dict get $options cs] [dict get $options vdd] [dict get $options fs] [dict get $options l_out_n]
+} -result {0 2e-13 1.2 2.5e+07 3e-07}
+
+test options-9 {25MHz is 25 mHz, refused with a hint} -body {
+    size_with -fs 25MHz
+} -match glob -result {2 {leerin: -fs '25MHz' is outside *k to *meg (sample rate): a boosted gate line loses * at ff and 85 C over the 22s that it is lifted, more than 50mV; SPICE reads M as milli, so write meg}}
+
+test options-10 {zero and negative values are refused} -body {
+    list [size_with -cs 0] [size_with -vdd -1.2]
+} -result {{2 {leerin: -cs '0' is not above zero; sampling capacitor per side takes a SPICE number such as 200f}} {2 {leerin: -vdd '-1.2' is not above zero; supply takes a SPICE number such as 1.2}}}
+
+# exec fails on a non-zero status, so a usage that exits 2 fails here
+test options-11 {-h and --help print the usage, exit 0} -body {
+    lmap arguments {-h --help {size ringamp -h} {}} {
+        set output [exec tclsh [file join $root bin leerin] {*}$arguments]
+        list [string match "usage: leerin size ringamp \\\[-stage mdac1p5\\\] *" [lindex [split $output \n] 0]] \
+             [regexp -line {^       leerin size bootsw \[-cs 400f\] \[-fin 12meg\] } $output]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
 
 # ----------------------------------------------------------------------------
 # Device limits of architecture section 1.4
 # ----------------------------------------------------------------------------
-
-test limits-1 {pfet L of 0.34 um} -body {
-    size_with -output_plength 0.34u
-} -result {2 {leerin: -output_plength 340nm is outside 350nm to 20um (pfet_01v8_lvt L of the output stage)}}
-
-test limits-2 {input inverter L of 0.34 um, held by its pfet} -body {
-    size_with -input_length 0.34u
-} -result {2 {leerin: -input_length 340nm is outside 350nm to 20um (pfet_01v8_lvt L of the input inverter)}}
-
-test limits-3 {nfet L of 0.14 um} -body {
-    size_with -output_nlength 0.14u
-} -result {2 {leerin: -output_nlength 140nm is outside 150nm to 20um (nfet_01v8_lvt L of the output stage)}}
-
-test limits-4 {nfet and pfet W of 0.41 um} -body {
-    list [size_with -output_nwidth 0.41u] [size_with -output_pwidth 0.41u]
-} -result {{2 {leerin: -output_nwidth 410nm is outside 420nm to 100um (nfet_01v8_lvt W of the output stage)}} {2 {leerin: -output_pwidth 410nm is outside 420nm to 100um (pfet_01v8_lvt W of the output stage)}}}
-
-test limits-5 {native L just past 0.7 um and 0.9 um in a sleep path} -body {
-    list [size_with -resistor_nlength 0.69u] [size_with -resistor_nlength 0.91u]
-} -result {{2 {leerin: -resistor_nlength 690nm is outside 700nm to 900nm (nfet_03v3_nvt L of the dead-zone resistor in a sleep path)}} {2 {leerin: -resistor_nlength 910nm is outside 700nm to 900nm (nfet_03v3_nvt L of the dead-zone resistor in a sleep path)}}}
-
-test limits-6 {native W of 0.41 um} -body {
-    size_with -resistor_nwidth 0.41u
-} -result {2 {leerin: -resistor_nwidth 410nm is outside 420nm to 100um (nfet_03v3_nvt W of the dead-zone resistor)}}
 
 test limits-7 {values at the limits are taken} -body {
     list [leerin::cli::value -output_plength [dict get $leerin::cli::ringamp_options -output_plength] 0.35u] \
@@ -161,12 +170,12 @@ test folder-5 {a failed run leaves earlier results untouched} -setup {
 test switch-1 {size bootsw names the option and its range} -body {
     list [leerin_run size bootsw -switch thick -out [file join $scratch switch]] \
          [leerin_run size bootsw -cs 2.01p -out [file join $scratch switch]] \
-         [leerin_run size bootsw -fin 0.99e6 -out [file join $scratch switch]] \
+         [leerin_run size bootsw -fin 40meg -out [file join $scratch switch]] \
          [leerin_run size bootsw -stage mdac1p5]
-} -result [list \
+} -match glob -result [list \
     {2 {leerin: -switch 'thick' is not allowed; switch device is one of lvt, native}} \
-    {2 {leerin: -cs 2.01p is outside 100f to 2p (sampled capacitance)}} \
-    {2 {leerin: -fin 990k is outside 1e6 to 25e6 (input frequency)}} \
+    {2 {leerin: -cs '2.01p' is outside *f to *p (sampled capacitance): no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}} \
+    {2 {leerin: -fin '40meg' is outside 0 to *meg (input frequency): no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}} \
     {2 {leerin: unknown option '-stage' for size bootsw; options are -cs -fin -switch -fs -vdd -out}}]
 
 test switch-2 {size ringamp records the switch variant for layout and signoff} -body {

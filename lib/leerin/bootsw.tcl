@@ -141,7 +141,7 @@ proc leerin::bootsw::conductance {variant corner level vgs} {
 proc leerin::bootsw::interval {value points what} {
     set last [expr {[llength $points] - 1}]
     if {$value < [lindex $points 0] - 1e-9 || $value > [lindex $points $last] + 1e-9} {
-        return -code error -errorcode {LEERIN SIZING} "[format %.3f $value] V $what of the switch lies outside its conductance table ([lindex $points 0] to [lindex $points $last] V)"
+        return -code error -errorcode {LEERIN SIZING} "[format %.6g $value] V $what of the switch lies outside its conductance table ([lindex $points 0] to [lindex $points $last] V)"
     }
     for {set index 0} {$index < $last - 1} {incr index} {
         if {$value <= [lindex $points $index+1]} {

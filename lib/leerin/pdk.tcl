@@ -108,10 +108,10 @@ proc leerin::pdk::check {model w l {role ""}} {
     set whigh [limit $model wmax]
     set tolerance 1e-12
     if {$l < $low - $tolerance || $l > $high + $tolerance} {
-        return "L [leerin::units::format $l m] outside [leerin::units::format $low m] to [leerin::units::format $high m]"
+        return "L [leerin::units::format $l m 5] outside [leerin::units::format $low m] to [leerin::units::format $high m]"
     }
     if {$w < $wlow - $tolerance || $w > $whigh + $tolerance} {
-        return "W [leerin::units::format $w m] outside [leerin::units::format $wlow m] to [leerin::units::format $whigh m]"
+        return "W [leerin::units::format $w m 5] outside [leerin::units::format $wlow m] to [leerin::units::format $whigh m]"
     }
     return ""
 }
@@ -124,7 +124,7 @@ proc leerin::pdk::check {model w l {role ""}} {
 proc leerin::pdk::log_between {x xs gs} {
     set last [expr {[llength $xs] - 1}]
     if {$x < [lindex $xs 0] - 1e-9 || $x > [lindex $xs $last] + 1e-9} {
-        return -code error -errorcode {LEERIN SIZING} "[format %.3g $x] V lies outside the C_SMALL switch table at ss and -40 C ([lindex $xs 0] to [lindex $xs $last] V)"
+        return -code error -errorcode {LEERIN SIZING} "[format %.6g $x] V lies outside the C_SMALL switch table at ss and -40 C ([lindex $xs 0] to [lindex $xs $last] V)"
     }
     for {set index 0} {$index < $last} {incr index} {
         if {$x <= [lindex $xs $index+1] + 1e-9} {

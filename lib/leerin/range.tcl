@@ -66,8 +66,9 @@ proc leerin::range::round_towards {value target} {
     return [expr {floor($value / $unit + 1e-9) * $unit}]
 }
 
-# From a value that sizes towards a limit: the last value that sizes,
-# rounded inwards, and the reason that the sizing gives just beyond it.
+# From a value that sizes towards a limit: the last value that sizes, at
+# four digits rounded outwards where that still sizes, else inwards, and
+# the reason that the sizing gives just beyond it.
 # A limit that sizes is the end itself, with no reason.
 proc leerin::range::edge {block options key good limit scale} {
     variable precision
@@ -87,10 +88,12 @@ proc leerin::range::edge {block options key good limit scale} {
             set reason $text
         }
     }
-    set rounded [round_towards $good $anchor]
-    if {($rounded - $good) * ($anchor - $good) >= 0
-            && [lindex [try $block [dict replace $options $key $rounded]] 0]} {
-        set good $rounded
+    foreach towards [list $bad $anchor] {
+        set rounded [round_towards $good $towards]
+        if {($rounded - $bad) * ($anchor - $rounded) >= 0
+                && [lindex [try $block [dict replace $options $key $rounded]] 0]} {
+            return [list $rounded $reason]
+        }
     }
     return [list $good $reason]
 }

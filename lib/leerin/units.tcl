@@ -27,7 +27,7 @@ proc leerin::units::parse {text {unit ""}} {
     return $value
 }
 
-proc leerin::units::format {value {unit ""}} {
+proc leerin::units::format {value {unit ""} {digits 4}} {
     set magnitude [expr {abs($value)}]
     foreach {suffix factor} {T 1e12 G 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
         if {$magnitude >= $factor * 0.999999} {
@@ -35,8 +35,8 @@ proc leerin::units::format {value {unit ""}} {
             if {$suffix eq "meg" && $unit ne ""} {
                 set suffix M
             }
-            return "[::format %.4g [expr {$value / $factor}]]$suffix$unit"
+            return "[::format %.${digits}g [expr {$value / $factor}]]$suffix$unit"
         }
     }
-    return "[::format %.4g $value]$unit"
+    return "[::format %.${digits}g $value]$unit"
 }

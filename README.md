@@ -14,19 +14,24 @@ On a fresh machine of the project's kind, two commands do everything.
 | `make` | Sizes the ringamp and its input switch into `build/ra1` with the default options and draws both layouts |
 | `make test` | Runs tcltest and, beside it in the background, `signoff run signoff/mdac1p5.toml`, and ends with a line `N passed, N failed` |
 
+`make test` writes tcltest's output to `build/test/tcltest.out` and
+signoff's to `build/test/signoff.out`, and signoff keeps its report and
+every tool's log under `build/signoff/mdac1p5/`. RUNTIME_SENTENCE
 `.ci/run` installs what the tests use and then calls `make test`.
 
 ## 2. Tools the project needs
 
-The table below lists the tools that leerin calls. All but tcllib come with
-the machine.
+The table below lists the tools that leerin and its sign-off call. All but
+tcllib come with the machine.
 
 | Tool | Use |
 |------|-----|
 | tclsh 8.6 with tcllib | leerin itself and its tests |
 | xschem | schematics and netlists |
 | ngspice 45 | simulation |
-| Magic 8.3 | layout, GDS and LEF |
+| Magic 8.3 | layout, GDS and LEF, and signoff's extraction |
+| netgen | signoff's LVS |
+| KLayout | signoff's DRC with the kit's deck |
 | `signoff` | the project's sign-off |
 | sky130A under `$PDK_ROOT` | devices and models |
 
@@ -36,20 +41,63 @@ stands on the pending list `signoff/pending`.
 
 ## 3. Commands
 
-The table below lists the commands built so far.
+The table below lists the commands built so far. Flags in brackets are
+optional and show their defaults.
 
 | Command | Result |
 |---------|--------|
-| `bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 [-switch lvt\|native] -out build/ra1` | Sizes the ringamp and the MDAC's bootstrapped input switch, records the switch variant, and writes `design.json`, `report.md`, the xschem schematics and symbols, the netlists, and the wake, cycling, THD and on-resistance benches |
-| `bin/leerin size bootsw -cs 400f -fin 12e6 -switch lvt\|native [-out build/bootsw]` | Sizes a bootstrapped switch on its own and writes its folder with the same views and its two benches |
-| `bin/leerin layout build/ra1` | Draws every cell of the folder with Magic and writes `.mag`, GDS and LEF under `layout/` |
+| `bin/leerin size ringamp [-stage mdac1p5] [-cs 200f] [-fs 25meg] [-vdd 1.2] [-switch lvt\|native] [-out build/ra1]` | Sizes the ringamp and the MDAC's bootstrapped input switch, records the switch variant, and writes `design.json`, `report.md`, the xschem schematics and symbols, the netlists, and the wake, cycling, THD and on-resistance benches |
+| `bin/leerin size bootsw [-cs 400f] [-fin 12meg] [-switch lvt\|native] [-fs 25meg] [-vdd 1.2] [-out build/bootsw]` | Sizes a bootstrapped switch on its own and writes its folder with the same views and its two benches |
+| `bin/leerin layout DIR` | Draws every cell of the folder with Magic and writes `.mag`, GDS and LEF under `layout/` |
 | `bin/leerin thd LOG` | Prints the THD of the record that a `bootsw_thd` run wrote into its log, from leerin's own FFT |
+| `bin/leerin -h`, `bin/leerin --help` | Prints the usage, with every flag of `size` |
 
-Values take SPICE suffixes. An error names the option and its allowed range
-in one line and leaves earlier results untouched. `leerin layout` checks every
-value that it reads from `design.json` before Magic runs. A bad one fails
-with exit status 2 in one line that names its key, such as
-`devices[0].w 'banana' is not a number`, and leaves no new layout behind.
-A device that Magic cannot draw, such as one tied to a body that the layout
-does not give it, fails in Magic with exit status 1 and also keeps the
-earlier layout.
+`size ringamp` also takes `[-input_length L] [-output_nlength L]
+[-output_plength L] [-output_nwidth W] [-output_pwidth W]
+[-resistor_nlength L] [-resistor_nwidth W]`, the lengths and widths of the
+devices that the sizing would otherwise choose.
+
+Values take SPICE suffixes and may end in their unit, as SPICE reads them:
+`200fF`, `1.2V` and `25megHz` are read as 200 fF, 1.2 V and 25 MHz, while
+`25MHz` is 25 mHz, because SPICE takes M for milli, and a bare `1F` is
+1 fF. A unit of another quantity, such as `200fV` for a capacitor, is
+refused.
+
+The table below gives the exit status of each outcome.
+
+| Status | Outcome |
+|-------:|---------|
+| 0 | Done |
+| 1 | A tool failed, such as xschem or Magic, and earlier results stay |
+| 2 | Refused in one line that names the option or key, the value as typed and what is allowed, with earlier results untouched |
+| 3 | `size ringamp` wrote the folder, but the sizing's own prediction misses a figure that the specification's table binds |
+
+A value that the sizing cannot meet is refused with the option's range and
+the reason at that value, for example
+`-cs '50f' is outside 127.9f to 510.7f (sampling capacitor per side): no
+input pair meets the 8.5 mV offset target`. Section 4 gives the ranges.
+
+The bound figures that `size ringamp` predicts are the settling time to
+1 mV at tt and at ss and -40 C, each against the amplify phase, and the
+average supply current against the specification's 200 uA. A predicted miss
+prints one line a figure, such as `leerin: predicted miss: settling to 1 mV
+at ss -40 C 20.13ns against 18ns, the amplify phase` for `-vdd 1.1`, and
+`report.md` lists it under its own heading.
+
+`leerin layout` checks every value that it reads from `design.json` before
+Magic runs. A bad one fails with exit status 2 in one line that names its
+key, such as `devices[0].w 'banana' is not a number`, and leaves no new
+layout behind. A device that Magic cannot draw, such as one tied to a body
+that the layout does not give it, fails in Magic with exit status 1 and also
+keeps the earlier layout.
+
+## 4. Ranges of the options
+
+The sizing itself sets each numeric option's range. With the other options
+held, leerin searches for the least and the greatest value that still
+sizes, to four digits, and the reason just beyond each end is the sizing's
+own. A length or width is searched within its device's limits. The ranges
+therefore move with the other options, and a refusal gives the range that
+holds for the options as typed.
+
+RANGES_TABLE
