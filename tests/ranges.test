@@ -123,7 +123,29 @@ test range-2 {a value just past each end is refused, naming option, value, range
     set wrong
 } -result {}
 
-test range-3 {no end of a number's range is the edge of its search span} -body {
+# Writing runs what sizing alone does not: the benches, xschem and the
+# device and sleep checks of the netlists. The THD bench takes 31 cycles in
+# 64 conversions at every rate.
+test range-3 {size writes the folder at both ends of the rate, capacitor and supply} -body {
+    set wrong {}
+    foreach option {-fs -cs -vdd} {
+        set range [dict get $ranges ringamp $option]
+        foreach value [list [dict get $range low] [dict get $range high]] {
+            set folder [file join $scratch written]
+            set result [leerin_run size ringamp $option [typed $value] -out $folder]
+            set deck [file join $folder netlist bench bootsw_thd.spice]
+            set rate [dict get [leerin::design::load $folder ringamp test] options fs]
+            if {[lindex $result 0] ni {0 3} || ![file exists $deck]
+                    || ![regexp -line {^let fin_mhz = ([0-9.e+-]+)$} [leerin::netlist::read_file $deck] -> fin]
+                    || ![near $fin [expr {31.0 / 64 * $rate * 1e-6}] 1e-6]} {
+                lappend wrong "$option [typed $value]: $result"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test range-4 {no end of a number's range is the edge of its search span} -body {
     set edges {}
     dict for {block table} $ranges {
         dict for {option range} $table {
@@ -139,7 +161,7 @@ test range-3 {no end of a number's range is the edge of its search span} -body {
 } -result {}
 
 # The ends that the design equations set, with their reasons.
-test range-4 {each end comes from the equation that sets it} -body {
+test range-5 {each end comes from the equation that sets it} -body {
     set r [dict get $ranges ringamp]
     set b [dict get $ranges bootsw]
     list [string match "no input pair meets*" [dict get $r -cs below]] \
@@ -156,7 +178,7 @@ test range-4 {each end comes from the equation that sets it} -body {
 
 # Stage 2 is stage2_fanout times the output device in W/L, so the output
 # nfet at L 0.3 um reaches M2N's 100 um at 100 * 0.3 / (6 * 0.15) = 33.33 um.
-test range-5 {the output width's end against a hand calculation} -body {
+test range-6 {the output width's end against a hand calculation} -body {
     format %.2f [expr {[dict get $ranges ringamp -output_nwidth high] * 1e6}]
 } -result 33.33
 
