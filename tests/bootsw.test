@@ -16,18 +16,20 @@ set switch_defaults [dict create cs 400e-15 fin 12e6 switch lvt fs 25e6 vdd 1.2]
 # Equations against hand calculations
 # ----------------------------------------------------------------------------
 
-# Cb 400, coupled 60, overlaps 20, TOP 10 and GATE 10 fF at 0.6 V:
-# (410 * 1.2 - 40 * 0.6) / 480 = 0.975 V.
+# Cb 400, gate charge 60 fF per volt of VGS, 20 fF per volt of level and
+# -4.8 fC, TOP 10 and GATE 10 fF at 0.6 V:
+# (410 * 1.2 - 40 * 0.6 + 4.8) / 480 = 0.985 V.
+set hand_charge [dict create per_vgs 60e-15 per_level 20e-15 zero -4.8e-15]
 test bootsw-1 {gate-source voltage from the shared charge} -body {
-    format %.4f [leerin::bootsw::vgs_at 400e-15 60e-15 20e-15 10e-15 10e-15 1.2 0.6]
-} -result 0.9750
+    format %.4f [leerin::bootsw::vgs_at 400e-15 $hand_charge 10e-15 10e-15 1.2 0.6]
+} -result 0.9850
 
-# (1.0 * 80 + 40 * 0.8 - 10 * 1.2) / 0.2 = 500 fF brings the gate to 1.8 V.
+# (1.0 * 80 + 40 * 0.8 - 4.8 - 10 * 1.2) / 0.2 = 476 fF brings the gate to 1.8 V.
 test bootsw-2 {capacitor for the gate limit, and the limit it gives} -body {
-    set cboot [leerin::bootsw::capacitor_for 60e-15 20e-15 10e-15 10e-15 1.2 1.8 0.8]
+    set cboot [leerin::bootsw::capacitor_for $hand_charge 10e-15 10e-15 1.2 1.8 0.8]
     list [format %.1f [expr {$cboot * 1e15}]] \
-         [format %.4f [expr {0.8 + [leerin::bootsw::vgs_at $cboot 60e-15 20e-15 10e-15 10e-15 1.2 0.8]}]]
-} -result {500.0 1.8000}
+         [format %.4f [expr {0.8 + [leerin::bootsw::vgs_at $cboot $hand_charge 10e-15 10e-15 1.2 0.8]}]]
+} -result {476.0 1.8000}
 
 # 2 pi * 12 MHz * 400 fF * 100 Ohm * 0.2 / 4 = 1.508e-4, -76.43 dB.
 test bootsw-3 {second harmonic of a tracked sine} -body {
@@ -47,9 +49,49 @@ test bootsw-5 {a level or VGS outside the table fails} -body {
          [catch {leerin::bootsw::conductance lvt ff_hot 0.6 1.0} third] $third
 } -result {1 {0.850 V level lies outside the table (0.4 to 0.8 V)} 1 {0.750 V gate-source voltage lies outside the table (0.8 to 1.2 V)} 1 {no conductance table for lvt at ff_hot}}
 
+# tt, a 20 um lvt switch and a 5 um MBOTTOM: 1.4095 * 25 = 35.24 fF per
+# volt of VGS, 0.6257 * 25 = 15.64 fF per volt of level, -0.272 * 25 =
+# -6.80 fC.
+test bootsw-13 {gate charge of the switch and MBOTTOM from the fit} -body {
+    set charge [leerin::bootsw::switch_charge lvt tt 20e-6 5e-6]
+    list {*}[lmap key {per_vgs per_level zero} {format %.2f [expr {[dict get $charge $key] * 1e15}]}] \
+        [catch {leerin::bootsw::switch_charge lvt ff_hot 20e-6 5e-6} message] $message
+} -result {35.24 15.64 -6.80 1 {no gate charge for lvt at ff_hot}}
+
+# Side 10 um: 2.00 * 10.15^2 = 206.05 fF nominal, 2.23 * 10.245^2 = 234.06 fF
+# high, 1.78 * 10.055^2 = 179.96 fF low; the fringe adds 0.38 * 40 = 15.2 fF.
+test bootsw-14 {MIM at the capacitor corners and the fringe beside it} -body {
+    list {*}[lmap corner {nominal high low} {format %.2f [expr {[leerin::bootsw::mim_at 10e-6 $corner] * 1e15}]}] \
+        [format %.2f [expr {[leerin::bootsw::boost_capacitance 10e-6 high] * 1e15}]] \
+        [catch {leerin::bootsw::mim_at 10e-6 typical} message] $message
+} -result {206.05 234.06 179.96 249.26 1 {no MIM corner typical; corners are nominal, high, low}}
+
+# 249.26 fF is the high corner's capacitance at 10 um: a value just below
+# it gives 9.95 um, the value itself 10 um.
+test bootsw-15 {largest side on the grid within a capacitance} -body {
+    set value [leerin::bootsw::boost_capacitance 10e-6 high]
+    lmap capacitance [list [expr {$value - 1e-18}] $value] {
+        format %.2f [expr {[leerin::bootsw::side_within $capacitance high] * 1e6}]
+    }
+} -result {9.95 10.00}
+
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
+
+# Side that the sizing takes for a width: the least of the tabled corners.
+proc side_for {width} {
+    set choices $leerin::bootsw::choices
+    set bottom [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $width}]]
+    set sides {}
+    foreach corner [dict keys $leerin::bootsw::conductance] {
+        set charge [leerin::bootsw::switch_charge lvt $corner $width $bottom]
+        lappend sides [leerin::bootsw::side_within [leerin::bootsw::capacitor_for $charge \
+            [dict get $choices top_parasite] [dict get $choices gate_parasite] 1.2 1.8 0.8] \
+            [dict get $leerin::bootsw::table_mim $corner]]
+    }
+    return [list $bottom [tcl::mathfunc::min {*}$sides]]
+}
 
 # The chosen width meets the goal at its worst corner; one step narrower
 # misses it, with the capacitor resized as the sizing does.
@@ -60,16 +102,13 @@ test bootsw-6 {the width is the first step that meets the goal} -body {
     set worst [dict get $result derived worst]
     set goal [dict get $choices hd_goal]
     set narrower [expr {$width - [dict get $choices w_step]}]
-    set bottom [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $narrower}]]
-    set coupled [expr {[leerin::bootsw::gate_load $narrower 0.15e-6 8.5e-3] + [leerin::bootsw::gate_load $bottom 0.15e-6 8.5e-3]}]
-    set overlaps [expr {2.0 * [dict get $choices overlap] * ($narrower + $bottom)}]
-    set top [dict get $choices top_parasite]
-    set gate [dict get $choices gate_parasite]
-    set cboot [leerin::ringamp::mim_value [leerin::bootsw::mim_side_within \
-        [leerin::bootsw::capacitor_for $coupled $overlaps $top $gate 1.2 1.8 0.8]]]
+    lassign [side_for $narrower] bottom side
     set worse 0
     foreach corner [dict keys $leerin::bootsw::conductance] {
-        set found [leerin::bootsw::resistance lvt $corner $narrower $cboot $coupled $overlaps $top $gate 1.2]
+        set boost [leerin::bootsw::boost_capacitance $side [dict get $leerin::bootsw::table_mim $corner]]
+        set charge [leerin::bootsw::switch_charge lvt $corner $narrower $bottom]
+        set found [leerin::bootsw::resistance lvt $corner $narrower $boost $charge [dict get $choices top_parasite] \
+            [expr {[dict get $choices gate_parasite] + [dict get $choices gate_devices]}] 1.2]
         if {[leerin::bootsw::second_harmonic 12e6 400e-15 [dict get $found mean] [dict get $found flatness]] > $goal} {
             set worse 1
         }
@@ -78,23 +117,33 @@ test bootsw-6 {the width is the first step that meets the goal} -body {
 } -result {1 1}
 
 # The capacitor is the largest MIM on the grid that keeps the gate within
-# its limit; one grid step more passes it.
+# its limit at every tabled corner, each with its MIM corner; one grid step
+# more passes it at one of them.
 test bootsw-7 {the gate stays within 1.8 V and one MIM step more passes it} -body {
+    set choices $leerin::bootsw::choices
     set result [leerin::bootsw::size $switch_defaults]
-    set derived [dict get $result derived]
-    set side [expr {[dict get $result sizes side] + [dict get $leerin::bootsw::choices side_grid]}]
-    set bigger [leerin::ringamp::mim_value $side]
-    set over [expr {0.8 + [leerin::bootsw::vgs_at $bigger [dict get $derived coupled] [dict get $derived overlaps] \
-        [dict get $derived top] [dict get $derived gate] 1.2 0.8]}]
-    list [expr {[dict get $derived gate_high] <= 1.8 + 1e-9}] [expr {$over > 1.8}]
+    set sizes [dict get $result sizes]
+    set side [expr {[dict get $sizes side] + [dict get $choices side_grid]}]
+    set over 0
+    foreach corner [dict keys $leerin::bootsw::conductance] {
+        set bigger [leerin::bootsw::boost_capacitance $side [dict get $leerin::bootsw::table_mim $corner]]
+        set charge [leerin::bootsw::switch_charge lvt $corner [dict get $sizes w_switch] [dict get $sizes w_bottom]]
+        set gate [expr {0.8 + [leerin::bootsw::vgs_at $bigger $charge [dict get $choices top_parasite] \
+            [dict get $choices gate_parasite] 1.2 0.8]}]
+        if {$gate > 1.8} {
+            set over 1
+        }
+    }
+    list [expr {[dict get $result derived gate_high] <= 1.8 + 1e-9}] $over
 } -result {1 1}
 
-# Scale one corner's table down so that it becomes the worst, in both orders.
+# Scale one corner's table down so that it becomes the worst, in both
+# orders; a scale of 0.5 leaves no width up to the most that meets the goal.
 proc worst_with {weak} {
     global switch_defaults
     set saved $leerin::bootsw::conductance
     dict for {level row} [dict get $saved $weak lvt] {
-        dict set leerin::bootsw::conductance $weak lvt $level [lmap value $row {expr {$value * 0.5}}]
+        dict set leerin::bootsw::conductance $weak lvt $level [lmap value $row {expr {$value * 0.7}}]
     }
     set code [catch {leerin::bootsw::size $switch_defaults} result]
     set leerin::bootsw::conductance $saved
@@ -107,6 +156,14 @@ proc worst_with {weak} {
 test bootsw-8 {the worst corner is picked whichever corner is weaker} -body {
     list [worst_with tt] [worst_with ss_cold]
 } -result {tt ss_cold}
+
+# Equal figures keep the first corner; an empty set fails.
+test bootsw-16 {the largest figure is picked in either order} -body {
+    list [leerin::bootsw::largest {tt {gate 1.77} ss_cold {gate 1.80}} gate] \
+         [leerin::bootsw::largest {ss_cold {gate 1.80} tt {gate 1.77}} gate] \
+         [leerin::bootsw::largest {tt {gate 1.80} ss_cold {gate 1.80}} gate] \
+         [catch {leerin::bootsw::largest {} gate} message] $message
+} -result {ss_cold ss_cold tt 1 {no corner to pick from}}
 
 test bootsw-9 {no width up to the most meets an unreachable goal} -body {
     set saved $leerin::bootsw::choices
@@ -137,6 +194,29 @@ test bootsw-10 {the tt conductance table meets a fresh run within 1 %} -body {
     }
     list $count $misses
 } -result {25 {}}
+
+# Every point of the runs at tt and ss -40 C lies within 1 % of the fit.
+test bootsw-17 {the gate charge fits meet fresh runs within 1 %} -body {
+    set misses {}
+    set count 0
+    foreach corner {tt ss_cold} {
+        set log [leerin::spice::run [file join $cases bootsw_charge.spice] $corner [file join $runs charge_$corner]]
+        foreach line [split $log \n] {
+            if {![regexp {^level (\S+) vgs (\S+) lvt_fc_per_um (\S+) native_fc_per_um (\S+)} $line -> level vgs lvt native]} {
+                continue
+            }
+            foreach {variant fresh} [list lvt $lvt native $native] {
+                dict with leerin::bootsw::gate_charge $corner $variant {}
+                set fit [expr {$per_vgs * $vgs + $per_level * $level + $zero}]
+                if {![near $fit $fresh 0.01]} {
+                    lappend misses "$corner $variant $level $vgs: $fit against $fresh"
+                }
+            }
+            incr count
+        }
+    }
+    list $count $misses
+} -result {50 {}}
 
 # The native switch, held at VGS -0.4 V at ff and 27 C, leaves less than the
 # hold limit on a floating plate; the stored currents meet a fresh run

@@ -191,9 +191,7 @@ proc leerin::bench::loop_schematic {design inputs previous opens code} {
     dict set leerin::xschem::pins ringamp.sym [leerin::xschem::symbol_pins ringamp [dict get $design ports]]
 
     set lines [leerin::xschem::header]
-    set connections [dict create VDD vdd VSS 0 INP xp INN xn OUTP outp OUTN outn EN en ENB enb \
-        VBN vbn VBP vbp VCM vcm]
-    lappend lines {*}[leerin::xschem::instance ringamp.sym 0 0 "name=xdut" $connections]
+    lappend lines {*}[leerin::xschem::instance ringamp.sym 0 0 "name=xdut" [loop_nodes]]
 
     # supplies, clocks and inputs
     set plus  [lmap value $inputs   {format %.4g [expr {$vcm + $value / 2.0}]}]
@@ -259,6 +257,12 @@ proc leerin::bench::loop_schematic {design inputs previous opens code} {
     return "[join $lines \n]\n"
 }
 
+# Bench nodes of the ringamp's ports
+proc leerin::bench::loop_nodes {} {
+    return [dict create VDD vdd VSS 0 INP xp INN xn OUTP outp OUTN outn EN en ENB enb \
+        VBN vbn VBP vbp VCM vcm]
+}
+
 # Presets and the parameters every deck shares.
 proc leerin::bench::preamble {design b1} {
     set bias [dict get $design bias]
@@ -312,6 +316,81 @@ proc leerin::bench::transient {design count} {
 }
 
 # ----------------------------------------------------------------------------
+# Gate stress of boosted devices
+# ----------------------------------------------------------------------------
+
+# A net's voltage in a bench: a port by the bench's node, ground as 0, an
+# inner net by its label, the only name that survives extraction.
+proc leerin::bench::probe {net nodes labels} {
+    if {[dict exists $nodes $net]} {
+        set node [dict get $nodes $net]
+        return [expr {$node eq "0" ? "0" : "v($node)"}]
+    }
+    if {$net in $labels} {
+        return "v(xdut.[string tolower $net])"
+    }
+    return -code error "$net is neither a port nor a labelled net, so no bench reaches it after extraction"
+}
+
+# Control lines that print the largest voltage from gate to source, drain
+# or body over the whole run, of every transistor with a terminal on a
+# boosted net. Put them before any linearize, which leaves the run's plot.
+# The running maximum takes a new name at each pair, so that a net missing
+# from the netlist voids the figure instead of dropping out of it.
+proc leerin::bench::gate_stress {devices boosted nodes labels} {
+    set pairs {}
+    foreach device $devices {
+        if {![dict exists $device g]} {
+            continue
+        }
+        set nets [lmap terminal {d g s b} {dict get $device $terminal}]
+        if {[llength [lmap net $nets {if {$net ni $boosted} continue; set net}]] == 0} {
+            continue
+        }
+        set gate [dict get $device g]
+        foreach terminal {s d b} {
+            set other [dict get $device $terminal]
+            if {$other ne $gate && [lsort [list $gate $other]] ni [lmap pair $pairs {lsort $pair}]} {
+                lappend pairs [list $gate $other]
+            }
+        }
+    }
+    if {[llength $pairs] == 0} {
+        return -code error "no transistor has a terminal on [join $boosted {, }]"
+    }
+
+    set lines {}
+    set most ""
+    set index 0
+    foreach pair $pairs {
+        lassign $pair gate other
+        set name [string tolower "${gate}_to_$other"]
+        lappend lines "let $name = vecmax(abs([probe $gate $nodes $labels] - [probe $other $nodes $labels]))"
+        incr index
+        if {$most eq ""} {
+            lappend lines "let stress_$index = $name"
+        } else {
+            lappend lines "let stress_$index = $name gt $most ? $name : $most"
+        }
+        set most stress_$index
+    }
+    lappend lines "let gate_stress_v = $most" "print gate_stress_v"
+    return $lines
+}
+
+# Gate stress lines of the ringamp in its loop, and of the switch in its
+# benches.
+proc leerin::bench::stress_of {design} {
+    return [gate_stress [dict get $design devices] [leerin::ringamp::boosted] [loop_nodes] \
+        [dict get $design labels]]
+}
+
+proc leerin::bench::switch_stress {part} {
+    return [gate_stress [dict get $part devices] [leerin::bootsw::boosted] [switch_nodes] \
+        [dict get $part labels]]
+}
+
+# ----------------------------------------------------------------------------
 # Wake bench
 # ----------------------------------------------------------------------------
 
@@ -347,7 +426,7 @@ proc leerin::bench::wake_schematic {design} {
     variable wake_reltol
     set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] \
         [list ".option reltol=$wake_reltol"] \
-        [transient $design $count] [list \
+        [transient $design $count] [stress_of $design] [list \
         "let vod = v(outp) - v(outn)" \
         "let vnext = v(nextp) - v(nextn)" \
         "meas tran vod_end find vod at=[$f $end]" \
@@ -387,7 +466,7 @@ proc leerin::bench::cycling_schematic {design} {
     set inputs   [lrepeat $count 0]
     set previous [lrepeat $count [expr {-2.0 * $step_input}]]
     set opens    [lrepeat $count [expr {$down - [dict get $timing early]}]]
-    set code [join [concat [preamble $design 0] [transient $design $count] [list \
+    set code [join [concat [preamble $design 0] [transient $design $count] [stress_of $design] [list \
         "let asked = v(start)"] \
         [cycle_reader $design $count [dict get $counts drift_from] asked] [list \
         "let b1_at_start = b1\[1\]" \
@@ -430,12 +509,16 @@ proc leerin::bench::switch_frame {options} {
     return [dict create derived [dict create period $period amplify $amplify]]
 }
 
+# Bench nodes of the switch's ports
+proc leerin::bench::switch_nodes {} {
+    return [dict create VDD vdd VSS 0 CK ck IN in OUT bottom]
+}
+
 # Switch, sampling capacitor, X switch and the plates' move to VCM.
 proc leerin::bench::switch_schematic {ports sources capacitors switches code} {
     dict set leerin::xschem::pins bootsw.sym [leerin::xschem::symbol_pins bootsw $ports]
     set lines [leerin::xschem::header]
-    lappend lines {*}[leerin::xschem::instance bootsw.sym 0 0 "name=xdut" \
-        [dict create VDD vdd VSS 0 CK ck IN in OUT bottom]]
+    lappend lines {*}[leerin::xschem::instance bootsw.sym 0 0 "name=xdut" [switch_nodes]]
     set x -600
     foreach {name net value} $sources {
         set value [string map [list "\{" "\\\{" "\}" "\\\}"] $value]
@@ -463,10 +546,11 @@ proc leerin::bench::switch_schematic {ports sources capacitors switches code} {
 # any rate, sampled on the bottom plate as in the MDAC: X opens first, the
 # switch after it, then the plate moves to VCM and X holds the sample until
 # the amplify phase would start.
-proc leerin::bench::thd_schematic {options} {
+proc leerin::bench::thd_schematic {part} {
     variable timing
     variable switch_bench
     dict with switch_bench {}
+    set options [dict get $part options]
     set f {leerin::units::format}
     set frame  [switch_frame $options]
     set times  [times $frame]
@@ -487,11 +571,12 @@ proc leerin::bench::thd_schematic {options} {
         V6 sb  [train $frame $count [dict get $times hold] [expr {$period - [dict get $timing plates]}]]]
     set capacitors [list CS bottom x [$f [dict get $options cs]] CT x 0 [$f $tap]]
     set switches [list S1 x vcm sx S2 bottom vcm sb]
-    set code [join [list \
+    set code [join [concat [list \
         ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e12" \
         ".option reltol=$reltol" \
         ".control" "set num_threads=1" \
-        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "tran [$f $step] [$f [expr {$count * $period}]]"] \
+        [switch_stress $part] [list \
         "let held = $vcm - v(x)" \
         "linearize held" \
         "echo coherent cycles $cycles count $record" \
@@ -508,16 +593,17 @@ proc leerin::bench::thd_schematic {options} {
         "end" \
         "let fin_mhz = [format %.8g [expr {$fin * 1e-6}]]" \
         "print fin_mhz" \
-        ".endc"] \n]
+        ".endc"]] \n]
     return [switch_schematic [leerin::bootsw::ports] $sources $capacitors $switches $code]
 }
 
 # The switch closed at one level per cycle, 10 mV across it, read late in
 # the sample phase. The first cycle repeats the lowest level as warm-up.
-proc leerin::bench::ron_schematic {options} {
+proc leerin::bench::ron_schematic {part} {
     variable timing
     variable switch_bench
     dict with switch_bench {}
+    set options [dict get $part options]
     set f {leerin::units::format}
     set frame  [switch_frame $options]
     set times  [times $frame]
@@ -540,11 +626,12 @@ proc leerin::bench::ron_schematic {options} {
         V2 in  [levels $frame $below] \
         V3 far [levels $frame $above] \
         V4 ck  [train $frame $count 0 $opened {} "\{vdd\}"]]
-    set code [join [list \
+    set code [join [concat [list \
         "Vsense far bottom 0" \
         ".option reltol=$reltol $ron_solver" \
         ".control" "set num_threads=1" \
-        "tran [$f $step] [$f [expr {$count * $period}]]" \
+        "tran [$f $step] [$f [expr {$count * $period}]]"] \
+        [switch_stress $part] [list \
         "let current = i(vsense)" \
         "linearize current" \
         "let cycle = 1" \
@@ -572,13 +659,13 @@ proc leerin::bench::ron_schematic {options} {
         "let ron_flatness_pct = 100 * (most - least) / ron_mean_ohm" \
         "let ron_max_ohm = most" \
         "print ron_mean_ohm ron_max_ohm ron_flatness_pct" \
-        ".endc"] \n]
+        ".endc"]] \n]
     return [switch_schematic [leerin::bootsw::ports] $sources {} {} $code]
 }
 
-proc leerin::bench::write_switch {folder options} {
-    leerin::design::put [file join $folder xschem bootsw_thd.sch] [thd_schematic $options]
-    leerin::design::put [file join $folder xschem bootsw_ron.sch] [ron_schematic $options]
+proc leerin::bench::write_switch {folder part} {
+    leerin::design::put [file join $folder xschem bootsw_thd.sch] [thd_schematic $part]
+    leerin::design::put [file join $folder xschem bootsw_ron.sch] [ron_schematic $part]
 }
 
 proc leerin::bench::write {folder design} {

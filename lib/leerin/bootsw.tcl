@@ -8,8 +8,8 @@ namespace eval leerin::bootsw {
     # Switch devices of the two variants
     # ------------------------------------------------------------------------
     variable variants {
-        lvt    {model sky130_fd_pr__nfet_01v8_lvt  length 0.15e-6  cox 8.5e-3}
-        native {model sky130_fd_pr__nfet_03v3_nvt  length 0.7e-6   cox 4.6e-3}
+        lvt    {model sky130_fd_pr__nfet_01v8_lvt  length 0.15e-6}
+        native {model sky130_fd_pr__nfet_03v3_nvt  length 0.7e-6}
     }
 
     # ------------------------------------------------------------------------
@@ -70,6 +70,52 @@ namespace eval leerin::bootsw {
         }
     }
 
+    # ------------------------------------------------------------------------
+    # MIM capacitance at the kit's capacitor corners
+    # ------------------------------------------------------------------------
+    # Area capacitance and growth of each side, the kit's sw_cap_mim_ca and
+    # sw_cap_mim_dw at corner factor 1. The ss corners take the high set, the
+    # ff corners the low one, the others the nominal.
+    variable mim_corners {
+        nominal {area 2.00e-3  grow 0.150e-6}
+        high    {area 2.23e-3  grow 0.245e-6}
+        low     {area 1.78e-3  grow 0.055e-6}
+    }
+    variable table_mim {
+        ss_cold high
+        ss_hot  high
+        tt      nominal
+    }
+
+    # Capacitance from TOP to BOTTOM beside the MIM, per metre of its
+    # perimeter: 24.7 fF at a side of 16.2 um in the R/C extraction of the
+    # signoff run at commit 497fb14.
+    variable side_fringe 0.38e-9
+
+    # ------------------------------------------------------------------------
+    # Gate charge per um of width, from off to on
+    # ------------------------------------------------------------------------
+    # Single 4 um devices in ngspice 45 (tests/cases/bootsw_charge.spice),
+    # source and drain at the level, body at ground, the gate from ground to
+    # VGS above the level. Least-squares fit over levels 0.4 to 0.8 V and VGS
+    # 0.8 to 1.2 V, within 0.5 % of every point: fC per um is
+    # per_vgs * VGS + per_level * level + zero. The oxide capacitance and
+    # overlaps would give about 1.7 times as much.
+    variable gate_charge {
+        ss_cold {
+          lvt    {per_vgs 1.3853  per_level 0.6075  zero -0.3262}
+          native {per_vgs 2.2471  per_level 0.5234  zero -0.0490}
+        }
+        ss_hot {
+          lvt    {per_vgs 1.3757  per_level 0.6038  zero -0.2416}
+          native {per_vgs 2.2249  per_level 0.5370  zero  0.0780}
+        }
+        tt {
+          lvt    {per_vgs 1.4095  per_level 0.6257  zero -0.2720}
+          native {per_vgs 2.2609  per_level 0.5501  zero  0.0598}
+        }
+    }
+
     # Off current per um at ff and 27 C, gate at ground, terminals at 0.4
     # and 0.8 V (tests/cases/bootsw_off.spice), in amperes.
     variable off_current {
@@ -80,6 +126,11 @@ namespace eval leerin::bootsw {
     # ------------------------------------------------------------------------
     # Design choices
     # ------------------------------------------------------------------------
+    # The allowances on TOP and GATE stand for wiring. The devices on GATE
+    # besides the switch gates are fitted to the on-resistance bench's
+    # schematic netlist at tt, GATE at the top level. The gate limit is held
+    # without them, so that the sizing errs high on the gate: at ss -40 C
+    # the same bench's gate lay 13 mV above the fitted figure.
     variable choices {
         fin             12e6
         gate_limit      1.8
@@ -90,9 +141,9 @@ namespace eval leerin::bootsw {
         hold_limit      0.1e-3
         sample_share    0.375
         bottom_share    0.25
-        overlap         0.4e-9
         top_parasite    12e-15
         gate_parasite   10e-15
+        gate_devices    11.8e-15
         w_logic         1.0e-6
         w_pull          2.0e-6
         w_gate          4.0e-6
@@ -151,43 +202,81 @@ proc leerin::bootsw::interval {value points what} {
     return $index
 }
 
-# Gate capacitance of a switch in the on state, channel and overlaps.
-proc leerin::bootsw::gate_load {width length cox} {
-    variable choices
-    return [expr {$cox * $width * $length + 2.0 * [dict get $choices overlap] * $width}]
+# Charge that the gates of the switch and MBOTTOM draw from off to on at a
+# corner: per volt of VGS and of level in farads, and the rest in coulombs.
+proc leerin::bootsw::switch_charge {variant corner width bottom} {
+    variable gate_charge
+    foreach {name device} [list switch $variant bottom lvt] {
+        if {![dict exists $gate_charge $corner $device]} {
+            return -code error "no gate charge for $device at $corner"
+        }
+    }
+    set charge [dict create]
+    foreach key {per_vgs per_level zero} {
+        dict set charge $key [expr {1e-9 * ([dict get $gate_charge $corner $variant $key] * $width \
+            + [dict get $gate_charge $corner lvt $key] * $bottom)}]
+    }
+    return $charge
 }
 
 # Gate-source voltage at an input level. TOP starts at VDD and GATE at
 # ground; in the on phase they share the capacitor's charge with the switch
-# gates, whose far side sits at the input. The overlaps already held the
-# input while the switch was off, so they, like the parasitics to ground,
-# make the voltage fall with the level.
-proc leerin::bootsw::vgs_at {cboot coupled overlaps top gate vdd level} {
-    return [expr {(($cboot + $top) * $vdd - ($top + $gate + $overlaps) * $level) / ($cboot + $coupled + $top + $gate)}]
+# gates, whose channel and overlaps sit at the input. The gates draw more
+# charge at a higher level, and the parasitics to ground rise with it, so
+# the voltage falls with the level.
+proc leerin::bootsw::vgs_at {cboot charge top gate vdd level} {
+    dict with charge {}
+    return [expr {(($cboot + $top) * $vdd - ($top + $gate + $per_level) * $level - $zero) \
+        / ($cboot + $per_vgs + $top + $gate)}]
 }
 
 # Capacitor that brings the gate to its limit at the top of the input range.
-proc leerin::bootsw::capacitor_for {coupled overlaps top gate vdd limit high} {
+proc leerin::bootsw::capacitor_for {charge top gate vdd limit high} {
     set vgs [expr {$limit - $high}]
     if {$vgs >= $vdd} {
         return -code error "a gate limit of $limit V leaves no boost to size for"
     }
-    return [expr {($vgs * ($coupled + $top + $gate) + ($top + $gate + $overlaps) * $high - $top * $vdd) / ($vdd - $vgs)}]
+    dict with charge {}
+    return [expr {($vgs * ($per_vgs + $top + $gate) + ($top + $gate + $per_level) * $high + $zero - $top * $vdd) \
+        / ($vdd - $vgs)}]
 }
 
-# Largest MIM side on the grid whose capacitance stays within a value.
-proc leerin::bootsw::mim_side_within {capacitance} {
+# MIM of a side at a capacitor corner, as the kit models it.
+proc leerin::bootsw::mim_at {side corner} {
+    variable mim_corners
+    if {![dict exists $mim_corners $corner]} {
+        return -code error "no MIM corner $corner; corners are [join [dict keys $mim_corners] {, }]"
+    }
+    dict with mim_corners $corner {}
+    return [expr {$area * ($side + $grow)**2}]
+}
+
+# Capacitance between TOP and BOTTOM: the MIM and the fringe beside it.
+proc leerin::bootsw::boost_capacitance {side corner} {
+    variable side_fringe
+    return [expr {[mim_at $side $corner] + $side_fringe * 4.0 * $side}]
+}
+
+# Largest side on the grid, 2 um or more, whose capacitance at a MIM
+# corner stays within a value.
+proc leerin::bootsw::side_within {capacitance corner} {
     variable choices
+    variable mim_corners
+    variable side_fringe
     set grid [dict get $choices side_grid]
-    set side [leerin::ringamp::mim_side $capacitance]
-    while {[leerin::ringamp::mim_value $side] > $capacitance && $side > 2e-6 + $grid / 2} {
+    dict with mim_corners $corner {}
+    set b [expr {2.0 * $area * $grow + 4.0 * $side_fringe}]
+    set c [expr {$area * $grow**2 - $capacitance}]
+    set side [expr {(-$b + sqrt(max(0.0, $b**2 - 4.0 * $area * $c))) / (2.0 * $area)}]
+    set side [expr {max(2e-6, ceil($side / $grid - 1e-6) * $grid)}]
+    while {[boost_capacitance $side $corner] > $capacitance && $side > 2e-6 + $grid / 2} {
         set side [expr {$side - $grid}]
     }
     return $side
 }
 
 # On-resistance over the input range: mean, flatness and the levels.
-proc leerin::bootsw::resistance {variant corner width cboot coupled overlaps top gate vdd} {
+proc leerin::bootsw::resistance {variant corner width cboot charge top gate vdd} {
     variable choices
     set low   [dict get $choices input_low]
     set high  [dict get $choices input_high]
@@ -195,7 +284,7 @@ proc leerin::bootsw::resistance {variant corner width cboot coupled overlaps top
     set values {}
     for {set index 0} {$index < $count} {incr index} {
         set level [expr {$low + ($high - $low) * $index / ($count - 1.0)}]
-        set vgs [vgs_at $cboot $coupled $overlaps $top $gate $vdd $level]
+        set vgs [vgs_at $cboot $charge $top $gate $vdd $level]
         set g [expr {[conductance $variant $corner $level $vgs] * $width}]
         lappend values [expr {1.0 / $g}]
     }
@@ -221,21 +310,37 @@ proc leerin::bootsw::hold_error {variant width cs off_time} {
 # Sizing
 # ----------------------------------------------------------------------------
 
+# Corner whose figure under a key is the largest, the first of equals.
+proc leerin::bootsw::largest {corners key} {
+    set found ""
+    dict for {corner figures} $corners {
+        if {$found eq "" || [dict get $figures $key] > [dict get $corners $found $key]} {
+            set found $corner
+        }
+    }
+    if {$found eq ""} {
+        return -code error "no corner to pick from"
+    }
+    return $found
+}
+
 # Widen the switch in steps until the second harmonic meets its goal at
-# every tabled corner, with the capacitor resized at each step for the gate
-# limit.
+# every tabled corner. At each step the capacitor is the largest that keeps
+# the gate within its limit at the top of the input range at every tabled
+# corner, each with its gate charge and its MIM corner.
 proc leerin::bootsw::size {options} {
     variable variants
     variable choices
     variable conductance
+    variable table_mim
     set variant [dict get $options switch]
     set cs      [dict get $options cs]
     set fin     [dict get $options fin]
     set vdd     [dict get $options vdd]
     dict with variants $variant {}
-    set lvt     [dict get $variants lvt]
     set top     [dict get $choices top_parasite]
     set gate    [dict get $choices gate_parasite]
+    set loaded  [expr {$gate + [dict get $choices gate_devices]}]
     set step    [dict get $choices w_step]
     set limit   [dict get $choices gate_limit]
     set high    [dict get $choices input_high]
@@ -243,21 +348,25 @@ proc leerin::bootsw::size {options} {
 
     for {set width $step} {$width <= [dict get $choices w_most] + 1e-12} {set width [expr {$width + $step}]} {
         set bottom [leerin::ringamp::snap [expr {[dict get $choices bottom_share] * $width}]]
-        set coupled [expr {[gate_load $width $length $cox] \
-            + [gate_load $bottom [dict get $choices l_n] [dict get $lvt cox]]}]
-        set overlaps [expr {2.0 * [dict get $choices overlap] * ($width + $bottom)}]
-        set side [mim_side_within [capacitor_for $coupled $overlaps $top $gate $vdd $limit $high]]
-        set cboot [leerin::ringamp::mim_value $side]
-        set corners [dict create]
-        set worst ""
+        set charges [dict create]
+        set side ""
         foreach corner [dict keys $conductance] {
-            set found [resistance $variant $corner $width $cboot $coupled $overlaps $top $gate $vdd]
-            dict set found hd [second_harmonic $fin $cs [dict get $found mean] [dict get $found flatness]]
-            dict set corners $corner $found
-            if {$worst eq "" || [dict get $found hd] > [dict get $corners $worst hd]} {
-                set worst $corner
+            dict set charges $corner [switch_charge $variant $corner $width $bottom]
+            set within [side_within [capacitor_for [dict get $charges $corner] $top $gate $vdd $limit $high] \
+                [dict get $table_mim $corner]]
+            if {$side eq "" || $within < $side} {
+                set side $within
             }
         }
+        set corners [dict create]
+        foreach corner [dict keys $conductance] {
+            set boost [boost_capacitance $side [dict get $table_mim $corner]]
+            set found [resistance $variant $corner $width $boost [dict get $charges $corner] $top $loaded $vdd]
+            dict set found hd [second_harmonic $fin $cs [dict get $found mean] [dict get $found flatness]]
+            dict set found gate [expr {$high + [vgs_at $boost [dict get $charges $corner] $top $gate $vdd $high]}]
+            dict set corners $corner $found
+        }
+        set worst [largest $corners hd]
         if {[dict get $corners $worst hd] <= $goal} {
             break
         }
@@ -266,7 +375,11 @@ proc leerin::bootsw::size {options} {
         return -code error "no $variant switch up to [leerin::units::format [dict get $choices w_most] m] meets the second-harmonic goal of $goal dB"
     }
 
-    set bare [resistance $variant tt $width $cboot $coupled $overlaps 0.0 0.0 $vdd]
+    set highest [largest $corners gate]
+    set typical [dict get $charges tt]
+    set cboot [mim_at $side nominal]
+    set boost [boost_capacitance $side nominal]
+    set bare  [resistance $variant tt $width $cboot $typical 0.0 [dict get $choices gate_devices] $vdd]
     set off_time [expr {(1.0 - [dict get $choices sample_share]) / [dict get $options fs]}]
     set sizes [dict create \
         model_switch $model  w_switch $width  l_switch $length  w_bottom $bottom \
@@ -274,12 +387,14 @@ proc leerin::bootsw::size {options} {
         w_gate [dict get $choices w_gate]  w_pull [dict get $choices w_pull] \
         w_inverter [dict get $choices w_inverter]  side $side]
     set derived [dict create \
-        cboot $cboot  coupled $coupled  overlaps $overlaps  top $top  gate $gate \
-        vgs_low  [vgs_at $cboot $coupled $overlaps $top $gate $vdd [dict get $choices input_low]] \
-        vgs_high [vgs_at $cboot $coupled $overlaps $top $gate $vdd $high] \
-        vgs_bare [vgs_at $cboot $coupled $overlaps 0.0 0.0 $vdd $high] \
+        cboot $cboot  cboot_high [mim_at $side high]  fringe [expr {$boost - $cboot}] \
+        charge_vgs [dict get $typical per_vgs]  charge_level [dict get $typical per_level] \
+        charge_zero [dict get $typical zero]  top $top  gate $gate  devices [dict get $choices gate_devices] \
+        vgs_low  [vgs_at $boost $typical $top $loaded $vdd [dict get $choices input_low]] \
+        vgs_high [vgs_at $boost $typical $top $loaded $vdd $high] \
+        vgs_bare [vgs_at $cboot $typical 0.0 [dict get $choices gate_devices] $vdd $high] \
+        gate_high [dict get $corners $highest gate]  gate_corner $highest \
         off_time $off_time  worst $worst]
-    dict set derived gate_high [expr {$high + [dict get $derived vgs_high]}]
     set predictions [dict create \
         ron_bare [dict get $bare mean]  flatness_bare [dict get $bare flatness] \
         hold_error [hold_error $variant $width $cs $off_time]]
@@ -287,6 +402,7 @@ proc leerin::bootsw::size {options} {
         dict set predictions ron_$corner      [dict get $found mean]
         dict set predictions flatness_$corner [dict get $found flatness]
         dict set predictions hd_$corner       [dict get $found hd]
+        dict set predictions gate_$corner     [dict get $found gate]
     }
     return [dict create sizes $sizes derived $derived predictions $predictions]
 }
@@ -333,7 +449,13 @@ proc leerin::bootsw::ports {} {
     return {VDD VSS CK IN OUT}
 }
 
-# Inner nets labelled in the top cell, for signoff and the planted fault.
+# Inner nets labelled in the top cell, for signoff, the planted fault and
+# the gate stress of the benches.
 proc leerin::bootsw::labels {} {
-    return {GATE TOP BOTTOM}
+    return {GATE TOP BOTTOM GATEP STACK}
+}
+
+# Nets lifted above VDD in the on phase
+proc leerin::bootsw::boosted {} {
+    return {GATE TOP}
 }

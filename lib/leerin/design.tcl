@@ -262,7 +262,7 @@ proc leerin::design::name_folder {fresh folder} {
 # so MOFF holds GATE low and MPULL holds GATEP high.
 proc leerin::design::write_switch {folder part} {
     leerin::xschem::write_cell $folder bootsw [dict get $part ports] [dict get $part devices]
-    leerin::bench::write_switch $folder [dict get $part options]
+    leerin::bench::write_switch $folder $part
     leerin::xschem::netlist $folder bootsw netlist/schematic/bootsw.spice
     leerin::xschem::netlist $folder bootsw_thd netlist/bench/bootsw_thd.spice
     leerin::xschem::netlist $folder bootsw_ron netlist/bench/bootsw_ron.spice
@@ -467,20 +467,22 @@ proc leerin::design::switch_report {part first} {
     }
 
     lappend lines "## $section. Bootstrapped input switch" ""
-    lappend lines "The table below gives the inputs and the boost. The capacitor is sized so that the gate reaches [dict get $choices gate_limit] V, the rating of the 01v8 devices, at the top of the input range." ""
+    lappend lines "The table below gives the inputs and the boost. The capacitor is the largest MIM square on the 50 nm grid that keeps the gate at or below [dict get $choices gate_limit] V, the rating of the 01v8 devices, at the top of the input range at every tabled corner, each with its own gate charge and the kit's MIM capacitance at its capacitor corner, high at ss. An allowance for the fringe between TOP and BOTTOM beside the MIM, [format %.2f [expr {$leerin::bootsw::side_fringe * 1e9}]] fF per um of perimeter as the R/C extraction gave it, adds to the boost. The gate charge is fitted to single devices; the oxide capacitance would overstate it by about 1.7 times. The devices on GATE besides the switch gates are fitted to the schematic at tt and left out of the gate limit, so that the limit errs high." ""
     lappend lines "| Quantity | Value |" "|---|---|"
     lappend lines "| Switch device | $variant, [string map {sky130_fd_pr__ ""} [dict get $sizes model_switch]] |"
     lappend lines "| Sampled capacitance | [$f [dict get $options cs] F] |"
     lappend lines "| Input frequency | [$f [dict get $options fin] Hz] |"
     lappend lines "| Input range | [dict get $choices input_low] V to [dict get $choices input_high] V |"
     lappend lines "| Switch W / L | [{*}$um [dict get $sizes w_switch]] um / [{*}$um [dict get $sizes l_switch]] um |"
-    lappend lines "| Bootstrap capacitor | [{*}$fF [dict get $derived cboot]] fF, [{*}$um [dict get $sizes side]] um square |"
-    lappend lines "| Switch gates, coupled to the input | [{*}$fF [dict get $derived coupled]] fF |"
-    lappend lines "| Their overlaps, charged to the input while off | [{*}$fF [dict get $derived overlaps]] fF |"
-    lappend lines "| Allowance on TOP and on GATE to ground | [{*}$fF [dict get $derived top]] fF, [{*}$fF [dict get $derived gate]] fF |"
-    lappend lines "| VGS at the bottom and top of the range | [format %.3f [dict get $derived vgs_low]] V, [format %.3f [dict get $derived vgs_high]] V |"
-    lappend lines "| Gate at the top of the range | [format %.3f [dict get $derived gate_high]] V |"
-    lappend lines "| VGS on the schematic, without allowances | [format %.3f [dict get $derived vgs_bare]] V |"
+    lappend lines "| Bootstrap capacitor, nominal and high MIM corner | [{*}$fF [dict get $derived cboot]] fF, [{*}$fF [dict get $derived cboot_high]] fF, [{*}$um [dict get $sizes side]] um square |"
+    lappend lines "| Fringe beside the MIM, TOP to BOTTOM | [{*}$fF [dict get $derived fringe]] fF |"
+    lappend lines "| Wiring allowance on TOP and on GATE to ground | [{*}$fF [dict get $derived top]] fF, [{*}$fF [dict get $derived gate]] fF |"
+    lappend lines "| Devices on GATE besides the switch gates | [{*}$fF [dict get $derived devices]] fF |"
+    lappend lines "| Gate charge of the switch and MBOTTOM at tt, per volt of VGS and of level | [{*}$fF [dict get $derived charge_vgs]] fF, [{*}$fF [dict get $derived charge_level]] fF |"
+    lappend lines "| The same, offset | [{*}$fF [dict get $derived charge_zero]] fC |"
+    lappend lines "| VGS at the bottom and top of the range at tt | [format %.3f [dict get $derived vgs_low]] V, [format %.3f [dict get $derived vgs_high]] V |"
+    lappend lines "| Gate at the top of the range without the devices, highest tabled corner | [format %.3f [dict get $derived gate_high]] V at [dict get $derived gate_corner] |"
+    lappend lines "| VGS on the schematic at tt, without fringe or wiring | [format %.3f [dict get $derived vgs_bare]] V |"
     lappend lines ""
     incr section
 
@@ -490,9 +492,9 @@ proc leerin::design::switch_report {part first} {
     foreach corner [dict keys $leerin::bootsw::conductance] {
         lappend lines "| $corner | [format %.1f [dict get $predictions ron_$corner]] Ohm | [format %.1f [expr {100 * [dict get $predictions flatness_$corner]}]] % | [format %.1f [dict get $predictions hd_$corner]] dB |"
     }
-    lappend lines "| tt, schematic without allowances | [format %.1f [dict get $predictions ron_bare]] Ohm | [format %.1f [expr {100 * [dict get $predictions flatness_bare]}]] % | |"
+    lappend lines "| tt, schematic without fringe or wiring | [format %.1f [dict get $predictions ron_bare]] Ohm | [format %.1f [expr {100 * [dict get $predictions flatness_bare]}]] % | |"
     lappend lines ""
-    lappend lines "The worst corner is [dict get $derived worst]. The schematic netlist has no junction or wiring capacitance, so only the overlaps make its VGS fall with the level."
+    lappend lines "The worst corner is [dict get $derived worst]. The schematic netlist has no wiring, so only the gate charge and the devices on GATE make its VGS fall with the level."
     lappend lines ""
     incr section
 

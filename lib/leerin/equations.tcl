@@ -759,7 +759,14 @@ proc leerin::ringamp::ports {} {
     return {VDD VSS INP INN OUTP OUTN EN ENB VBN VBP VCM}
 }
 
-# Inner nets labelled in the top cell, for signoff and the wiring check.
+# Inner nets labelled in the top cell, for signoff, the wiring check and the
+# gate stress of the benches.
 proc leerin::ringamp::labels {} {
-    return {B1 VB1REF AP AN BPP BNP BPN BNN GATEAP GATEAN GATESP GATESN BOOSTAP BOOSTAN BOOSTSP BOOSTSN}
+    return {B1 VB1REF AP AN BPP BNP BPN BNN GATEAP GATEAN GATESP GATESN BOOSTAP BOOSTAN BOOSTSP BOOSTSN
+        CTP CTN CBP CBN}
+}
+
+# Nets lifted above VDD by the gate boosters
+proc leerin::ringamp::boosted {} {
+    return {GATEAP GATEAN GATESP GATESN BOOSTAP BOOSTAN BOOSTSP BOOSTSN}
 }
