@@ -129,8 +129,9 @@ namespace eval leerin::bootsw {
     # The allowances on TOP and GATE stand for wiring. The devices on GATE
     # besides the switch gates are fitted to the on-resistance bench's
     # schematic netlist at tt, GATE at the top level. The gate limit is held
-    # without them, so that the sizing errs high on the gate: at ss -40 C
-    # the same bench's gate lay 13 mV above the fitted figure.
+    # without them, so that the sizing errs high on the gate: with them, GATE
+    # at ss -40 C lay 16 mV above the figure on the schematic and 19 mV above
+    # it after R/C extraction.
     variable choices {
         fin             12e6
         gate_limit      1.8
