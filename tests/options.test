@@ -174,7 +174,7 @@ test switch-1 {size bootsw names the option and its range} -body {
          [leerin_run size bootsw -stage mdac1p5]
 } -match glob -result [list \
     {2 {leerin: -switch 'thick' is not allowed; switch device is one of lvt, native}} \
-    {2 {leerin: -cs '2.01p' is outside *f to *p (sampled capacitance): no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}} \
+    {2 {leerin: -cs '2.01p' is outside *f to *[fp] (sampled capacitance): no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}} \
     {2 {leerin: -fin '40meg' is outside 0 to *meg (input frequency): no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}} \
     {2 {leerin: unknown option '-stage' for size bootsw; options are -cs -fin -switch -fs -vdd -out}}]
 

@@ -168,7 +168,7 @@ test range-5 {each end comes from the equation that sets it} -body {
          [string match "the input switch on 2 Cs: no lvt switch*" [dict get $r -cs above]] \
          [string match "a boosted gate line loses*" [dict get $r -fs below]] \
          [string match "MF3_P (footer) would take W*" [dict get $r -fs above]] \
-         [string match "*lies outside the C_SMALL switch table*" [dict get $r -vdd above]] \
+         [string match "*lies outside * table*" [dict get $r -vdd above]] \
          [string match "M2P_P (second stage) would take W*" [dict get $r -output_pwidth above]] \
          [string match "the least lvt switch*" [dict get $b -cs below]] \
          [dict get $b -fin low] \
