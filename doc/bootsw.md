@@ -76,6 +76,17 @@ them at commit acba3f0.
 | GATE at 0.8 V input in the gate check, ss -40 C | 1.800 V | 1.799 V |
 | Worst predicted second harmonic | -76.1 dB, ss -40 C | -76.0 dB, ss 85 C |
 
+Two more conditions bound the width. The switch must settle a full-scale
+step of 0.2 V to the hold limit of 0.1 mV within the sample phase, 7.6 time
+constants of its greatest resistance over the levels and tabled corners on
+the sampled capacitance. At 25 MS/s this takes 0.26 ns of the 15 ns phase,
+so distortion sets the width, and only above about 2 GS/s would settling
+set it. Where the least width, 0.5 um, already meets both, nothing sizes
+the switch, and `size` refuses the options. Once the width is chosen, the
+off switch must leave less than 0.1 mV on a floating plate over the time
+that it is open at ff and 27 C, which sets the lowest sample rate. Section 4
+of the README gives the ranges that these bounds set.
+
 The gate charge of the switch and MBOTTOM, from off to on, is fitted to
 single 4 um devices at each tabled corner with source and drain at the
 level and the gate driven from ground to VGS above it. For an lvt device at
@@ -109,7 +120,11 @@ Both benches run the MDAC's phase split at 25 MS/s, with ideal sources and
 switches outside the cell.
 
 `bootsw_thd` samples a full-scale sine, 0.6 V plus or minus 0.2 V, of 31
-cycles in 64 conversions (12.109 MHz) on the bottom plate, as the MDAC does.
+cycles in 64 conversions on the bottom plate, as the MDAC does. At 25 MS/s
+that is 12.109 MHz, and at any other rate it stays 31/64 of the rate, just
+below Nyquist. The MDAC's switch is sized for 12 MHz at every rate, as the
+architecture sets it, so above 25 MS/s the bench drives it beyond the input
+it was sized for.
 X, the top plate, opens first; the switch opens 0.5 ns later, the plate then
 moves to VCM and X holds the sample, loaded by the sub-ADC's 5 fF. The deck
 prints each held sample after 4 warm-up conversions. `leerin thd` turns the
