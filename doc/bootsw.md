@@ -84,8 +84,8 @@ so distortion sets the width, and only above about 2 GS/s would settling
 set it. Where the least width, 0.5 um, already meets both, nothing sizes
 the switch, and `size` refuses the options. Once the width is chosen, the
 off switch must leave less than 0.1 mV on a floating plate over the time
-that it is open at ff and 27 C, which sets the lowest sample rate. Section 4
-of the README gives the ranges that these bounds set.
+that it is open at ff and 27 C, which sets the lowest sample rate. `size`
+refuses a value beyond these bounds and names the range that they set.
 
 The gate charge of the switch and MBOTTOM, from off to on, is fitted to
 single 4 um devices at each tabled corner with source and drain at the
