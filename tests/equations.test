@@ -226,7 +226,7 @@ test cmodel-13 {the sizing meets its contraction, time constant and boost target
 # pfet: 0.42 * (0.0349 + 1.15) nA = 0.4977 nA. Over the 22 ns power-down
 # phase it loses I t / C, C being the booster MIM, the boost node and the
 # line with their wiring; 50 mV is lost at fs = 0.55 I / (C 50 mV).
-test limits-1 {droop of a lifted line and the least sample rate, by hand} -body {
+test limits-1 {droop of a lifted line and the least sample rate against a hand calculation} -body {
     set result [leerin::ringamp::size $defaults]
     set derived [dict get $result derived]
     set wiring $leerin::ringamp::wiring
