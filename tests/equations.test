@@ -109,7 +109,7 @@ test equations-14 {devices per half mirror each other} -body {
         dict lappend halves [dict get $device half] [list [regsub {_[PN]$} [dict get $device name] ""] [dict get $device w] [dict get $device l]]
     }
     list [llength $devices] [expr {[dict get $halves P] eq [dict get $halves N]}] [llength [dict get $halves ""]]
-} -result {90 1 24}
+} -result {94 1 24}
 
 # ----------------------------------------------------------------------------
 # Common-mode hand model
@@ -161,13 +161,68 @@ test cmodel-14 {offset of the charge left on B1, both signs} -body {
          [catch {leerin::ringamp::injection_offset 0.2e-15 0}]
 } -result {1 1 1 1}
 
-# 1.2 V * (40 + 9) fF / (20 + 9 + 9) fF = 1.5474 V, and back
-test cmodel-7 {booster level and the capacitor for a level} -body {
-    list [near [leerin::ringamp::boost_level 1.2 20e-15 9e-15 9e-15] 1.54737 1e-5] \
-         [near [leerin::ringamp::boost_capacitor 1.2 1.54737 9e-15 9e-15] 20e-15 1e-4] \
-         [catch {leerin::ringamp::boost_capacitor 1.2 2.4 9e-15 9e-15}] \
-         [expr {[leerin::ringamp::boost_capacitor 1.2 2.39 9e-15 9e-15] > 0}]
-} -result {1 1 1 1}
+# 2 fF/um2 * (4.15 + 0.15)^2 um2 = 36.98 fF; the high corner 2.23 * 4.395^2 = 43.0747 fF;
+# 5 um wide, 2 fF/um2 * 5.15 um * 3.65 um = 37.595 fF for 3.50 um; 37.7 fF needs
+# 3.510 um, 3.55 on the grid
+test cmodel-7 {kit MIM capacitance at two corners, and the length for a capacitance} -body {
+    list [near [leerin::ringamp::mim_kit 4.15e-6 4.15e-6 2.0e-3 0.15e-6] 36.98e-15 1e-6] \
+         [near [leerin::ringamp::mim_kit 4.15e-6 4.15e-6 2.23e-3 0.245e-6] 43.0747e-15 1e-5] \
+         [format %.3g [leerin::ringamp::mim_kit_length 37.595e-15 5e-6 2.0e-3 0.15e-6]] \
+         [format %.3g [leerin::ringamp::mim_kit_length 37.7e-15 5e-6 2.0e-3 0.15e-6]] \
+         [format %.3g [leerin::ringamp::mim_kit_length 1e-15 5e-6 2.0e-3 0.15e-6]]
+} -result {1 1 3.5e-06 3.55e-06 2e-06}
+
+# peak 1.2 V * (100 + 60) fF / (50 + 60 + 5) fF = 1.66957 V;
+# level (1.2 V * 160 fF + 7 fF * 0.4 V) / (50 + 60 + 12 + 7) fF = 1.51008 V, and back to 60 fF
+test cmodel-15 {boost node's peak before sharing, the shared level and the node for a level} -body {
+    set level [leerin::ringamp::boost_level 1.2 50e-15 60e-15 12e-15 7e-15 0.4]
+    list [near [leerin::ringamp::boost_peak 1.2 50e-15 60e-15 5e-15] 1.669565 1e-6] \
+         [near $level 1.510078 1e-6] \
+         [near [leerin::ringamp::boost_node 1.2 50e-15 $level 12e-15 7e-15 0.4] 60e-15 1e-6]
+} -result {1 1 1}
+
+# The node for a level exists only between the supply and twice it.
+test cmodel-16 {a boosted level at or past its bounds fails} -body {
+    list [catch {leerin::ringamp::boost_node 1.2 50e-15 1.2 12e-15 7e-15 0.4}] \
+         [catch {leerin::ringamp::boost_node 1.2 50e-15 1.201 12e-15 7e-15 0.4}] \
+         [catch {leerin::ringamp::boost_node 1.2 50e-15 2.4 12e-15 7e-15 0.4}] \
+         [catch {leerin::ringamp::boost_node 1.2 50e-15 2.399 12e-15 7e-15 0.4}]
+} -result {1 0 1 0}
+
+# 1.2 V * 0.5 fF / 12 fF = 50 mV
+test cmodel-17 {dip of the line as ENB falls} -body {
+    near [leerin::ringamp::line_dip 1.2 0.5e-15 12e-15] 0.05 1e-9
+} -result 1
+
+# The sized boosters against the equations' pieces at the high MIM corner;
+# the precharge pfet, 0.42/0.5 at ss and -40 C (78 uA/V2, 0.604 V), restores
+# the node within the 18 ns amplify phase; a limit that no booster up to
+# 30 um meets fails.
+test cmodel-18 {the sized boosters meet the stress limit at the high MIM corner} -body {
+    set booster [dict get [leerin::ringamp::size $defaults] derived booster]
+    set choices $leerin::ringamp::choices
+    set wiring $leerin::ringamp::wiring
+    set high [list [dict get $choices mim_area_high] [dict get $choices mim_edge_high]]
+    set side [dict get $booster sideboost]
+    set cboost [leerin::ringamp::mim_kit $side $side {*}$high]
+    set node [expr {[leerin::ringamp::mim_kit $side [dict get $booster lreservoir] {*}$high]
+                    + [dict get $choices boost_parasite] + [dict get $wiring boost]}]
+    set stress [expr {[leerin::ringamp::boost_peak 1.2 $cboost $node [dict get $booster coupling]] + [dict get $booster dip]}]
+    set nominal [expr {[dict get $booster cboost] + [dict get $booster creservoir] + [dict get $wiring boost]}]
+    set restore [expr {$nominal / (78e-6 * 0.42 / 0.5 * (1.2 - 0.604))}]
+    set after [expr {[dict get $booster level] - ([dict get $booster peak] - 1.2)}]
+    set residual [expr {(1.2 - $after) * exp(-18e-9 / $restore)}]
+    set tight [dict merge $choices {boost_margin 0.4}]
+    set saved $choices
+    set leerin::ringamp::choices $tight
+    set failed [catch {leerin::ringamp::size $defaults} message]
+    set leerin::ringamp::choices $saved
+    list [near $stress [dict get $booster stress_high] 1e-9] \
+         [expr {$stress <= [dict get $booster limit] + 1e-9}] \
+         [expr {[dict get $booster level_high] <= [dict get $booster limit]}] \
+         [near [dict get $booster residual] $residual 1e-6] \
+         $failed [string match "no booster*" $message]
+} -result {1 1 1 1 1 1}
 
 # table points 346.1 and 138.8 uS at 0.6 and 0.7 V with the gate at 1.6 V; sqrt of their product halfway
 test cmodel-8 {switch conductance from the table} -body {
@@ -215,7 +270,7 @@ test cmodel-13 {the sizing meets its contraction, time constant and boost target
     set derived [dict get [leerin::ringamp::size $defaults] derived]
     list [expr {abs([dict get $derived contraction] - 0.75) < 0.02}] \
          [expr {[dict get $derived tau_switch] <= 4e-9}] \
-         [expr {abs([dict get $derived gate_line] - 1.6) < 0.05}]
+         [expr {abs([dict get $derived gate_line] - [dict get $leerin::ringamp::choices boost_target]) < 0.01}]
 } -result {1 1 1}
 
 cleanupTests

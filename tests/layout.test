@@ -50,8 +50,10 @@ test layout-4 {layout draws the switch variant that size ringamp recorded} -setu
 # ----------------------------------------------------------------------------
 
 test wiring-1 {each node's extracted wiring within 30 % of the sizing's model} -body {
-    set extracted [leerin::netlist::capacitance_file [leerin::layout::extract $folder]]
-    leerin::layout::wiring_misses $extracted $leerin::ringamp::wiring 0.3
+    set netlist [leerin::layout::extract $folder]
+    set extracted [leerin::netlist::capacitance_file $netlist]
+    concat [leerin::layout::wiring_misses $extracted $leerin::ringamp::wiring 0.3] \
+        [leerin::layout::clock_misses [leerin::netlist::couplings_file $netlist] $leerin::ringamp::wiring 0.3]
 } -result {}
 
 # Model 10 fF: 12.9 and 7.1 fF pass, 13.1 and 6.9 fF miss, on either side.
@@ -65,6 +67,19 @@ test wiring-2 {a node just past 30 % on either side misses} -body {
 test wiring-3 {an extraction without a node fails} -body {
     leerin::layout::wiring_misses {AP 1e-15} {a 1e-15 stage2 1e-15 output 1e-15 gate 1e-15 boost 1e-15} 0.3
 } -returnCodes error -result {the extraction has no node AN}
+
+# Model 1 fF: 1.29 and 0.71 fF pass, 1.31 and 0.69 fF miss; a rising clock counts against.
+test wiring-4 {a line's clock coupling just past 30 % on either side misses} -body {
+    set couplings [dict create {ENB GATEAP} 1.29e-15 {ENB GATEAN} 1.51e-15 {EN GATEAN} 0.2e-15 \
+                       {EN GATESP} 0.71e-15 {EN GATESN} 0.69e-15]
+    leerin::layout::clock_misses $couplings {clock 1e-15} 0.3
+} -result {{GATEAN 1.31 fF against 1.00 fF} {GATESN 0.69 fF against 1.00 fF}}
+
+test wiring-5 {an extraction without a line or a model without the class fails} -body {
+    set couplings [dict create {ENB GATEAP} 1e-15 {ENB GATEAN} 1e-15 {EN GATESP} 1e-15]
+    list [catch {leerin::layout::clock_misses $couplings {clock 1e-15} 0.3} message] $message \
+         [catch {leerin::layout::clock_misses [dict set couplings {EN GATESN} 1e-15] {} 0.3} other] $other
+} -result {1 {the extraction has no node GATESN} 1 {the wiring model has no class 'clock'}}
 
 test layout-2 {a device without its width fails and keeps the earlier views} -setup {
     set broken [file join [temporaryDirectory] broken]

@@ -125,7 +125,7 @@ test written-3 {every device of design.json is in the netlist with its sizes} -b
         }
     }
     list [llength [dict get $data devices]] $wrong
-} -result {90 {}}
+} -result {94 {}}
 
 test written-4 {B1 only on gates, capacitor top plates and its switches} -body {
     set places {}
@@ -163,9 +163,16 @@ test capacitance-2 {a capacitor without its value fails} -body {
     leerin::netlist::capacitance_file [file join $cases capacitance_garbled.spice]
 } -returnCodes error -result {capacitor line not of the form 'Cname a b value': C1 AP BPP}
 
+# AP to VSS 2.5 fF, AP to BPP 1.5 fF, the lower-case pair read as AP to BNP 0.75 fF
+test capacitance-4 {capacitors summed per pair of nodes, either order} -body {
+    set pairs [leerin::netlist::couplings_file [file join $cases capacitance.spice]]
+    lmap pair {{AP VSS} {AP BPP} {AP BNP} {BPP VDD}} {format %.3f [expr {[dict get $pairs $pair] * 1e15}]}
+} -result {2.500 1.500 0.750 0.250}
+
 test capacitance-3 {a missing netlist and one without capacitors fail} -body {
     list [catch {leerin::netlist::capacitance_file [file join $cases none.spice]}] \
-         [catch {leerin::netlist::capacitance_file [file join $cases netlist_good.spice]} message] $message
-} -result {1 1 {the netlist holds no capacitor}}
+         [catch {leerin::netlist::capacitance_file [file join $cases netlist_good.spice]} message] $message \
+         [catch {leerin::netlist::couplings_file [file join $cases capacitance_garbled.spice]}]
+} -result {1 1 {the netlist holds no capacitor} 1}
 
 cleanupTests

@@ -51,7 +51,8 @@ namespace eval leerin::ringamp {
         stage2  4.8e-15
         output  14.4e-15
         gate    8.0e-15
-        boost   12.4e-15
+        boost   19.6e-15
+        clock   0.48e-15
     }
 
     # ------------------------------------------------------------------------
@@ -77,9 +78,11 @@ namespace eval leerin::ringamp {
         contraction     0.75
         hold_ratio      0.7
         gate_share      0.6667
-        boost_parasite  9e-15
-        gate_parasite   5.8e-15
-        boost_target    1.6
+        boost_parasite  0.0
+        gate_parasite   1.65e-15
+        boost_target    1.5
+        oxide_rating    1.8
+        boost_margin    0.1
         replica_scale   0.25
         replica_footer  0.75
         trip_pfet       1.1
@@ -87,12 +90,18 @@ namespace eval leerin::ringamp {
         l_ota_input     0.5e-6
         w_ota_load      2.0e-6
         l_tail          1.8e-6
-        l_driver_n      0.5e-6
+        l_driver_n      0.15e-6
+        l_precharge     0.5e-6
         w_driver_p      0.84e-6
         tau_limit       4e-9
         w_sample_n      2.0e-6
         mim_density     2.0e-3
         mim_perimeter   0.38e-9
+        mim_edge        0.15e-6
+        mim_area_high   2.23e-3
+        mim_edge_high   0.245e-6
+        overlap_n       0.26e-9
+        overlap_p       0.10e-9
         l_input         0.5e-6
         l_diode_n       0.45e-6
         l_diode_p       0.75e-6
@@ -316,17 +325,43 @@ proc leerin::ringamp::fixed_point {vb1ref b1star lever {offset 0.0}} {
     return [list $b1 $error]
 }
 
-# Boosted gate level after the booster capacitor shares with the gate line.
-proc leerin::ringamp::boost_level {vdd cboost parasite gate} {
-    return [expr {$vdd * (2.0 * $cboost + $parasite) / ($cboost + $parasite + $gate)}]
+# Capacitance of a MIM as the kit models it: each side grows by an edge,
+# and area density and edge move together between cap corners.
+proc leerin::ringamp::mim_kit {width length density edge} {
+    return [expr {$density * ($width + $edge) * ($length + $edge)}]
 }
 
-# Booster capacitor for a target gate level.
-proc leerin::ringamp::boost_capacitor {vdd target parasite gate} {
-    if {$target >= 2.0 * $vdd} {
-        return -code error "a gate level of $target V needs more than twice the supply"
+# Length of a MIM of a given width for a capacitance, on the 0.05 um grid.
+proc leerin::ringamp::mim_kit_length {capacitance width density edge} {
+    return [expr {max(2e-6, ceil(($capacitance / $density / ($width + $edge) - $edge) / 0.05e-6 - 1e-6) * 0.05e-6)}]
+}
+
+# Boost node at the end of the boosting edge, before the slow driver lets
+# the line share it. The rising clock lifts the node through the booster
+# capacitor while the falling one pulls on it through the driver's
+# gate-source capacitance.
+proc leerin::ringamp::boost_peak {vdd cboost node coupling} {
+    return [expr {$vdd * (2.0 * $cboost + $node) / ($cboost + $node + $coupling)}]
+}
+
+# Boosted gate level after the boost node shares with the gate line; the
+# driver's channel, gate at ground, holds its charge above the threshold.
+proc leerin::ringamp::boost_level {vdd cboost node gate channel vt} {
+    return [expr {($vdd * (2.0 * $cboost + $node) + $channel * $vt) / ($cboost + $node + $gate + $channel)}]
+}
+
+# Boost-node capacitance besides the booster capacitor for a gate level.
+proc leerin::ringamp::boost_node {vdd cboost target gate channel vt} {
+    if {$target <= $vdd || $target >= 2.0 * $vdd} {
+        return -code error "a boosted level of $target V must lie between the supply and twice it"
     }
-    return [expr {($target * ($parasite + $gate) - $vdd * $parasite) / (2.0 * $vdd - $target)}]
+    return [expr {(2.0 * $vdd * $cboost + $channel * $vt - $target * ($cboost + $gate + $channel)) / ($target - $vdd)}]
+}
+
+# Dip of the line below ground as the falling clock reaches it through the
+# pull-down's gate, the overlaps and wiring, while the pull-down lets go.
+proc leerin::ringamp::line_dip {vdd coupling gate} {
+    return [expr {$vdd * $coupling / $gate}]
 }
 
 # Transmission gate on-resistance at ss and -40 C, nfet gate boosted.
@@ -436,6 +471,103 @@ proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
     set settle [expr {$tslew + $delay1 + $delay2 + $tau * log($swing / 1e-3)}]
     return [dict create islew $islew slew [expr {$islew / $cload}] tslew $tslew \
                 delay1 $delay1 delay2 $delay2 tau $tau settle $settle]
+}
+
+# ----------------------------------------------------------------------------
+# Gate boosters
+# ----------------------------------------------------------------------------
+
+# Largest voltage on a boosted device at the high MIM corner for a booster
+# side, with the reservoir of that width that puts the nominal level on its
+# target.
+proc leerin::ringamp::booster_stress {side loads} {
+    variable choices
+    dict with loads {}
+    dict with choices {}
+    set cboost [mim_kit $side $side $mim_density $mim_edge]
+    set reservoir [expr {[boost_node $vdd $cboost $target $line $channel $vt] - $parasite}]
+    if {$reservoir <= 0} {
+        return Inf
+    }
+    set length [expr {$reservoir / $mim_density / ($side + $mim_edge) - $mim_edge}]
+    set node [expr {[mim_kit $side $length $mim_area_high $mim_edge_high] + $parasite}]
+    return [expr {[boost_peak $vdd [mim_kit $side $side $mim_area_high $mim_edge_high] $node $coupling] + $dip}]
+}
+
+# Booster and reservoir capacitors of one gate line. The booster sets the
+# line's level with wiring at the kit's nominal MIM; the reservoir on the
+# boost node keeps the node's peak before sharing, with the line's dip
+# below ground, within the margin at the high MIM corner. The driver, L of
+# 1 um for the sleep rule, shares too slowly to follow the 0.1 ns edge, and
+# a wider one lowers peak and level alike by its channel charge.
+proc leerin::ringamp::booster {vdd period amplify} {
+    variable process
+    variable process_cold
+    variable wiring
+    variable choices
+    set cox [dict get $process cox]
+    set vtp [dict get $process vtp]
+    dict with choices {}
+
+    # loads of the boost node and the line
+    set line     [expr {2.0 * $cox * $w_min * $l_switch_n + $gate_parasite}]
+    set wired_line [expr {$line + [dict get $wiring gate]}]
+    set wired_parasite [expr {$boost_parasite + [dict get $wiring boost]}]
+    set coupling [expr {2.0 / 3.0 * $cox * $w_driver_p * $l_standoff}]
+    set channel  [expr {$cox * $w_driver_p * $l_standoff}]
+    set clock_line [expr {0.5 * $cox * $w_min * $l_driver_n + $overlap_n * $w_min + $overlap_p * $w_driver_p}]
+    set limit    [expr {$oxide_rating - $boost_margin}]
+    set dip      [line_dip $vdd [expr {$clock_line + [dict get $wiring clock]}] $wired_line]
+
+    # smallest booster whose level curve meets the stress limit
+    set loads [dict create vdd $vdd target $boost_target line $wired_line channel $channel vt $vtp \
+                   coupling $coupling parasite $wired_parasite dip $dip]
+    set low  2e-6
+    set high 30e-6
+    if {[booster_stress $high $loads] > $limit} {
+        return -code error "no booster of up to 30 um keeps the boosted devices within [format %.2f $limit] V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set side [expr {($low + $high) / 2.0}]
+        if {[booster_stress $side $loads] > $limit} {
+            set low $side
+        } else {
+            set high $side
+        }
+    }
+    set sideboost [expr {ceil($high / 0.05e-6 - 1e-6) * 0.05e-6}]
+    set cboost [mim_kit $sideboost $sideboost $mim_density $mim_edge]
+    set reservoir [expr {[boost_node $vdd $cboost $boost_target $wired_line $channel $vtp] - $wired_parasite}]
+    set lreservoir [mim_kit_length [expr {max($reservoir, 0.0)}] $sideboost $mim_density $mim_edge]
+
+    # levels and peaks at the nominal and high MIM
+    set creservoir [mim_kit $sideboost $lreservoir $mim_density $mim_edge]
+    set node  [expr {$creservoir + $boost_parasite}]
+    set wired_node [expr {$creservoir + $wired_parasite}]
+    set cboost_high [mim_kit $sideboost $sideboost $mim_area_high $mim_edge_high]
+    set node_high [expr {[mim_kit $sideboost $lreservoir $mim_area_high $mim_edge_high] + $wired_parasite}]
+    set level [boost_level $vdd $cboost $wired_node $wired_line $channel $vtp]
+    set peak  [boost_peak $vdd $cboost $wired_node $coupling]
+    set level_high [boost_level $vdd $cboost_high $node_high $wired_line $channel $vtp]
+    set stress_high [expr {[boost_peak $vdd $cboost_high $node_high $coupling] + $dip}]
+    set bare  [boost_level $vdd $cboost $node $line $channel $vtp]
+    set bare_high [expr {[boost_peak $vdd $cboost_high [expr {$node_high - [dict get $wiring boost]}] $coupling]
+                         + [line_dip $vdd $clock_line $line]}]
+    if {$stress_high > $limit + 1e-9 || $level_high > $limit} {
+        return -code error "the boosters leave [format %.3f $stress_high] V on a boosted device, over [format %.2f $limit] V"
+    }
+
+    # precharge restores the boost node within the shorter phase at ss, -40 C
+    set after   [expr {$level - ($peak - $vdd)}]
+    set restore [expr {($cboost + $wired_node) / ([dict get $process_cold kp] * $w_min / $l_precharge
+                                                  * ($vdd - [dict get $process_cold vtp]))}]
+    set phase   [expr {min($amplify, $period - $amplify)}]
+    set residual [expr {max(0.0, $vdd - $after) * exp(-$phase / $restore)}]
+
+    return [dict create sideboost $sideboost lreservoir $lreservoir \
+        cboost $cboost creservoir $creservoir level $level bare $bare peak $peak \
+        level_high $level_high stress_high $stress_high bare_high $bare_high dip $dip limit $limit \
+        coupling $coupling channel $channel line $wired_line restore $restore residual $residual]
 }
 
 # ----------------------------------------------------------------------------
@@ -555,19 +687,16 @@ proc leerin::ringamp::size {options} {
     set chold   [mim_value $sidehold]
     set share   [hold_share [expr {2.0 * $csmall}] $chold]
 
-    # gate booster, one capacitor size for both gate lines
+    # gate boosters, one size for both gate lines
     set wm      [dict get $choices w_min]
     set lsn     [dict get $choices l_switch_n]
     set lsp     [dict get $choices l_switch_p]
-    set onegate [expr {$cox * $wm * $lsn}]
-    set line    [expr {2.0 * $onegate + [dict get $choices gate_parasite]}]
-    set parasite [dict get $choices boost_parasite]
-    set wired_line [expr {$line + [dict get $wiring gate]}]
-    set wired_parasite [expr {$parasite + [dict get $wiring boost]}]
-    set sideboost [mim_side [boost_capacitor $vdd [dict get $choices boost_target] $wired_parasite $wired_line]]
-    set cboost  [mim_value $sideboost]
-    set gate_line [boost_level $vdd $cboost $wired_parasite $wired_line]
-    set gate_bare [boost_level $vdd $cboost $parasite $line]
+    set booster [booster $vdd $period $amplify]
+    set gate_line [dict get $booster level]
+    set gate_bare [dict get $booster bare]
+    set sideboost [dict get $booster sideboost]
+    set lreservoir [dict get $booster lreservoir]
+    set cboost  [dict get $booster cboost]
 
     # C_SMALL switches: minimum on the B1 side, output-side pfets widened
     # until the time constant at ss and -40 C meets its limit, with B1 at B1*
@@ -631,7 +760,8 @@ proc leerin::ringamp::size {options} {
         wrn $wrn  lrn $lrn  wrp $wrp  lrp $lrp \
         w3n $w3n  l3n $l3n  w3p $w3p  l3p $l3p \
         wt $wt  wf2 $wf2  wf3 $wf3  wcm $wcm  lcm $lcm  wf1 $wf1 \
-        wbp $wbp  wsample $wsample  sidefb $sidefb  sidesm $sidesm  sidehold $sidehold  sideboost $sideboost]
+        wbp $wbp  wsample $wsample  sidefb $sidefb  sidesm $sidesm  sidehold $sidehold \
+        sideboost $sideboost  lreservoir $lreservoir]
     set sizes [dict merge $sizes $replica]
     set loads   [node_loads $sizes]
     set fast    [speed $sizes {} $vdd $loads $cload $swing $beta $gain1]
@@ -644,7 +774,8 @@ proc leerin::ringamp::size {options} {
         rnative $rnative  deadzone $deadzone  i1 $i1  i2 $i2  islew $islew \
         cfb $cfb  csmall $csmall  chold $chold  cboost $cboost  cgate $cgate \
         b1star $b1star  lever $lever  hold_share $share  settled $settled  tau_switch $tau_switch \
-        gate_line $gate_line  gate_bare $gate_bare  charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
+        gate_line $gate_line  gate_bare $gate_bare  booster $booster \
+        charge_b1 $charge_b1  injected $injected  offset_u $offset_u \
         contraction $rho  cm_error $cm_error  irep $irep  trip2 $trip2 \
         loads $loads  speed [dict create tt $fast ss_cold $cold]]
     set predictions [dict create \
@@ -669,6 +800,7 @@ proc leerin::ringamp::devices {sizes} {
     set sp [dict get $choices l_switch_p]
     set wm [dict get $choices w_min]
     set ls [dict get $choices l_standoff]
+    set lp [dict get $choices l_precharge]
     set list {}
 
     # halves
@@ -703,8 +835,8 @@ proc leerin::ringamp::devices {sizes} {
             MSRP $p  $wm   $sp   $ct  EN   VB1REF VDD "C_SMALL switch" \
             MSVN $n  $wm   $sn   $cb  $gs  VCM  VSS  "C_SMALL switch" \
             MSVP $p  $wbp  $sp   $cb  EN   VCM  VDD  "C_SMALL switch" \
-            MBOOSTA  $p $wm $ls  VDD $ga $ba $ba "booster precharge" \
-            MBOOSTS  $p $wm $ls  VDD $gs $bs $bs "booster precharge" \
+            MBOOSTA  $p $wm $lp  VDD $ga $ba $ba "booster precharge" \
+            MBOOSTS  $p $wm $lp  VDD $gs $bs $bs "booster precharge" \
             MDRIVEAP $p [dict get $choices w_driver_p] $ls $ga ENB $ba $ba "gate driver" \
             MDRIVEAN $n $wm [dict get $choices l_driver_n] $ga ENB VSS VSS "gate driver" \
             MDRIVESP $p [dict get $choices w_driver_p] $ls $gs EN $bs $bs "gate driver" \
@@ -720,6 +852,10 @@ proc leerin::ringamp::devices {sizes} {
             c0 $ba c1 EN half $half role "gate booster"]
         lappend list [dict create name CBOOSTS_$half model $c w $sideboost l $sideboost \
             c0 $bs c1 ENB half $half role "gate booster"]
+        lappend list [dict create name CRESA_$half model $c w $sideboost l $lreservoir \
+            c0 $ba c1 VSS half $half role "booster reservoir"]
+        lappend list [dict create name CRESS_$half model $c w $sideboost l $lreservoir \
+            c0 $bs c1 VSS half $half role "booster reservoir"]
     }
 
     # shared devices

@@ -103,6 +103,42 @@ proc leerin::layout::wiring_misses {extracted model share} {
     return $misses
 }
 
+# Each gate line with the clock that falls and the one that rises as the
+# line is boosted.
+proc leerin::layout::clock_nodes {} {
+    return {
+        GATEAP {ENB EN}
+        GATEAN {ENB EN}
+        GATESP {EN ENB}
+        GATESN {EN ENB}
+    }
+}
+
+# Lines whose coupling to the falling clock, less that to the rising one,
+# lies further than a share from the model's clock class.
+proc leerin::layout::clock_misses {couplings model share} {
+    if {![dict exists $model clock]} {
+        return -code error "the wiring model has no class 'clock'"
+    }
+    set expected [dict get $model clock]
+    set misses {}
+    dict for {line clocks} [clock_nodes] {
+        if {[llength [lsearch -all -inline [dict keys $couplings] "*$line*"]] == 0} {
+            return -code error "the extraction has no node $line"
+        }
+        set across {}
+        foreach clock $clocks {
+            set pair [lsort [list $line $clock]]
+            lappend across [expr {[dict exists $couplings $pair] ? [dict get $couplings $pair] : 0.0}]
+        }
+        set found [expr {[lindex $across 0] - [lindex $across 1]}]
+        if {abs($found - $expected) > $share * abs($expected)} {
+            lappend misses [format "%s %.2f fF against %.2f fF" $line [expr {$found * 1e15}] [expr {$expected * 1e15}]]
+        }
+    }
+    return $misses
+}
+
 # Device list of one cell for the Magic script, in micrometres.
 proc leerin::layout::devices_json {cell ports labels list} {
     set devices {}

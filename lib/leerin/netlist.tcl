@@ -214,10 +214,9 @@ proc leerin::netlist::sleep_path {data supply ground lows highs} {
 # Node capacitance of an extracted netlist
 # ----------------------------------------------------------------------------
 
-# Sum of the capacitors on each node, coupling included, keyed in upper case.
-proc leerin::netlist::capacitance {text} {
-    set totals [dict create]
-    set count 0
+# Capacitors of an extracted netlist as {a b farads}, nets in upper case.
+proc leerin::netlist::capacitors {text} {
+    set found {}
     foreach line [lines $text] {
         if {![string match -nocase {c*} $line]} {
             continue
@@ -232,21 +231,42 @@ proc leerin::netlist::capacitance {text} {
         if {[catch {leerin::units::parse $value} farads]} {
             return -code error "capacitor value '$value' is not a number: $line"
         }
-        foreach node [list $a $b] {
-            set node [string toupper $node]
-            if {![dict exists $totals $node]} {
-                dict set totals $node 0.0
-            }
-            dict set totals $node [expr {[dict get $totals $node] + $farads}]
-        }
-        incr count
+        lappend found [list [string toupper $a] [string toupper $b] $farads]
     }
-    if {$count == 0} {
+    if {[llength $found] == 0} {
         return -code error "the netlist holds no capacitor"
+    }
+    return $found
+}
+
+# Sum of the capacitors on each node, coupling included, keyed in upper case.
+proc leerin::netlist::capacitance {text} {
+    set totals [dict create]
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor a b farads
+        foreach node [list $a $b] {
+            dict set totals $node [expr {([dict exists $totals $node] ? [dict get $totals $node] : 0.0) + $farads}]
+        }
     }
     return $totals
 }
 
+# Sum of the capacitors between each pair of nodes, keyed by the pair in
+# upper case and sorted.
+proc leerin::netlist::couplings {text} {
+    set pairs [dict create]
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor a b farads
+        set pair [lsort [list $a $b]]
+        dict set pairs $pair [expr {([dict exists $pairs $pair] ? [dict get $pairs $pair] : 0.0) + $farads}]
+    }
+    return $pairs
+}
+
 proc leerin::netlist::capacitance_file {path} {
     return [capacitance [read_file $path]]
+}
+
+proc leerin::netlist::couplings_file {path} {
+    return [couplings [read_file $path]]
 }

@@ -417,21 +417,81 @@ proc ringamp::make_cap {device} {
                 core [dict get $geometry bbox] nets [draw::nets_of $device]]
 }
 
-proc ringamp::make_caps {design} {
-    variable cap_gap
-    set centre [lmap device [members $design caps ""] {make_cap $device}]
-    set right  [lmap device [members $design caps P] {make_cap $device}]
-    set left   [lmap device [members $design caps N] {make_cap $device}]
-    arrange centre right left $cap_gap
-    return [concat $centre $right $left]
+# A grounded capacitor that shares its top plate with another of its half
+# sits under that one, joined plate to plate, and keeps the row short.
+proc ringamp::under_of {device design} {
+    variable ground
+    lassign [draw::nets_of $device] top bottom
+    if {$bottom ne $ground} {
+        return ""
+    }
+    foreach other [members $design caps [dict get $device half]] {
+        if {[dict get $other name] ne [dict get $device name] && [lindex [draw::nets_of $other] 0] eq $top
+                && [lindex [draw::nets_of $other] 1] ne $ground} {
+            return [dict get $other name]
+        }
+    }
+    return ""
 }
 
-# Plate pins {net x y}, top plate first
+proc ringamp::make_caps {design} {
+    variable cap_gap
+    set row [dict create "" {} P {} N {}]
+    set stacked {}
+    foreach half {"" P N} {
+        foreach device [members $design caps $half] {
+            set partner [under_of $device $design]
+            if {$partner eq ""} {
+                dict lappend row $half [make_cap $device]
+            } else {
+                set slot [make_cap $device]
+                dict set slot under $partner
+                dict set slot half $half
+                lappend stacked $slot
+            }
+        }
+    }
+
+    # a partner's slot spans its stacked capacitor too
+    foreach slot $stacked {
+        set half [dict get $slot half]
+        set slots [dict get $row $half]
+        set index [lsearch -exact [lmap one $slots {dict get $one name}] [dict get $slot under]]
+        set partner [lindex $slots $index]
+        set offset [expr {[draw::centre [dict get $partner geometry top]] - [draw::centre [dict get $slot geometry top]]}]
+        lassign [dict get $partner core] x1 y1 x2 y2
+        lassign [dict get $slot core] sx1 -> sx2
+        dict set partner core [list [expr {min($x1, $sx1 + $offset)}] $y1 [expr {max($x2, $sx2 + $offset)}] $y2]
+        dict set row $half [lreplace $slots $index $index $partner]
+    }
+    set centre [dict get $row ""]
+    set right  [dict get $row P]
+    set left   [dict get $row N]
+    arrange centre right left $cap_gap
+    set placed [concat $centre $right $left]
+
+    # top plates on one vertical, a gap below the partner
+    foreach slot $stacked {
+        set partner [lindex $placed [lsearch -exact [lmap one $placed {dict get $one name}] [dict get $slot under]]]
+        set axis [expr {[dict get $partner x] + [draw::centre [dict get $partner geometry top]]}]
+        dict set slot x [expr {$axis - [draw::centre [dict get $slot geometry top]]}]
+        dict set slot side [dict get $partner side]
+        lassign [dict get $partner core] -> y1 -> y2
+        lappend placed [draw::raised $slot [expr {$y2 - $y1 + $cap_gap}]]
+    }
+    return $placed
+}
+
+# Plate pins {net x y}, top plate first; a stacked capacitor's top plate
+# reaches the channel through its partner's
 proc ringamp::cap_pins {slots} {
     set pins {}
     foreach slot $slots {
         set geometry [draw::shifted [dict get $slot geometry] [dict get $slot x] 0]
         foreach key {top bottom} net [dict get $slot nets] {
+            if {$key eq "top" && [dict exists $slot under]} {
+                continue
+            }
             set plate [dict get $geometry $key]
             set x [expr {[dict get $slot side] * [draw::centre $plate]}]
             lappend pins [list $net $x [expr {[lindex $plate 1] + $draw::riser_pitch / 2}]]
@@ -444,6 +504,22 @@ proc ringamp::draw_caps {slots origin flip} {
     foreach slot $slots {
         draw::frame [dict get $slot side] $flip 0 $origin
         draw::device_place [dict get $slot name] [dict get $slot x] [dict get $slot lift]
+    }
+
+    # stacked top plates joined to their partners' on metal4
+    set names [lmap slot $slots {dict get $slot name}]
+    set half [expr {$draw::riser / 2}]
+    foreach slot $slots {
+        if {![dict exists $slot under]} {
+            continue
+        }
+        set partner [lindex $slots [lsearch -exact $names [dict get $slot under]]]
+        set upper [draw::shift_rect [dict get $partner geometry top] [dict get $partner x] 0]
+        set lower [draw::shift_rect [dict get $slot geometry top] [dict get $slot x] 0]
+        set x [draw::centre $lower]
+        draw::frame [dict get $slot side] $flip 0 $origin
+        draw::rect metal4 [expr {$x - $half}] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2}] \
+            [expr {$x + $half}] [expr {([lindex $lower 1] + [lindex $lower 3]) / 2}]
     }
 }
 
