@@ -219,10 +219,11 @@ test cmodel-18 {the sized boosters meet the stress limit at the high MIM corner}
     set leerin::ringamp::choices $saved
     list [near $stress [dict get $booster stress_high] 1e-9] \
          [expr {$stress <= [dict get $booster limit] + 1e-9}] \
-         [expr {[dict get $booster level_high] <= [dict get $booster limit]}] \
+         [near [dict get $booster line_high] [expr {[dict get $booster level_high] + [dict get $booster dip]}] 1e-9] \
+         [expr {[dict get $booster line_high] <= [dict get $booster limit]}] \
          [near [dict get $booster residual] $residual 1e-6] \
          $failed [string match "no booster*" $message]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 # table points 346.1 and 138.8 uS at 0.6 and 0.7 V with the gate at 1.6 V; sqrt of their product halfway
 test cmodel-8 {switch conductance from the table} -body {

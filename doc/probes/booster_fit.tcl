@@ -2,12 +2,9 @@
 # ============================================================================
 # booster_fit.tcl  Booster device allowances from the schematic at tt
 # ============================================================================
-#
-# Runs the schematic wake bench of a design folder at tt, reads BOOSTAP at
-# the end of the last wake edge and GATEAP late in that amplify phase, and
-# solves the sizing's booster equations for the device allowances:
-#
-#     tclsh doc/probes/booster_fit.tcl build/ra1 OUT
+
+# BOOSTAP at the end of a wake edge and GATEAP late in that amplify phase,
+# read on the schematic, put into the sizing's booster equations.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]

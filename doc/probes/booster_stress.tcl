@@ -2,12 +2,7 @@
 # ============================================================================
 # booster_stress.tcl  Largest voltage across the boosted devices
 # ============================================================================
-#
-# Reruns signoff's extracted ringamp decks with read-outs added, three
-# ngspice runs at a time:
-#
-#     tclsh doc/probes/booster_stress.tcl build/signoff/mdac1p5/spec OUT
-#
+
 # Each deck prints, for every transistor with a terminal on a boosted net,
 # the largest voltage over the run from its gate to its drain, source and
 # body, and each boosted net's highest level and its level late in the
@@ -191,10 +186,32 @@ proc probe::main {spec out} {
     }
 }
 
+# The schematic wake bench of a design folder at each corner, one run at a
+# time; the bench holds the ringamp's subcircuit itself.
+proc probe::schematic {folder out} {
+    variable corners
+    set bench [leerin::netlist::read_file [file join $folder netlist bench ringamp_wake.spice]]
+    set deck [file join $out ringamp_wake.spice]
+    leerin::design::put $deck [deck $bench $bench]
+    puts "| Corner | Worst device, terminals | Largest (V) | Highest line (V) | Line late in its phase (V) | Highest boost node (V) |"
+    puts "|---|---|---:|---:|---:|---:|"
+    foreach corner $corners {
+        set figures [figures [leerin::spice::run $deck $corner [file join $out $corner]]]
+        lassign [worst $figures stress_] name stress
+        lassign [worst $figures peak_gate] - line
+        lassign [worst $figures level_gate] - level
+        lassign [worst $figures peak_boost] - boost
+        puts "| $corner | [string range $name 7 end] | [format %.3f $stress] | [format %.3f $line] | [format %.3f $level] | [format %.3f $boost] |"
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh booster_stress.tcl SPEC_FOLDER OUT_FOLDER"
+    if {[llength $argv] == 3 && [lindex $argv 0] eq "-schematic"} {
+        probe::schematic {*}[lrange $argv 1 end]
+    } elseif {[llength $argv] == 2} {
+        probe::main {*}$argv
+    } else {
+        puts stderr "usage: tclsh booster_stress.tcl SPEC_FOLDER OUT_FOLDER | -schematic DESIGN_FOLDER OUT_FOLDER"
         exit 2
     }
-    probe::main {*}$argv
 }

@@ -441,6 +441,7 @@ proc leerin::design::common_mode_text {design} {
     lappend lines "| The same on the schematic, without wiring | [format %.3f [dict get $derived gate_bare]] V |"
     lappend lines "| Boost node at the end of the wake edge, with wiring | [format %.3f [dict get $booster peak]] V |"
     lappend lines "| Dip of the line below ground during the edge | [{*}$mV [dict get $booster dip]] mV |"
+    lappend lines "| Line's highest, its level at the high MIM corner plus the kick of the clock at the end of its phase | [format %.3f [dict get $booster line_high]] V |"
     lappend lines "| Largest voltage on a boosted device, peak plus dip, at the high MIM corner | [format %.3f [dict get $booster stress_high]] V against [format %.2f [dict get $booster limit]] V |"
     lappend lines "| The same on the schematic, without wiring | [format %.3f [dict get $booster bare_high]] V |"
     lappend lines "| Precharge time constant at ss and -40 C | [format %.2f [expr {[dict get $booster restore] * 1e9}]] ns |"

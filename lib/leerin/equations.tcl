@@ -46,6 +46,9 @@ namespace eval leerin::ringamp {
     # ------------------------------------------------------------------------
     # Wiring per node, fitted to the compact layout's C-only extraction
     # ------------------------------------------------------------------------
+    # The boost class and the lines' coupling to the clock that falls as they
+    # boost, less that to the rising one, come from the extraction of the
+    # layout with the booster reservoirs, commit d68ec68.
     variable wiring {
         a       17.7e-15
         stage2  4.8e-15
@@ -553,8 +556,11 @@ proc leerin::ringamp::booster {vdd period amplify} {
     set bare  [boost_level $vdd $cboost $node $line $channel $vtp]
     set bare_high [expr {[boost_peak $vdd $cboost_high [expr {$node_high - [dict get $wiring boost]}] $coupling]
                          + [line_dip $vdd $clock_line $line]}]
-    if {$stress_high > $limit + 1e-9 || $level_high > $limit} {
-        return -code error "the boosters leave [format %.3f $stress_high] V on a boosted device, over [format %.2f $limit] V"
+    # The clock that fell as the line boosted rises at the end of its phase
+    # and kicks the line up as far as it pulled it down.
+    set line_high [expr {$level_high + $dip}]
+    if {$stress_high > $limit + 1e-9 || $line_high > $limit} {
+        return -code error "the boosters leave [format %.3f [expr {max($stress_high, $line_high)}]] V on a boosted device, over [format %.2f $limit] V"
     }
 
     # precharge restores the boost node within the shorter phase at ss, -40 C
@@ -566,7 +572,8 @@ proc leerin::ringamp::booster {vdd period amplify} {
 
     return [dict create sideboost $sideboost lreservoir $lreservoir \
         cboost $cboost creservoir $creservoir level $level bare $bare peak $peak \
-        level_high $level_high stress_high $stress_high bare_high $bare_high dip $dip limit $limit \
+        level_high $level_high line_high $line_high stress_high $stress_high bare_high $bare_high \
+        dip $dip limit $limit \
         coupling $coupling channel $channel line $wired_line restore $restore residual $residual]
 }
 
