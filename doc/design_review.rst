@@ -273,7 +273,9 @@ settling repair took up R16, R20 and R21.
        The sizing report lists their on-resistance at ss and -40 C, the
        time constant and the charge they leave on B1.
      - Tests ``cmloop-8`` (booster level) and ``cmloop-9`` (on-resistance);
-       the cycling bench at ss_cold from each rail.
+       ``cmodel-15`` to ``cmodel-18`` (booster peak, level and the largest
+       voltage on a boosted device); the cycling bench at ss_cold from each
+       rail.
    * - R20
      - high
      - At 1.18 s per conversion a 100-cycle run costs 120 s for the ringamp
@@ -290,14 +292,15 @@ settling repair took up R16, R20 and R21.
      - Sizing from the last extraction makes a clean build depend on a
        developer's tree; the schematic alone missed at ss_cold.
      - The sizing carries a wiring capacitance per node class in its
-       source (A, BP and BN, output, booster gate lines, boosted nodes),
-       fitted once to the compact layout's C-only extraction. The speed
+       source (A, BP and BN, output, booster gate lines, boosted nodes,
+       and the gate lines' coupling to their clocks), fitted to the compact
+       layout's C-only extraction. The speed
        estimates use a square-law fit at ss and -40 C, and the sizing
        report prints the slew, the stage delays and the settling time at
        tt and there. The ringamp still misses at ss_cold on the schematic:
        its inverters share 62 mV of overdrive at their trip points.
-     - Test ``wiring-1`` against each fresh extraction, ``wiring-2`` and
-       ``wiring-3``; tests ``speed-1`` to ``speed-4``; the wake bench at
+     - Test ``wiring-1`` against each fresh extraction, ``wiring-2`` to
+       ``wiring-5``; tests ``speed-1`` to ``speed-4``; the wake bench at
        ss_cold.
    * - R22
      - medium

@@ -19,7 +19,7 @@ is made from VDD, VCM, EN and ENB; VB1REF is no longer a port.
 | C_FB | one MIM per side, B1 to the output | always | Fast loop: couples each cycle's common-mode step onto B1 |
 | C_SMALL | one MIM per side, CT to CB | once a cycle | Slow loop: samples VB1REF minus VCM in power-down, shares it with B1 and the output in amplify |
 | C_SMALL switches | four transmission gates per side | amplify or power-down | Boosted nfet gates for mid-rail levels, a pfet beside each for the upper levels |
-| Gate boosters | two per side: MIM, precharge pfet, pfet and nfet driver | both phases | Lift the nfet gate lines GATEA and GATES above VDD |
+| Gate boosters | two per side: booster MIM, reservoir MIM, precharge pfet, pfet and nfet driver | both phases | Lift the nfet gate lines GATEA and GATES above VDD |
 | Replica | quarter of a first-stage half with its input at VCM | amplify | Gives the B1 that puts its node A on the stage-2 trip point |
 | Trip reference | self-biased inverter, half of stage 2 | amplify | Gives the stage-2 trip point |
 | Replica amplifier | five-transistor amplifier with a cascode on EN | amplify | Drives VB1LIVE until the replica's node A meets the trip point |
@@ -204,15 +204,201 @@ extracted ringamp.
 
 ## 6. Gate boosters
 
-The booster capacitor is sized with wiring allowances, so that the gate
-lines reach about 1.6 V after extraction. The allowances are the booster
-classes of the sizing's wiring model, fitted to the C-only extraction of the
-compact layout. The schematic has no wiring, and there the lines reach
-1.92 V (sizing report of commit 791a5d1), above the 1.8 V rating of the 01v8 devices; the sizing report gives
-both levels. The channel charge of the boosted nfets grows with the level,
-which is one reason the schematic and the extracted netlist leave different
-charge on B1. A level that does not depend on the wiring (a clamp or a
-regulated booster) is the better fix.
+### 6.1 Operation
+
+Each half has two boosters. One lifts GATEA, which closes the C_SMALL
+switches of amplify, and the other GATES, which closes those of power-down.
+The table below lists the devices of the GATEA booster of one half; the
+GATES booster swaps EN and ENB.
+
+| Device | Between | Gate | W / L (um) | Purpose |
+|--------|---------|------|------------|---------|
+| CBOOSTA | BOOSTA and EN | | 5.75 / 5.75 | Lifts the boost node as EN rises |
+| CRESA | BOOSTA and VSS | | 5.75 / 9.15 | Holds the boost node's peak down until the line shares it |
+| MBOOSTA | VDD and BOOSTA | GATEA | 0.42 / 0.5 | Precharges the boost node while the line is low |
+| MDRIVEAP | BOOSTA and GATEA, in BOOSTA's n-well | ENB | 0.84 / 1 | Passes the boost to the line; stands off the line in sleep |
+| MDRIVEAN | GATEA and VSS | ENB | 0.42 / 0.15 | Holds the line low in power-down |
+
+At the wake edge EN lifts BOOSTA from VDD while the line is still low. The
+driver's L of 1 um, which the sleep rule sets, makes it share the node
+with the line over a few tenths of a nanosecond, longer than the 0.1 ns
+edge. The boost node therefore first rises alone:
+
+    V_peak = VDD (2 C_b + C_n) / (C_b + C_n + C_gs)
+
+where C_b is the booster capacitor, C_n the reservoir with the devices and
+wiring on the node, and C_gs the driver's gate-source capacitance in
+saturation, 2/3 Cox W L, through which the falling ENB pulls on the node.
+ENB also reaches the line through the pull-down's gate, the overlaps and
+the wiring, so the line dips below ground by VDD C_clock / C_line while the
+pull-down lets go. The precharge pfet, its gate on the line and its source
+and body on the boost node, then carries the largest voltage of any
+boosted device, the peak plus the dip. Once shared, the line settles at
+
+    V_line = (VDD (2 C_b + C_n) + C_ch Vtp) / (C_b + C_n + C_line + C_ch)
+
+where C_ch, Cox W L, is the driver's channel, which holds its charge with
+its gate at ground.
+
+### 6.2 Sizing
+
+The sizing puts the line at 1.5 V with wiring at the kit's nominal MIM,
+where the C_SMALL switches meet their time constant at ss and -40 C, and
+adds the reservoir so that the peak plus the dip stays within the 1.8 V
+rating less 0.1 V at the high MIM corner. There the kit raises the area
+density by 11.5 % and grows each side by 245 nm instead of 150 nm; the ss
+corners of the sign-off use it. The reservoir takes the booster's width and
+sits under it in the layout's capacitor row, joined plate to plate on
+metal4. The pull-downs take the shortest L, so that their gate ties the
+line to ENB with under a third of its share at the former 0.5 um. The
+precharge pfets take half their former L, which halves their gate on the
+line and restores the larger node within the shorter phase. Neither needs
+the long L of the sleep rule, and the sleep-path check of `leerin size`
+passes.
+
+The table below gives the sizing report's figures at commit 5d621d5.
+
+| Quantity | Value |
+|----------|------:|
+| Booster capacitor, nominal MIM | 69.6 fF |
+| Reservoir capacitor, nominal MIM | 109.7 fF |
+| Line, with wiring | 1.500 V |
+| Line at the high MIM corner | 1.519 V |
+| Line on the schematic, without wiring | 1.594 V |
+| Line's highest at the high MIM corner, with the clock's kick at the end of its phase | 1.624 V |
+| Boost node's peak, with wiring | 1.582 V |
+| Dip of the line | 105 mV |
+| Peak plus dip at the high MIM corner | 1.698 V |
+| The same on the schematic | 1.833 V |
+| C_SMALL time constant at ss and -40 C, output-side pfets 1.02 um | 3.96 ns |
+| Precharge time constant at ss and -40 C | 5.10 ns |
+| Boost node short of VDD after the shorter phase | 2.4 mV |
+
+The boosters of commit 2b74c19, sized for 1.6 V, left 2.21 ns with minimum
+output-side pfets; the lower level widens those pfets, whose charge does
+not reach B1. The cell grows from 76.99 by 62.29 um to 83.39 by 73.84 um,
+6197 um2 against 4831 um2 in the sign-off run of the table in section 6.4.
+
+A wider driver does not hold the peak down. The table below gives one
+booster with the sizes and wiring allowances of commit 2b74c19,
+`doc/probes/booster_cell.spice` with its `.param` line set to those sizes
+and the reservoir removed, run of 2026-12-20 at commit 5d621d5. The line
+dips through the wide driver's gate, and its 34 fF channel takes its charge
+from the node and the line alike.
+
+| Corner | Driver W (um) | Boost node's peak (V) | Line late in amplify (V) | Line's dip (mV) | Largest voltage, node to line (V) |
+|--------|---:|---:|---:|---:|---:|
+| tt | 0.84 | 1.908 | 1.563 | 45 | 1.907 |
+| tt | 4 | 1.562 | 1.290 | 289 | 1.837 |
+| ss_cold | 0.84 | 1.969 | 1.663 | 14 | 1.939 |
+| ss_cold | 4 | 1.658 | 1.413 | 229 | 1.868 |
+
+### 6.3 Allowances
+
+The device allowances come from the schematic at tt. `doc/probes/booster_fit.tcl`
+on the design of commit 5d621d5, run of 2026-12-20, read 1.625 V on
+BOOSTAP at the end of a wake edge and 1.596 V on GATEAP late in amplify,
+which leave -0.8 fF on the node besides the reservoir and the driver's
+gate, taken as none, and 1.65 fF on the line besides the two switch
+gates. The wiring allowances come from the C-only extraction of the layout of
+commit d68ec68, which commit 5d621d5 leaves unchanged, as test `wiring-1`
+reads it. The boost nodes carry 20.0 fF (GATEA
+boosters) and 19.1 fF (GATES boosters) of wiring, and each line couples to
+the clock that falls as it boosts by 0.38 to 0.40 fF (GATEA) and 0.58 fF
+(GATES) more than to the one that rises.
+
+### 6.4 After extraction
+
+The table below gives the largest voltage from gate to drain, source or
+body of any device on a boosted net, over the wake and cycling benches, on
+the C-only extracted ringamp. It comes from signoff's decks of `signoff run
+signoff/mdac1p5.toml`, rerun with read-outs added by `tclsh
+doc/probes/booster_stress.tcl build/signoff/mdac1p5/spec OUT`, runs of
+2026-12-20 at commit 2b74c19 (before) and d68ec68 (after). The line is the
+highest of the four late in the phase that boosts it, in the wake bench.
+
+| Corner | Largest before (V) | Largest after (V) | Device after | Line before (V) | Line after (V) | Boost node's highest after (V) |
+|--------|---:|---:|---|---:|---:|---:|
+| tt | 1.938 | 1.698 | MBOOSTS, gate to boost node | 1.600 | 1.504 | 1.602 |
+| ss_cold | 1.998 | 1.683 | MBOOSTS, gate to boost node | 1.699 | 1.530 | 1.614 |
+| ss_hot | 1.991 | 1.705 | MBOOSTS, gate to boost node | 1.670 | 1.520 | 1.612 |
+| ff_cold | 1.876 | 1.679 | MBOOSTS, gate to boost node | 1.525 | 1.483 | 1.589 |
+| ff_hot | 1.875 | 1.694 | MBOOSTS, gate to boost node | 1.494 | 1.473 | 1.587 |
+| sf | 1.953 | 1.706 | MBOOSTS, gate to boost node | 1.620 | 1.507 | 1.605 |
+| fs | 1.923 | 1.688 | MBOOSTS, gate to boost node | 1.578 | 1.499 | 1.599 |
+
+Before, the driver on ENB carried the largest voltage, the boost node's
+peak against its gate. After, every device stays at or under 1.706 V,
+within 8 mV of the sizing's figure for the high MIM corner, and the worst
+is a GATES precharge pfet, whose line couples most to its falling clock.
+The lines stay within 1.674 V at any instant; they rise above their level
+at the end of their phase, when the rising clock reaches them before their
+pull-down does.
+
+The table below gives the ringamp's stretch rows before and after, from the
+same sign-off runs. The next stage's hold error and the step are wake-bench
+figures, and the drift is the cycling bench's from 0 V.
+
+| Corner | last_step_mv before | after | hold_error_mv before | after | ocm_drift_mv before | after |
+|--------|---:|---:|---:|---:|---:|---:|
+| tt | 1.50 | 1.56 | 0.309 | 0.458 | 14.87 | 13.65 |
+| ss_cold | 69.78 | 98.87 | 26.56 | 28.91 | 71.45 | 83.87 |
+| ss_hot | 1.96 | 3.03 | 0.639 | 1.153 | 16.16 | 15.12 |
+| ff_cold | 0.038 | 0.004 | 0.0066 | 0.033 | 17.76 | 15.39 |
+| ff_hot | 0.217 | 0.190 | 0.0265 | 0.0218 | 20.48 | 19.32 |
+| sf | 6.83 | 5.93 | 4.21 | 3.65 | 5.79 | 11.77 |
+| fs | 0.512 | 0.430 | 0.0564 | 0.0441 | 3.40 | 2.87 |
+
+The step row is now met at ff_hot as well as ff_cold. The ss corners ring
+longer, ss_cold by 29 mV more in the last 3 ns; the ringing there is the open
+settling repair (First Look at the Ringamp, section 7), and no run here
+separates the booster change's share of it. The drift row now misses at
+ss_cold only.
+
+The schematic has no wiring, so its lines carry under 3 fF besides their
+devices, and the clocks kick them further at both ends of their phase. The
+table below gives the same read-outs on the schematic wake bench, `tclsh
+doc/probes/booster_stress.tcl -schematic build/ra1 OUT`, run of 2026-12-20
+at commit 5d621d5.
+
+| Corner | Largest (V) | Device | Line's highest (V) | Line late in its phase (V) | Boost node's highest (V) |
+|--------|---:|---|---:|---:|---:|
+| tt | 1.842 | MBOOSTA, gate to boost node | 1.829 | 1.596 | 1.625 |
+| ss_cold | 1.843 | MSRN, gate to body | 1.843 | 1.612 | 1.636 |
+| ss_hot | 1.890 | MBOOSTA, gate to boost node | 1.851 | 1.606 | 1.633 |
+| ff_cold | 1.803 | MSRN, gate to body | 1.803 | 1.584 | 1.615 |
+| ff_hot | 1.815 | MSRN, gate to body | 1.815 | 1.576 | 1.613 |
+| sf | 1.851 | MBOOSTA, gate to boost node | 1.808 | 1.601 | 1.629 |
+| fs | 1.849 | MSBN, gate to body | 1.849 | 1.589 | 1.621 |
+
+The boost nodes stay as on the extracted ringamp, but without the lines'
+wiring the largest voltage passes 1.8 V at every corner, against the
+sizing's 1.833 V for the dip alone. The extracted ringamp is the one
+signed off, and its lines always carry their wiring.
+
+### 6.5 Leakage
+
+The drivers keep their width, so the sleep path through them is unchanged.
+The table below gives single-device runs of `doc/probes/booster_leakage.spice`
+at 27 C, run of 2026-12-20 at commit 5d621d5, each device with the bias it
+holds in sleep (drivers and pull-downs) or while boosted (precharge pfets).
+
+| Device, W / L in um | Bias | ff (nA) | fs (nA) |
+|---------------------|------|---:|---:|
+| Driver on ENB, 0.84 / 1 | 1.2 V across, VGS 0 | 0.232 | 1.150 |
+| Driver on ENB, 4 / 1 | 1.2 V across, VGS 0 | 0.283 | 1.325 |
+| Pull-down, 0.42 / 0.15 | 1.55 V across, VGS 0 | 0.0062 | 0.0016 |
+| Pull-down, 0.42 / 0.5 | 1.55 V across, VGS 0 | 0.0025 | 0.0016 |
+| Precharge pfet, 0.42 / 0.5 | 0.35 V across, VGS 0 | 0.764 | 4.144 |
+| Precharge pfet, 0.42 / 1 | 0.35 V across, VGS 0 | 0.071 | 0.353 |
+
+Two 4 um drivers would have added 0.10 nA at ff and 0.35 nA at fs; the
+wider device sits in a bin of higher threshold, so its leakage grows far
+less than its width. The shorter pull-downs add under 0.01 nA. The
+precharge pfets leak from the boosted node into VDD, not to ground, so
+they add no sleep current; at ff and 85 C the same run gives 9.7 nA, which
+droops a line by under 1 mV over an 18 ns phase, and in a long sleep GATES
+falls towards VDD about ten times sooner than with L of 1 um.
 
 ## 7. Currents, power-down, offset and noise
 
@@ -254,7 +440,8 @@ The table below lists what this repair leaves open and where it is tracked.
 | Item | Tracked by |
 |------|------------|
 | Drift row missed after extraction, now at ss_cold and ff_hot | stretch row `ringamp_drift`; `mdac1p5:spec:drift`; First Look at the Ringamp, section 6 |
-| Booster level depends on wiring and exceeds 1.8 V on the schematic | this page, section 6 |
+| Boosted devices pass 1.8 V on the schematic, which has no wiring | this page, section 6.4 |
+| A booster figure in the benches, so that signoff holds the 1.8 V rating | this page, section 6.4 |
 | Ringamp judged on C-only extraction | Simulation Budget, section 2; `mdac1p5:spec:drift` |
 | C_SMALL and C_FB load each output, and the output stage is not resized for them | sizing report, section 3 |
 | VBN and VBP still come from ports until the charge-sharing DACs are drawn | `leerin:cell:charge_sharing_dac` |

@@ -162,6 +162,9 @@ section 2).
 `leerin size` carries the wiring of each node class in its source, fitted
 once to this extraction: 17.7 fF on A, 4.8 fF on BP and BN, 14.4 fF on the
 output, 8.0 fF on each booster gate line and 12.4 fF on each boosted node.
+The boosted nodes' class and the gate lines' coupling to their clocks were
+later fitted to the layout with the booster reservoirs (Common-Mode Path of
+the Ringamp, section 6.3).
 The test `wiring-1` extracts the layout that the tests draw and holds every
 node of each class within 30 % of its value, so a change of layout that
 moves the wiring fails until the model is fitted again.
