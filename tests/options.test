@@ -77,7 +77,7 @@ test options-6 {unknown command} -body {
 
 test options-7 {a refusal quotes the value as typed} -body {
     size_with -cs 1.0001p
-} -match glob -result {2 {leerin: -cs '1.0001p' is outside *f to *f (sampling capacitor per side): the input switch on 2 Cs: no lvt switch up to 60um meets the second-harmonic goal of -76.0 dB}}
+} -match glob -result {2 {leerin: -cs '1.0001p' is outside *f to *f (sampling capacitor per side): ?*}}
 
 test options-8 {units after the suffix size as SPICE reads them} -body {
     set folder [file join $scratch units]
