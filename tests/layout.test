@@ -248,7 +248,7 @@ test garbled-10 {every other key is checked} -body {
     {devices[0].role is missing} \
     {bootsw.devices holds no device} \
     {bootsw is missing} \
-    {labels[16] 'FLOATING' is no net of the devices} \
+    "labels\[[llength [leerin::ringamp::labels]]\] 'FLOATING' is no net of the devices" \
     {bootsw.ports 'VDD CK IN OUT' lack VSS} \
     {devices[0].w 'NaN' is not a number} \
     {}]

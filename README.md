@@ -100,4 +100,29 @@ own. A length or width is searched within its device's limits. The ranges
 therefore move with the other options, and a refusal gives the range that
 holds for the options as typed.
 
-RANGES_TABLE
+The table below gives the ranges at the defaults of the other options, as
+`leerin::cli::ranges` found them in the tcltest run of 2026-12-20 at commit
+COMMIT (test `range-1` sizes both ends and the middle of each, and
+`range-2` is refused just past each end).
+
+| Option | Range | Below the least value | Above the greatest value |
+|--------|-------|-----------------------|--------------------------|
+| `size ringamp -cs` | 127.9f to 340f | No input pair meets the 8.5 mV offset target, because its gate capacitance lowers beta faster than its area lowers the offset | No lvt input switch up to 60 um meets the -76 dB second-harmonic goal on 2 Cs |
+| `size ringamp -fs` | 189.3k to 118meg | A boosted gate line loses more than 50 mV at ff and 85 C over the power-down phase | The output stage's footer MF3 needs more than 100 um |
+| `size ringamp -vdd` | 1.033 to 1.318 | The input switch's bootstrap capacitor needs a MIM side over 30 um | The input switch's VGS leaves its conductance table, 0.8 V to 1.2 V |
+| `-input_length` | 350nm to 4.761um | The least L of pfet_01v8_lvt | B1* falls below 0.3 V, out of the C_SMALL switch table at ss and -40 C |
+| `-output_nlength` | 150nm to 20um | The least L of nfet_01v8_lvt | The greatest L of nfet_01v8_lvt |
+| `-output_plength` | 350nm to 20um | The least L of pfet_01v8_lvt | The greatest L of pfet_01v8_lvt |
+| `-output_nwidth` | 420nm to 33.33um | The least W of nfet_01v8_lvt | The second stage's M2N needs more than 100 um |
+| `-output_pwidth` | 420nm to 23.8um | The least W of pfet_01v8_lvt | The second stage's M2P needs more than 100 um |
+| `-resistor_nlength` | 700nm to 900nm | The least L of nfet_03v3_nvt in a sleep path | The greatest L of nfet_03v3_nvt in a sleep path |
+| `-resistor_nwidth` | 420nm to 24.68um | The least W of nfet_03v3_nvt | The stage-2 footer MF2 needs more than 100 um |
+| `size bootsw -cs` | 1.26f to 680f | The least switch, 0.5 um, already meets the distortion and settling goals, so nothing sizes it | No lvt switch up to 60 um meets the -76 dB second-harmonic goal |
+| `size bootsw -fin` | above 0 to 20.4meg | No lower end | No lvt switch up to 60 um meets the -76 dB second-harmonic goal |
+| `size bootsw -fs` | 1.709k to 2.242G | The off switch leaks more than 0.1 mV onto a floating plate at ff and 27 C over its off phase | No lvt switch up to 60 um settles a full-scale step to 0.1 mV within the sample phase |
+| `size bootsw -vdd` | 1.033 to 1.318 | The bootstrap capacitor needs a MIM side over 30 um | The switch's VGS at tt leaves its conductance table, 0.8 V to 1.2 V |
+
+The lower ends of `-fs` come from leakage that the sizing takes at one
+corner, ff and 85 C for the boosted lines and ff and 27 C for the switch,
+and leave out the junction of the n-wells. The upper end of the switch's
+`-fs` is where settling alone would bind; the ringamp ends far below it.
