@@ -306,6 +306,8 @@ test limits-2 {boosted-line leakage per um against ngspice} -body {
     set stored $leerin::ringamp::boost_leak
     list [near [dict get $stored nfet] [expr {[dict get $figures nfet_na_per_um] * 1e-9}] 0.05] \
          [near [dict get $stored pfet] [expr {[dict get $figures pfet_na_per_um] * 1e-9}] 0.05]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] boost_leak]
 } -result {1 1}
 
 # The next stage connects 3 ns into amplify: 0.45 / 3 ns = 150 MHz.

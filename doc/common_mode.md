@@ -53,21 +53,25 @@ tt with square-law devices and lists the results in its report (section 3);
 it sizes C_SMALL for rho = 0.75.
 
 The tests of `tests/cmloop.test` hold the model to ngspice on the schematic
-at tt. The table below gives their run of 2026-12-19 at commit 01cc5b7.
+at tt, and tcltest prints the figures of the table below. They come from
+the tcltest of the `.ci/run` of 2026-12-20 at commit 43e377c.
 
 | Quantity | Hand model | ngspice |
 |----------|-----------:|--------:|
-| Lever, B1 forced by a source 25 mV either side | 1.28 | 1.26 |
+| Lever, B1 forced by a source 25 mV either side | 1.27 | 1.46 |
 | Cycles to within 1 mV of the output from 50 mV off | 15 | 15 |
-| B1 with VB1REF forced 60 mV below B1* | 0.620 V | 0.619 V |
-| B1 with VB1REF forced at B1* | 0.646 V | 0.647 V |
-| B1 with VB1REF forced 60 mV above B1* | 0.673 V | 0.674 V |
-| Output common mode with VB1REF forced 60 mV below B1* | +34.7 mV | +34.1 mV |
-| Output common mode with VB1REF forced 60 mV above B1* | -32.6 mV | -33.4 mV |
+| B1 with VB1REF forced 60 mV below B1* | 0.639 V | 0.641 V |
+| B1 with VB1REF forced at B1* | 0.666 V | 0.666 V |
+| B1 with VB1REF forced 60 mV above B1* | 0.692 V | 0.690 V |
+| Output common mode with VB1REF forced 60 mV below B1* | +33.2 mV | +36.3 mV |
+| Output common mode with VB1REF forced 60 mV above B1* | -34.0 mV | -36.6 mV |
 
-The model uses the B1* that the forced runs find, 0.647 V. The square-law
-B1* of the sizing report is 46 mV lower, because it leaves out the kick that
-wake-up gives node X and the dead zone of stage 2.
+The model uses the B1* that the forced runs find, 0.666 V. The square-law
+B1* of the sizing report is 65 mV lower, because it leaves out the kick that
+wake-up gives node X and the dead zone of stage 2. The lever by ngspice
+lies 15 % above the hand model, within the factor of 1.5 that test
+`cmloop-2` allows. At commit 01cc5b7, on the first repair's sizes, the two
+were 1.28 and 1.26.
 
 ## 3. Benches
 
@@ -375,6 +379,14 @@ The boost nodes stay as on the extracted ringamp, but without the lines'
 wiring the largest voltage passes 1.8 V at every corner, against the
 sizing's 1.833 V for the dip alone. The extracted ringamp is the one
 signed off, and its lines always carry their wiring.
+
+Since commit 43e377c the wake and cycling benches print the same figure as
+`gate_stress_v`, and the gating rows `ringamp_gate_stress` and
+`ringamp_gate_stress_cycling` hold it to at most 1.8 V at every corner. In
+the signoff run of the `.ci/run` of 2026-12-20 at that commit the wake
+bench gave the probe's figures after the change to the millivolt, worst
+1.706 V at sf, and the cycling bench at most 1.705 V, at sf from B1 at
+1.2 V.
 
 ### 6.5 Leakage
 

@@ -282,6 +282,16 @@ step and 26.6 mV of hold error. In the same run the cycling bench's
 `ringamp_drift` is met at five corners and misses at ss_cold (71.3 mV) and
 ff_hot (20.5 mV), against four misses on the first layout.
 
+The gate-stress repair then resized the boosters and added a reservoir to
+each boost node (Common-Mode Path of the Ringamp, section 6). In the
+signoff run of the `.ci/run` of 2026-12-20 at commit 43e377c,
+`ringamp_step` is met at ff_cold and ff_hot and misses worst at ss_cold,
+98.9 mV, with 1.56 mV at tt. `next_stage_hold` misses at four corners,
+worst 28.9 mV at ss_cold, and `ringamp_drift` misses at ss_cold alone,
+83.9 mV from B1 at 0 V. No run separated how much of the longer ringing at
+the ss corners comes from the boosters and how much from the causes of
+section 7.
+
 ## 7. Misses and their causes
 
 Three causes remain, each seen in the waveforms of probe reruns of the
