@@ -132,7 +132,7 @@ test cmloop-9 {switch on-resistance of the report against ss and -40 C} -body {
 
 puts "cmloop: lever [format %.2f $lever_run] against [format %.2f $lever], B1* [format %.3f $b1star_run] V,\
     cycles $settled against [leerin::ringamp::cycles [dict get $derived contraction] [expr {0.05 * $lever}] 1e-3],\
-    sweep (VB1REF, B1 and output mV by hand, then by ngspice) [lmap point $sweep {
+    sweep (VB1REF, B1 and output mV from the hand model, then from ngspice) [lmap point $sweep {
         lassign $point reference b1 error measured_b1 measured_cm
         format "%.3f %.3f %.1f %.3f %.1f" $reference $b1 $error $measured_b1 $measured_cm
     }]"
