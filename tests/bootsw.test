@@ -61,9 +61,9 @@ test bootsw-13 {gate charge of the switch and MBOTTOM from the fit} -body {
 # Side 10 um: 2.00 * 10.15^2 = 206.05 fF nominal, 2.23 * 10.245^2 = 234.06 fF
 # high, 1.78 * 10.055^2 = 179.96 fF low; the fringe adds 0.38 * 40 = 15.2 fF.
 test bootsw-14 {MIM at the capacitor corners and the fringe beside it} -body {
-    list {*}[lmap corner {nominal high low} {format %.2f [expr {[leerin::bootsw::mim_at 10e-6 $corner] * 1e15}]}] \
+    list {*}[lmap corner {nominal high low} {format %.2f [expr {[leerin::pdk::mim 10e-6 10e-6 $corner] * 1e15}]}] \
         [format %.2f [expr {[leerin::bootsw::boost_capacitance 10e-6 high] * 1e15}]] \
-        [catch {leerin::bootsw::mim_at 10e-6 typical} message] $message
+        [catch {leerin::pdk::mim 10e-6 10e-6 typical} message] $message
 } -result {206.05 234.06 179.96 249.26 1 {no MIM corner typical; corners are nominal, high, low}}
 
 # 249.26 fF is the high corner's capacitance at 10 um: a value just below

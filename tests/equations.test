@@ -165,11 +165,11 @@ test cmodel-14 {offset of the charge left on B1, both signs} -body {
 # 5 um wide, 2 fF/um2 * 5.15 um * 3.65 um = 37.595 fF for 3.50 um; 37.7 fF needs
 # 3.510 um, 3.55 on the grid
 test cmodel-7 {kit MIM capacitance at two corners, and the length for a capacitance} -body {
-    list [near [leerin::ringamp::mim_kit 4.15e-6 4.15e-6 2.0e-3 0.15e-6] 36.98e-15 1e-6] \
-         [near [leerin::ringamp::mim_kit 4.15e-6 4.15e-6 2.23e-3 0.245e-6] 43.0747e-15 1e-5] \
-         [format %.3g [leerin::ringamp::mim_kit_length 37.595e-15 5e-6 2.0e-3 0.15e-6]] \
-         [format %.3g [leerin::ringamp::mim_kit_length 37.7e-15 5e-6 2.0e-3 0.15e-6]] \
-         [format %.3g [leerin::ringamp::mim_kit_length 1e-15 5e-6 2.0e-3 0.15e-6]]
+    list [near [leerin::pdk::mim 4.15e-6 4.15e-6 nominal] 36.98e-15 1e-6] \
+         [near [leerin::pdk::mim 4.15e-6 4.15e-6 high] 43.0747e-15 1e-5] \
+         [format %.3g [leerin::pdk::mim_length 37.595e-15 5e-6]] \
+         [format %.3g [leerin::pdk::mim_length 37.7e-15 5e-6]] \
+         [format %.3g [leerin::pdk::mim_length 1e-15 5e-6]]
 } -result {1 1 3.5e-06 3.55e-06 2e-06}
 
 # peak 1.2 V * (100 + 60) fF / (50 + 60 + 5) fF = 1.66957 V;
@@ -202,10 +202,9 @@ test cmodel-18 {the sized boosters meet the stress limit at the high MIM corner}
     set booster [dict get [leerin::ringamp::size $defaults] derived booster]
     set choices $leerin::ringamp::choices
     set wiring $leerin::ringamp::wiring
-    set high [list [dict get $choices mim_area_high] [dict get $choices mim_edge_high]]
     set side [dict get $booster sideboost]
-    set cboost [leerin::ringamp::mim_kit $side $side {*}$high]
-    set node [expr {[leerin::ringamp::mim_kit $side [dict get $booster lreservoir] {*}$high]
+    set cboost [leerin::pdk::mim $side $side high]
+    set node [expr {[leerin::pdk::mim $side [dict get $booster lreservoir] high]
                     + [dict get $choices boost_parasite] + [dict get $wiring boost]}]
     set stress [expr {[leerin::ringamp::boost_peak 1.2 $cboost $node [dict get $booster coupling]] + [dict get $booster dip]}]
     set nominal [expr {[dict get $booster cboost] + [dict get $booster creservoir] + [dict get $wiring boost]}]

@@ -70,17 +70,7 @@ namespace eval leerin::bootsw {
         }
     }
 
-    # ------------------------------------------------------------------------
-    # MIM capacitance at the kit's capacitor corners
-    # ------------------------------------------------------------------------
-    # Area capacitance and growth of each side, the kit's sw_cap_mim_ca and
-    # sw_cap_mim_dw at corner factor 1. The ss corners take the high set, the
-    # ff corners the low one, the others the nominal.
-    variable mim_corners {
-        nominal {area 2.00e-3  grow 0.150e-6}
-        high    {area 2.23e-3  grow 0.245e-6}
-        low     {area 1.78e-3  grow 0.055e-6}
-    }
+    # Capacitor corner of each tabled corner
     variable table_mim {
         ss_cold high
         ss_hot  high
@@ -242,30 +232,20 @@ proc leerin::bootsw::capacitor_for {charge top gate vdd limit high} {
         / ($vdd - $vgs)}]
 }
 
-# MIM of a side at a capacitor corner, as the kit models it.
-proc leerin::bootsw::mim_at {side corner} {
-    variable mim_corners
-    if {![dict exists $mim_corners $corner]} {
-        return -code error "no MIM corner $corner; corners are [join [dict keys $mim_corners] {, }]"
-    }
-    dict with mim_corners $corner {}
-    return [expr {$area * ($side + $grow)**2}]
-}
-
 # Capacitance between TOP and BOTTOM: the MIM and the fringe beside it.
 proc leerin::bootsw::boost_capacitance {side corner} {
     variable side_fringe
-    return [expr {[mim_at $side $corner] + $side_fringe * 4.0 * $side}]
+    return [expr {[leerin::pdk::mim $side $side $corner] + $side_fringe * 4.0 * $side}]
 }
 
 # Largest side on the grid, 2 um or more, whose capacitance at a MIM
 # corner stays within a value.
 proc leerin::bootsw::side_within {capacitance corner} {
     variable choices
-    variable mim_corners
     variable side_fringe
     set grid [dict get $choices side_grid]
-    dict with mim_corners $corner {}
+    set kit [leerin::pdk::mim_corner $corner]
+    dict with kit {}
     set b [expr {2.0 * $area * $grow + 4.0 * $side_fringe}]
     set c [expr {$area * $grow**2 - $capacitance}]
     set side [expr {(-$b + sqrt(max(0.0, $b**2 - 4.0 * $area * $c))) / (2.0 * $area)}]
@@ -424,7 +404,7 @@ proc leerin::bootsw::size {options} {
         return -code error -errorcode {LEERIN SIZING} "the least MIM, 2 um square, lifts the gate to [format %.3f [dict get $corners $highest gate]] V at $highest, above the [dict get $choices gate_limit] V limit"
     }
     set typical [dict get $charges tt]
-    set cboot [mim_at $side nominal]
+    set cboot [leerin::pdk::mim $side $side nominal]
     set boost [boost_capacitance $side nominal]
     set bare  [resistance $variant tt $width $cboot $typical 0.0 [dict get $choices gate_devices] $vdd]
     set off_time [expr {(1.0 - [dict get $choices sample_share]) / [dict get $options fs]}]
@@ -438,7 +418,7 @@ proc leerin::bootsw::size {options} {
         w_gate [dict get $choices w_gate]  w_pull [dict get $choices w_pull] \
         w_inverter [dict get $choices w_inverter]  side $side]
     set derived [dict create \
-        cboot $cboot  cboot_high [mim_at $side high]  fringe [expr {$boost - $cboot}] \
+        cboot $cboot  cboot_high [leerin::pdk::mim $side $side high]  fringe [expr {$boost - $cboot}] \
         charge_vgs [dict get $typical per_vgs]  charge_level [dict get $typical per_level] \
         charge_zero [dict get $typical zero]  top $top  gate $gate  devices [dict get $choices gate_devices] \
         vgs_low  [vgs_at $boost $typical $top $loaded $vdd [dict get $choices input_low]] \

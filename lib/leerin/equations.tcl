@@ -115,9 +115,6 @@ namespace eval leerin::ringamp {
         w_sample_n      2.0e-6
         mim_density     2.0e-3
         mim_perimeter   0.38e-9
-        mim_edge        0.15e-6
-        mim_area_high   2.23e-3
-        mim_edge_high   0.245e-6
         overlap_n       0.26e-9
         overlap_p       0.10e-9
         l_input         0.5e-6
@@ -343,17 +340,6 @@ proc leerin::ringamp::fixed_point {vb1ref b1star lever {offset 0.0}} {
     return [list $b1 $error]
 }
 
-# Capacitance of a MIM as the kit models it: each side grows by an edge,
-# and area density and edge move together between cap corners.
-proc leerin::ringamp::mim_kit {width length density edge} {
-    return [expr {$density * ($width + $edge) * ($length + $edge)}]
-}
-
-# Length of a MIM of a given width for a capacitance, on the 0.05 um grid.
-proc leerin::ringamp::mim_kit_length {capacitance width density edge} {
-    return [expr {max(2e-6, ceil(($capacitance / $density / ($width + $edge) - $edge) / 0.05e-6 - 1e-6) * 0.05e-6)}]
-}
-
 # Boost node at the end of the boosting edge, before the slow driver lets
 # the line share it. The rising clock lifts the node through the booster
 # capacitor while the falling one pulls on it through the driver's
@@ -509,14 +495,16 @@ proc leerin::ringamp::booster_stress {side loads} {
     variable choices
     dict with loads {}
     dict with choices {}
-    set cboost [mim_kit $side $side $mim_density $mim_edge]
+    set cboost [leerin::pdk::mim $side $side nominal]
     set reservoir [expr {[boost_node $vdd $cboost $target $line $channel $vt] - $parasite}]
     if {$reservoir <= 0} {
         return Inf
     }
-    set length [expr {$reservoir / $mim_density / ($side + $mim_edge) - $mim_edge}]
-    set node [expr {[mim_kit $side $length $mim_area_high $mim_edge_high] + $parasite}]
-    return [expr {[boost_peak $vdd [mim_kit $side $side $mim_area_high $mim_edge_high] $node $coupling] + $dip}]
+    set kit [leerin::pdk::mim_corner nominal]
+    dict with kit {}
+    set length [expr {$reservoir / $area / ($side + $grow) - $grow}]
+    set node [expr {[leerin::pdk::mim $side $length high] + $parasite}]
+    return [expr {[boost_peak $vdd [leerin::pdk::mim $side $side high] $node $coupling] + $dip}]
 }
 
 # Booster and reservoir capacitors of one gate line. The booster sets the
@@ -561,16 +549,16 @@ proc leerin::ringamp::booster {vdd period amplify} {
         }
     }
     set sideboost [expr {ceil($high / 0.05e-6 - 1e-6) * 0.05e-6}]
-    set cboost [mim_kit $sideboost $sideboost $mim_density $mim_edge]
+    set cboost [leerin::pdk::mim $sideboost $sideboost nominal]
     set reservoir [expr {[boost_node $vdd $cboost $boost_target $wired_line $channel $vtp] - $wired_parasite}]
-    set lreservoir [mim_kit_length [expr {max($reservoir, 0.0)}] $sideboost $mim_density $mim_edge]
+    set lreservoir [leerin::pdk::mim_length [expr {max($reservoir, 0.0)}] $sideboost]
 
     # levels and peaks at the nominal and high MIM
-    set creservoir [mim_kit $sideboost $lreservoir $mim_density $mim_edge]
+    set creservoir [leerin::pdk::mim $sideboost $lreservoir nominal]
     set node  [expr {$creservoir + $boost_parasite}]
     set wired_node [expr {$creservoir + $wired_parasite}]
-    set cboost_high [mim_kit $sideboost $sideboost $mim_area_high $mim_edge_high]
-    set node_high [expr {[mim_kit $sideboost $lreservoir $mim_area_high $mim_edge_high] + $wired_parasite}]
+    set cboost_high [leerin::pdk::mim $sideboost $sideboost high]
+    set node_high [expr {[leerin::pdk::mim $sideboost $lreservoir high] + $wired_parasite}]
     set level [boost_level $vdd $cboost $wired_node $wired_line $channel $vtp]
     set peak  [boost_peak $vdd $cboost $wired_node $coupling]
     set level_high [boost_level $vdd $cboost_high $node_high $wired_line $channel $vtp]

@@ -17,6 +17,18 @@ namespace eval leerin::pdk {
     # pfet standing off across the supply with nothing off below it
     variable standoff_lmin 1e-6
 
+    # ------------------------------------------------------------------------
+    # MIM capacitance at the kit's capacitor corners
+    # ------------------------------------------------------------------------
+    # Area capacitance and growth of each side, the kit's sw_cap_mim_ca and
+    # sw_cap_mim_dw at corner factor 1. The ss corners take the high set, the
+    # ff corners the low one, the others the nominal.
+    variable mim_corners {
+        nominal {area 2.00e-3  grow 0.150e-6}
+        high    {area 2.23e-3  grow 0.245e-6}
+        low     {area 1.78e-3  grow 0.055e-6}
+    }
+
     # native in a sleep path: length and worst gate-source voltage
     variable sleep_native_lmin   0.7e-6
     variable sleep_native_vgsmax -0.4
@@ -154,4 +166,32 @@ proc leerin::pdk::switch_conductance {polarity width node {gate 0}} {
         set per_um [log_between $node $rows $column]
     }
     return [expr {$per_um * 1e-6 * $width / 1e-6}]
+}
+
+# ----------------------------------------------------------------------------
+# MIM capacitance
+# ----------------------------------------------------------------------------
+
+# Area and side growth of a capacitor corner.
+proc leerin::pdk::mim_corner {corner} {
+    variable mim_corners
+    if {![dict exists $mim_corners $corner]} {
+        return -code error "no MIM corner $corner; corners are [join [dict keys $mim_corners] {, }]"
+    }
+    return [dict get $mim_corners $corner]
+}
+
+# A MIM at a capacitor corner as the kit models it: each side grows.
+proc leerin::pdk::mim {width length corner} {
+    set kit [mim_corner $corner]
+    dict with kit {}
+    return [expr {$area * ($width + $grow) * ($length + $grow)}]
+}
+
+# Length of a MIM of a given width for a capacitance at the nominal corner,
+# 2 um or more on the 0.05 um grid.
+proc leerin::pdk::mim_length {capacitance width} {
+    set kit [mim_corner nominal]
+    dict with kit {}
+    return [expr {max(2e-6, ceil(($capacitance / $area / ($width + $grow) - $grow) / 0.05e-6 - 1e-6) * 0.05e-6)}]
 }

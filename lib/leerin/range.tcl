@@ -39,19 +39,18 @@ proc leerin::range::middle {one other scale} {
 # Values across a span, from its middle outwards.
 proc leerin::range::points {low high scale} {
     variable grid
+    set centre [expr {($grid - 1) / 2.0}]
     set values {}
     for {set index 0} {$index < $grid} {incr index} {
         set share [expr {($index + 0.5) / $grid}]
         if {$scale eq "log"} {
-            lappend values [expr {$low * ($high / $low) ** $share}]
+            set value [expr {$low * ($high / $low) ** $share}]
         } else {
-            lappend values [expr {$low + ($high - $low) * $share}]
+            set value [expr {$low + ($high - $low) * $share}]
         }
+        lappend values [list [expr {abs($index - $centre)}] $value]
     }
-    set centre [expr {($grid - 1) / 2.0}]
-    return [lsort -command [list apply {{centre one other} {
-        expr {abs([lindex $one 0] - $centre) < abs([lindex $other 0] - $centre) ? -1 : 1}
-    }} $centre] [lmap value $values {list [lsearch -exact $values $value] $value}]]
+    return [lmap pair [lsort -real -index 0 $values] {lindex $pair 1}]
 }
 
 # A value rounded to four significant digits towards another.
@@ -104,7 +103,7 @@ proc leerin::range::edge {block options key good limit scale} {
 proc leerin::range::find {block options key span scale {start {}}} {
     lassign $span low high
     set anchor ""
-    foreach value [concat $start [lmap point [points $low $high $scale] {lindex $point 1}]] {
+    foreach value [concat $start [points $low $high $scale]] {
         if {$value >= $low && $value <= $high
                 && [lindex [try $block [dict replace $options $key $value]] 0]} {
             set anchor $value
