@@ -17,7 +17,7 @@ On a fresh machine of the project's kind, two commands do everything.
 `make test` writes tcltest's output to `build/test/tcltest.out` and
 signoff's to `build/test/signoff.out`, and signoff keeps its report and
 every tool's log under `build/signoff/mdac1p5/`. Held to 2 cores, `.ci/run`
-on a clean clone took 1175 s at commit 43e377c, almost all of it signoff,
+on a clean clone took 1230 s at commit ee74d30, almost all of it signoff,
 while tcltest ran beside it for 8 minutes (Simulation Budget, section 4).
 `.ci/run` installs what the tests use and then calls `make test`.
 
@@ -104,7 +104,7 @@ holds for the options as typed.
 
 The table below gives the ranges at the defaults of the other options, as
 `leerin::cli::ranges` found them in the tcltest of the `.ci/run` of
-2026-12-20 at commit 43e377c (test `range-1` sizes both ends and the middle of each, and
+2026-12-20 at commit ee74d30 (test `range-1` sizes both ends and the middle of each, and
 `range-2` is refused just past each end).
 
 | Option | Range | Below the least value | Above the greatest value |

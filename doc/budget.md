@@ -95,6 +95,7 @@ empty HOME on this machine. The 2-core run was held to two cores with
 | 9d0b555, common-mode repair | 2 | 754 s | 24 min 19 s |
 | fdc8b86, settling repair | 2 | 723 s | 23 min 37 s |
 | 43e377c, input ranges and gate stress | 2 | 1175 s | 38 min 26 s |
+| ee74d30, the same after a read-through | 2 | 1230 s | 40 min 14 s |
 
 Both repairs' sign-offs simulate the wake bench at seven corners and the
 cycling bench at seven corners from both rails, on C-only extraction, and
@@ -102,8 +103,10 @@ tcltest adds about 2 CPU-min, most of it the schematic runs of the
 common-mode tests. The settling repair's wake bench costs more per
 conversion at its tighter tolerance, and its tests extract the layout once.
 
-At commit 43e377c signoff's spec check took 1151 s of the 1175 s, and
-tcltest ran beside it from 10:37 to 10:45. The switch's THD bench runs
+At commit ee74d30 signoff's spec check took 1209 s of the 1230 s, and
+tcltest ran beside it from 11:19 to 11:28. The read-through between the two
+commits left design.json, the sizing report and every signoff figure as
+they were, so the two runs differ by the machine alone. The switch's THD bench runs
 longer at the switch's new width, and tcltest now sizes every option at
 both ends and the middle of its range and runs the command line just past
 each end. The run stays within the 55 min of the budget table.

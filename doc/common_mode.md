@@ -54,7 +54,7 @@ it sizes C_SMALL for rho = 0.75.
 
 The tests of `tests/cmloop.test` hold the model to ngspice on the schematic
 at tt, and tcltest prints the figures of the table below. They come from
-the tcltest of the `.ci/run` of 2026-12-20 at commit 43e377c.
+the tcltest of the `.ci/run` of 2026-12-20 at commit ee74d30.
 
 | Quantity | Hand model | ngspice |
 |----------|-----------:|--------:|
@@ -383,7 +383,7 @@ signed off, and its lines always carry their wiring.
 Since commit 43e377c the wake and cycling benches print the same figure as
 `gate_stress_v`, and the gating rows `ringamp_gate_stress` and
 `ringamp_gate_stress_cycling` hold it to at most 1.8 V at every corner. In
-the signoff run of the `.ci/run` of 2026-12-20 at that commit the wake
+the signoff run of the `.ci/run` of 2026-12-20 at commit ee74d30 the wake
 bench gave the probe's figures after the change to the millivolt, worst
 1.706 V at sf, and the cycling bench at most 1.705 V, at sf from B1 at
 1.2 V.

@@ -284,7 +284,7 @@ ff_hot (20.5 mV), against four misses on the first layout.
 
 The gate-stress repair then resized the boosters and added a reservoir to
 each boost node (Common-Mode Path of the Ringamp, section 6). In the
-signoff run of the `.ci/run` of 2026-12-20 at commit 43e377c,
+signoff run of the `.ci/run` of 2026-12-20 at commit ee74d30,
 `ringamp_step` is met at ff_cold and ff_hot and misses worst at ss_cold,
 98.9 mV, with 1.56 mV at tt. `next_stage_hold` misses at four corners,
 worst 28.9 mV at ss_cold, and `ringamp_drift` misses at ss_cold alone,
