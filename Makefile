@@ -8,19 +8,24 @@ CONFIG  ?= signoff/mdac1p5.toml
 SOURCES := $(wildcard bin/leerin lib/leerin/*.tcl)
 LAYOUT  := $(wildcard lib/leerin/magic/*.tcl)
 
-.PHONY: all size layout test check clean
+.PHONY: all size layout extract test check clean
 
-all: layout
+all: extract
 
 size: $(DESIGN)/design.json
 
 layout: $(DESIGN)/layout/ringamp.gds
+
+extract: $(DESIGN)/netlist/rcx/ringamp.spice
 
 $(DESIGN)/design.json: $(SOURCES)
 	$(TCLSH) bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out $(DESIGN)
 
 $(DESIGN)/layout/ringamp.gds: $(DESIGN)/design.json $(LAYOUT)
 	$(TCLSH) bin/leerin layout $(DESIGN)
+
+$(DESIGN)/netlist/rcx/ringamp.spice: $(DESIGN)/layout/ringamp.gds lib/leerin/extract.tcl
+	$(TCLSH) bin/leerin extract $(DESIGN)
 
 # tcltest alone
 check:

@@ -280,13 +280,16 @@ settling repair took up R16, R20 and R21.
      - high
      - At 1.18 s per conversion a 100-cycle run costs 120 s for the ringamp
        alone, and a whole sign-off passes the 2-core CI budget.
-     - KLU in the configuration's spice table. On the compact layout a
-       conversion costs 6.2 to 6.9 CPU-s on R/C extraction and 0.7 to 1.3
-       CPU-s on C-only (Simulation Budget, section 2, run at commit
-       fdc8b86), so the ringamp stays judged on C-only extraction; the
-       count of a whole sign-off is 79 CPU-min against 100.
-     - Simulation Budget, sections 2 and 3; CI wall time held to 2 cores
-       in each landing's note and in Simulation Budget, section 4.
+     - KLU in the configuration's spice table, and every cell judged on
+       the reduced R/C netlist of ``leerin extract``. On the compact layout
+       a conversion costs 5.8 CPU-s on signoff's full R/C netlist and 1.2
+       to 1.6 CPU-s on the reduced one (Simulation Budget, section 2, and
+       Extraction of the Ringamp, section 3); the count of a whole
+       sign-off is 103 CPU-min against 100, 3 min over before the MDAC's
+       own devices.
+     - Simulation Budget, sections 2 and 3; the extraction study; CI wall
+       time held to 2 cores in each landing's note and in Simulation
+       Budget, section 4.
    * - R21
      - medium
      - Sizing from the last extraction makes a clean build depend on a

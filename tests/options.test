@@ -73,7 +73,7 @@ test options-5 {block other than ringamp} -body {
 
 test options-6 {unknown command} -body {
     leerin_run grow build/ra1
-} -result {2 {leerin: unknown command 'grow'; commands are size, layout, thd}}
+} -result {2 {leerin: unknown command 'grow'; commands are size, layout, extract, thd}}
 
 test options-7 {a refusal quotes the value as typed} -body {
     size_with -cs 1.0001p

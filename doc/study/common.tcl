@@ -16,3 +16,35 @@ proc study::configuration {folder out name} {
     leerin::design::put $path $text
     return $path
 }
+
+# CPU seconds of one ngspice run of a deck, user and system.
+proc study::cpu {folder deck init} {
+    set here [pwd]
+    cd $folder
+    set code [catch {exec env SPICE_USERINIT_DIR=$init /usr/bin/time -f "cpu %U %S" ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$code || ![regexp {cpu ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        return -code error "ngspice failed on $deck in $folder"
+    }
+    if {[regexp -line {^\s*(Error|error:).*$} $output line]} {
+        return -code error "ngspice on $deck: $line"
+    }
+    return [expr {$user + $system}]
+}
+
+# A copy of a run folder's deck stopped after 0.1 ns, loading.sp, whose CPU
+# time is the loading; returns the run's conversions of a period. The copy
+# reads nothing.
+proc study::stopped {folder period} {
+    set lines [split [leerin::netlist::read_file [file join $folder run.sp]] \n]
+    set first [lsearch -regexp $lines {^tran \S+ \S+$}]
+    set last  [lsearch -exact $lines .endc]
+    if {$first < 0 || $last < $first} {
+        return -code error "no tran line in [file join $folder run.sp]"
+    }
+    set conversions [expr {round([leerin::units::parse [lindex [split [lindex $lines $first]] 2]] / $period)}]
+    set tran [regsub {\S+$} [lindex $lines $first] 0.1n]
+    set stopped [join [lreplace $lines $first [expr {$last - 1}] $tran] \n]
+    leerin::design::put [file join $folder loading.sp] $stopped
+    return $conversions
+}

@@ -3,51 +3,18 @@
 # cost.tcl  CPU time per conversion of signoff's bench decks
 # ============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require leerin
-
 namespace eval study {
     variable repeats 2
     variable period  40e-9
 }
 
-# CPU seconds of one ngspice run of a deck, user and system.
-proc study::cpu {folder deck init} {
-    set here [pwd]
-    cd $folder
-    set code [catch {exec env SPICE_USERINIT_DIR=$init /usr/bin/time -f "cpu %U %S" ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$code || ![regexp {cpu ([0-9.]+) ([0-9.]+)} $output -> user system]} {
-        return -code error "ngspice failed on $deck in $folder"
-    }
-    if {[regexp -line {^\s*(Error|error:).*$} $output line]} {
-        return -code error "ngspice on $deck: $line"
-    }
-    return [expr {$user + $system}]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Whole run against one stopped after 0.1 ns, which covers loading.
 proc study::measure {folder init} {
     variable repeats
     variable period
-    set channel [open [file join $folder run.sp]]
-    set text [read $channel]
-    close $channel
-
-    # Stop the loading run after 0.1 ns, and read nothing from it.
-    set lines [split $text \n]
-    set first [lsearch -regexp $lines {^tran \S+ \S+$}]
-    set last  [lsearch -exact $lines .endc]
-    if {$first < 0 || $last < $first} {
-        return -code error "no tran line in [file join $folder run.sp]"
-    }
-    set conversions [expr {round([leerin::units::parse [lindex [split [lindex $lines $first]] 2]] / $period)}]
-    set tran [regsub {\S+$} [lindex $lines $first] 0.1n]
-    set stopped [join [lreplace $lines $first [expr {$last - 1}] $tran] \n]
-    set channel [open [file join $folder loading.sp] w]
-    puts -nonewline $channel $stopped
-    close $channel
+    set conversions [stopped $folder $period]
     set whole 0.0
     set loading 0.0
     for {set index 0} {$index < $repeats} {incr index} {

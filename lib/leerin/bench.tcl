@@ -421,16 +421,17 @@ proc leerin::bench::wake_schematic {design} {
                       [list [expr {$down + [dict get $timing late]}] [expr {$down - [dict get $timing early]}]]]
     set count [llength $inputs]
 
-    set late   [expr {$warm * $period}]
-    set early  [expr {($warm + 1) * $period}]
-    set end    [expr {$late + $down}]
-    set before [expr {$end - 3e-9}]
-    set after  [expr {$end + 1e-9}]
-    set wake   [expr {$late + [dict get $times wake]}]
-    set end2   [expr {$early + $down}]
-    set after2 [expr {$end2 + 1e-9}]
-    set target [expr {2.0 * $step_input}]
-    set vcm    [format %.4g [dict get $design bias vcm]]
+    set late    [expr {$warm * $period}]
+    set early   [expr {($warm + 1) * $period}]
+    set end     [expr {$late + $down}]
+    set before  [expr {$end - 3e-9}]
+    set after   [expr {$end + 1e-9}]
+    set wake    [expr {$late + [dict get $times wake]}]
+    set end2    [expr {$early + $down}]
+    set before2 [expr {$end2 - 3e-9}]
+    set after2  [expr {$end2 + 1e-9}]
+    set target  [expr {2.0 * $step_input}]
+    set vcm     [format %.4g [dict get $design bias vcm]]
     variable wake_reltol
     set code [join [concat [preamble $design [format %.4g [dict get $design bias b1]]] \
         [list ".option reltol=$wake_reltol"] \
@@ -444,16 +445,22 @@ proc leerin::bench::wake_schematic {design} {
         "meas tran vcm_endn find v(outn) at=[nanoseconds $end]" \
         "meas tran charge integ i(v1) from=[nanoseconds $wake] to=[nanoseconds $end]" \
         "meas tran vod_end_early find vod at=[nanoseconds $end2]" \
+        "meas tran vod_before_early find vod at=[nanoseconds $before2]" \
         "meas tran vnext_early find vnext at=[nanoseconds $after2]" \
         "let settle_err_mv = 1000 * (vod_end - [format %.4g $target])" \
+        "let settle_negative_mv = 1000 * (vod_end_early + [format %.4g $target])" \
         "let step_mv = 1000 * (vod_end - vod_before)" \
+        "let step_negative_mv = 1000 * (vod_end_early - vod_before_early)" \
         "let held_late_mv = 1000 * (vnext_late - vod_end)" \
         "let cm_mv = 1000 * ((vcm_end + vcm_endn) / 2 - $vcm)" \
         "let q_wake_pc = -1e12 * charge" \
         "let held_early_mv = 1000 * (vnext_early - vod_end_early)" \
         "let hold_error_mv = abs(held_early_mv)" \
         "let last_step_mv = abs(step_mv)" \
-        "print settle_err_mv step_mv last_step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
+        "if abs(step_negative_mv) gt last_step_mv" \
+        "  let last_step_mv = abs(step_negative_mv)" \
+        "end" \
+        "print settle_err_mv settle_negative_mv step_mv step_negative_mv last_step_mv held_late_mv cm_mv q_wake_pc held_early_mv hold_error_mv" \
         ".endc"]] \n]
     return [loop_schematic $design $inputs $previous $opens $code]
 }

@@ -74,6 +74,7 @@ proc leerin::cli::usage {} {
         "                           [join [lrange $ringamp 6 end] { }]" \
         "       leerin size bootsw [join [flags $bootsw_options] { }]" \
         "       leerin layout DIR" \
+        "       leerin extract DIR" \
         "       leerin thd LOG" \
         "       leerin -h | --help" \
         "Values take SPICE suffixes and may end in their unit, as SPICE reads them: 200fF, 1.2V, 25megHz (25MHz is 25 mHz)."] \n]
@@ -329,6 +330,14 @@ proc leerin::cli::layout {arguments} {
     return 0
 }
 
+proc leerin::cli::extract {arguments} {
+    if {[llength $arguments] != 1} {
+        fail "extract takes one design folder; allowed: a folder drawn by leerin layout"
+    }
+    leerin::extract::run [lindex $arguments 0]
+    return 0
+}
+
 # THD of the samples that the bootsw_thd bench printed in its log.
 proc leerin::cli::thd {arguments} {
     if {[llength $arguments] != 1} {
@@ -366,8 +375,9 @@ proc leerin::cli::main {arguments} {
         switch -- $command {
             size    { size $rest }
             layout  { layout $rest }
+            extract { extract $rest }
             thd     { thd $rest }
-            default { fail "unknown command '$command'; commands are size, layout, thd" }
+            default { fail "unknown command '$command'; commands are size, layout, extract, thd" }
         }
     } result options]
     if {$code == 1} {

@@ -5,13 +5,14 @@
 namespace eval leerin::layout {}
 
 # Magic in batch on one of the layout scripts, its settings in the
-# environment; each product must be written and not empty.
-proc leerin::layout::run_magic {script settings products} {
+# environment; each product must be written and not empty. A prefix runs
+# before Magic, such as setarch.
+proc leerin::layout::run_magic {script settings products {prefix {}}} {
     dict for {name value} $settings {
         set ::env($name) $value
     }
     set path [file join $leerin::library magic $script]
-    set code [catch {exec magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $path </dev/null 2>@1} log]
+    set code [catch {exec {*}$prefix magic -dnull -noconsole -rcfile [leerin::pdk::magicrc] $path </dev/null 2>@1} log]
     foreach name [dict keys $settings] {
         unset ::env($name)
     }

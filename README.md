@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, two commands do everything.
 
 | Command | Result |
 |---------|--------|
-| `make` | Sizes the ringamp and its input switch into `build/ra1` with the default options and draws both layouts |
+| `make` | Sizes the ringamp and its input switch into `build/ra1` with the default options, draws both layouts and writes their reduced R/C netlists |
 | `make test` | Runs tcltest and, beside it in the background, `signoff run signoff/mdac1p5.toml`, and ends with a line `N passed, N failed` |
 
 `make test` writes tcltest's output to `build/test/tcltest.out` and
@@ -51,6 +51,7 @@ optional and show their defaults.
 | `bin/leerin size ringamp [-stage mdac1p5] [-cs 200f] [-fs 25meg] [-vdd 1.2] [-switch lvt\|native] [-out build/ra1]` | Sizes the ringamp and the MDAC's bootstrapped input switch, records the switch variant, and writes `design.json`, `report.md`, the xschem schematics and symbols, the netlists, and the wake, cycling, THD and on-resistance benches |
 | `bin/leerin size bootsw [-cs 400f] [-fin 12meg] [-switch lvt\|native] [-fs 25meg] [-vdd 1.2] [-out build/bootsw]` | Sizes a bootstrapped switch on its own and writes its folder with the same views and its two benches |
 | `bin/leerin layout DIR` | Draws every cell of the folder with Magic and writes `.mag`, GDS and LEF under `layout/` |
+| `bin/leerin extract DIR` | Extracts each drawn cell's GDS with Magic's resistance extraction and writes the reduced R/C netlist that the sign-off simulates under `netlist/rcx/` |
 | `bin/leerin thd LOG` | Prints the THD of the record that a `bootsw_thd` run wrote into its log, from leerin's own FFT |
 | `bin/leerin -h`, `bin/leerin --help` | Prints the usage, with every flag of `size` |
 
@@ -85,6 +86,19 @@ average supply current against the specification's 200 uA. A predicted miss
 prints one line a figure, such as `leerin: predicted miss: settling to 1 mV
 at ss -40 C 20.13ns against 18ns, the amplify phase` for `-vdd 1.1`, and
 `report.md` lists it under its own heading.
+
+`leerin extract` refuses a folder without layouts, or one whose GDS is
+older than its `design.json`, in one line with exit status 2, and so a GDS
+that Magic cannot read. The netlist keeps the schematic's port order and
+net names, and a net's other pieces are named `NET__piece`. Extraction with
+Magic's resistance extraction gives every resistor, which costs five to six
+times the simulation time of a lumped netlist. leerin keeps the resistance
+that matters. A signal net's pieces across less than 20 ohm become one
+node, a node whose time constant lies under 1 ps goes in favour of a mesh
+between its neighbours that is exact at DC, weak mesh resistors go, and
+each body joins its rail. Every resistor of the rails stays, because their
+sub-ohm pieces add up along a rail. The study of Extraction of the Ringamp holds
+the result to signoff's full R/C netlist.
 
 `leerin layout` checks every value that it reads from `design.json` before
 Magic runs. A bad one fails with exit status 2 in one line that names its

@@ -22,29 +22,33 @@ and the netlist takes 2.2 CPU-s of each run.
 
 The table below gives the CPU time per simulated 40 ns conversion of the
 ringamp on the compact layout, with KLU, one thread. Each figure comes from
-`doc/study/cost.tcl`, run of 2026-12-20 at commit fdc8b86, on the wake
-decks that `signoff sim` wrote at commit 663084e and the cycling decks of
-the `signoff run` at commit 791a5d1, whose designs are the same.
-It takes the mean of two runs of each deck and subtracts a run stopped
-after 0.1 ns, which covers the models, the netlist and the operating point.
-The wake bench runs 27 conversions at a relative tolerance of 1e-4, the
-cycling bench 100 at the default. Three decks ran at a time on the 8-core
-machine; on another pass, six at a time, the same decks gave figures up to
-30 % apart, so the table is good to about that.
+`doc/study/cost.tcl`, which takes the mean of two runs of each deck and
+subtracts a run stopped after 0.1 ns, which covers the models, the netlist
+and the operating point. The wake bench runs 27 conversions at a relative
+tolerance of 1e-4, the cycling bench 100 at the default. The rows on the
+reduced R/C netlist come from the run of 2026-12-20 on the tree of commit
+3c0e5b4, on the decks that `doc/study/extraction.tcl` wrote, three decks at
+a time on the 8-core machine beside other runs. The other rows come from
+the run of 2026-12-20 at commit fdc8b86, on the decks of commits 663084e
+and 791a5d1, three decks at a time. On another pass, six at a time, the
+same decks gave figures up to 30 % apart, so the table is good to about
+that.
 
 | Deck | Extraction | tt | ss_cold | ff_hot |
 |------|------------|---:|--------:|-------:|
-| Wake bench | R/C, 2370 resistors | 6.77 s | 6.91 s | 6.18 s |
+| Wake bench | R/C, signoff's, 2370 resistors | 6.77 s | 6.91 s | 6.18 s |
+| Wake bench | R/C, reduced by `leerin extract`, 559 resistors | 1.57 s | 1.49 s | 1.54 s |
 | Wake bench | C only | 1.14 s | 1.29 s | 1.07 s |
+| Cycling bench from B1 at 0 V | R/C, reduced | 1.19 s | 1.26 s | 1.15 s |
 | Cycling bench from B1 at 0 V | C only | 0.71 s | 0.79 s | 0.73 s |
 
-The compact layout cut the resistors by 38 %, but R/C extraction still costs
-five to six times C-only, and a 100-cycle run on R/C extraction would take
-about 11 CPU-min. The configuration therefore keeps judging the ringamp on
-C-only extraction. On the first layout, at commit f5b5729, the cycling
-bench at tt drifted 3.2 mV on R/C extraction against 5.3 mV on C-only. On
-the compact layout the wake bench at tt gives 2.23 mV of last step on R/C
-against 1.50 mV on C-only, from the decks of the table above.
+The sign-off judges every cell on the reduced R/C netlist (Extraction of
+the Ringamp). It costs 1.2 to 1.7 times as much as C-only extraction and a
+quarter of signoff's full R/C netlist, which the extraction study measured
+at 5.8 CPU-s per conversion on both benches. The switch's benches, on its
+reduced netlist, take 23.6 s (THD) and 3.9 s (on-resistance) a run at
+ss_cold in the same run of `cost.tcl`, on the decks of the `signoff run`
+on the tree of commit 3c0e5b4.
 
 ## 3. Runs of a whole sign-off
 
@@ -53,33 +57,34 @@ specification table, with the faults of the architecture's sign-off section,
 once the MDAC is built. A bench run prints every figure of its bench, so
 rows that share a bench share its runs. A row with `samples` runs at the
 typical corner only (signoff 1.6c). Where section 2 measured the ringamp
-alone on C-only extraction, the cost per run is that figure, the slowest
-corner's, with its loading; the MDAC's switches and capacitors will add to
-it. The other runs keep the architecture's budget or an estimate.
+alone on the reduced R/C netlist, the cost per run is that figure, the
+slowest corner's, with its loading; the MDAC's switches and capacitors will
+add to it. The other runs keep the architecture's budget or an estimate.
 
 | Item | Runs | Basis | CPU per run | CPU |
 |------|------|-------|-------------|-----|
-| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 95 s, ringamp at the wake bench's tolerance | 11 min |
-| residue_fft (thd_fft) | 1 | 72 conversions at tt | 95 s | 2 min |
-| sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 2 min |
+| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 115 s, ringamp at the wake bench's tolerance | 13.4 min |
+| residue_fft (thd_fft) | 1 | 72 conversions at tt | 115 s | 1.9 min |
+| sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 1.8 min |
 | sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
-| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 80 s, measured | 19 min |
+| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 127 s, measured | 29.6 min |
 | offset | 40 | 40 samples at tt | 15 s budget | 10 min |
-| bootsw_thd and bootsw_ron | 14 | seven corners each, on R/C extraction | 41 s and 9 s, measured at ss_cold | 6 min |
-| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 95 s | 11 min |
-| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 80 s | 19 min |
+| bootsw_thd and bootsw_ron | 14 | seven corners each, on the reduced netlist | 23.6 s and 3.9 s, measured at ss_cold | 3.2 min |
+| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 115 s | 13.4 min |
+| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 127 s | 29.6 min |
 | faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
 | fault ktc_units (own test) | 0 | no simulation | - | - |
-| Total | 105 | | | 80 min |
+| Total | 105 | | | 103 min |
 
-The count holds the 100 CPU-min of the architecture's budget table on C-only
-extraction with 20 CPU-min to spare for the MDAC's own devices, which the
-ringamp-alone figures leave out. On R/C extraction the two cycling items
-alone would take about 320 CPU-min. The switch's two benches were timed on
-the decks of the `signoff run` at commit 497fb14, one ngspice thread each,
-at ss_cold. Today's sign-off runs the wake bench at seven corners, the
-cycling bench at seven corners from both rails and the switch's two benches
-at seven corners, about 29 CPU-min at the measured cost.
+On the reduced R/C netlist the count passes the 100 CPU-min of the
+architecture's budget table by 3 min, before the MDAC's own devices add
+to it; on C-only extraction it was 80 min. The two cycling items take 59
+min of it. Both B1 starts give the same drift at every corner of the
+extraction study, because B1 settles within the warm-up, but the locked
+drift row asks for both. Today's sign-off runs the wake bench at seven
+corners, the cycling bench at seven corners from both rails and the
+switch's two benches at seven corners, about 38 CPU-min at the measured
+cost.
 
 ## 4. Wall time of CI
 

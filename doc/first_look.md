@@ -49,19 +49,26 @@ conversion to another and are PWL sources. VBP is a constant source. The
 bench runs at a relative tolerance of 1e-4 and a print step of 100 ps,
 which also caps the time step. Sections 4 and 6 give the reasons for both.
 
-The bench prints the figures in the table below. All but the last two come
-from the late conversion.
+The bench prints the figures in the table below. The late conversion takes
+the positive full-scale step and the early one the negative step.
 
 | Figure | Meaning |
 |--------|---------|
-| `settle_err_mv` | Differential output at power-down minus the ideal 0.4 V |
-| `step_mv` | Change of the differential output over the last 3 ns before power-down |
-| `last_step_mv` | Magnitude of `step_mv` |
-| `cm_mv` | Output common mode at power-down minus VCM |
-| `q_wake_pc` | Charge drawn from VDD from wake-up to power-down |
-| `held_late_mv` | Next stage's value 1 ns after power-down minus the output at power-down |
+| `settle_err_mv` | Differential output at power-down minus the ideal 0.4 V, late conversion |
+| `settle_negative_mv` | Differential output at power-down plus the ideal 0.4 V, early conversion |
+| `step_mv` | Change of the differential output over the last 3 ns before power-down, late conversion |
+| `step_negative_mv` | The same in the early conversion |
+| `last_step_mv` | The larger magnitude of `step_mv` and `step_negative_mv` |
+| `cm_mv` | Output common mode at power-down minus VCM, late conversion |
+| `q_wake_pc` | Charge drawn from VDD from wake-up to power-down, late conversion |
+| `held_late_mv` | Next stage's value 1 ns after power-down minus the output at power-down, late conversion |
 | `held_early_mv` | The same in the early conversion |
 | `hold_error_mv` | Magnitude of `held_early_mv` |
+
+Before the reduced R/C netlist of Extraction of the Ringamp,
+`last_step_mv` read the late conversion alone. Test `wake-1` holds
+`step_mv`, `step_negative_mv` and `last_step_mv` to the bench's own
+waveform at tt, read at 36 ns and 39 ns of each conversion.
 
 Until commit bba01e5 the deck asked for the output of `held_early_mv` at
 the opening of the next stage, but wrote the time of each measure to four
