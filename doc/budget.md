@@ -27,7 +27,7 @@ subtracts a run stopped after 0.1 ns, which covers the models, the netlist
 and the operating point. The wake bench runs 27 conversions at a relative
 tolerance of 1e-4, the cycling bench 100 at the default. The rows on the
 reduced R/C netlist come from the run of 2026-12-20 on the tree of commit
-3c0e5b4, on the decks that `doc/study/extraction.tcl` wrote, three decks at
+2ce6dd2, on the decks that `doc/study/extraction.tcl` wrote, three decks at
 a time on the 8-core machine beside other runs. The other rows come from
 the run of 2026-12-20 at commit fdc8b86, on the decks of commits 663084e
 and 791a5d1, three decks at a time. On another pass, six at a time, the
@@ -48,7 +48,7 @@ quarter of signoff's full R/C netlist, which the extraction study measured
 at 5.8 CPU-s per conversion on both benches. The switch's benches, on its
 reduced netlist, take 23.6 s (THD) and 3.9 s (on-resistance) a run at
 ss_cold in the same run of `cost.tcl`, on the decks of the `signoff run`
-on the tree of commit 3c0e5b4.
+on the tree of commit 2ce6dd2.
 
 ## 3. Runs of a whole sign-off
 

@@ -9,7 +9,7 @@ library table of `signoff/mdac1p5.toml` sets `parasitics = "rc"` and names
 them under `extracted`. signoff's pex check accepts such a netlist when it
 matches the schematic and holds at least half of Magic's capacitance. The
 reduced netlists hold all of it, and pex and lvs pass on both cells in the
-`signoff run` of 2026-12-20 on the tree of commit 3c0e5b4.
+`signoff run` of 2026-12-20 on the tree of commit 2ce6dd2.
 
 Each netlist is a subcircuit with the schematic's ports in the schematic's
 order. A net keeps its name, and its other pieces are named `NET__piece`,
@@ -62,7 +62,7 @@ netlists of the same layout. `c_only` is signoff's lumped extraction,
 `leerin extract`. Each run is a `signoff sim` of a copy of the
 configuration, and the CPU time counts every ngspice child. The script is
 rerun whenever a layout changes. Every figure of this section comes from
-its run of 2026-12-20 on the tree of commit 3c0e5b4, with
+its run of 2026-12-20 on the tree of commit 2ce6dd2, with
 `tclsh doc/study/extraction.tcl build/ra1 build/study/extraction`, while a
 `signoff run` shared the 8 cores for its first minutes.
 
