@@ -106,7 +106,7 @@ proc leerin::extract::schematic_ports {path} {
         leerin::cli::fail "extract: no schematic netlist $path: run leerin size first"
     }
     foreach line [leerin::netlist::lines [leerin::netlist::read_file $path]] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
             return [regexp -all -inline {\S+} $ports]
         }
     }

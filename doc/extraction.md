@@ -49,9 +49,10 @@ The rails keep their sub-ohm pieces because those pieces add up along a
 rail. A probe that joined the rails' pieces across less than 1 ohm as well
 moved `settle_err_mv` at ff_hot by 0.19 mV on the wake deck of `signoff
 sim`. The same probes chose the other values: with 20 ohm, 1 ps and 2 %
-the wake figures at ff_hot lay within the plan's allowances of the full
-netlist, and with a prune share of 10 % they did not (probes of 2026-12-20
-on the wake decks at tt and ff_hot, run by hand and not kept).
+the wake figures at ff_hot lay within the allowances of section 3 of the
+full netlist, and with a prune share of 10 % they did not (probes of
+2026-12-20 on the wake decks at tt and ff_hot, outside the study script and
+not kept).
 
 ## 3. Study
 
@@ -98,8 +99,8 @@ charge in picocoulombs.
 | ff_hot | reduced | -1.101 | 3.297 | 0.310 | -0.348 | 0.348 | 0.043 | 6.644 |
 
 The table below gives the reduced netlist's figures less the full one's,
-against the plan's allowances of 0.05 mV of step and 0.1 mV of settling
-error. The last column is the largest difference between the two netlists'
+against the allowances that the architecture sets for the reduced netlist,
+0.05 mV of step and 0.1 mV of settling error. The last column is the largest difference between the two netlists'
 differential outputs over the last conversion, read on the 100 ps print
 step. Every corner misses `ringamp_step` on the full netlist, so the study
 read it at all four.
