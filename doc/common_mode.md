@@ -460,6 +460,6 @@ The table below lists what this repair leaves open and where it is tracked.
 | Drift row missed after extraction, now at ss_cold and ff_hot | stretch row `ringamp_drift`; `mdac1p5:spec:drift`; First Look at the Ringamp, section 6 |
 | Boosted devices pass 1.8 V on the schematic, which has no wiring | this page, section 6.4 |
 | A booster figure in the benches, so that signoff holds the 1.8 V rating | this page, section 6.4 |
-| Ringamp judged on C-only extraction | Simulation Budget, section 2; `mdac1p5:spec:drift` |
+| Ringamp judged on C-only extraction, closed: every cell is now judged on the reduced R/C netlist | Extraction of the Ringamp; Simulation Budget, section 2 |
 | C_SMALL and C_FB load each output, and the output stage is not resized for them | sizing report, section 3 |
 | VBN and VBP still come from ports until the charge-sharing DACs are drawn | `leerin:cell:charge_sharing_dac` |
