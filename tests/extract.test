@@ -47,21 +47,34 @@ test extract-1 {the reduced netlist of a small cell meets the hand calculation} 
     {R3 OUT OUT__t1 20.1} \
     {R4 VDD VDD__t0 5} \
     {R5 VSS VSS__t0 2.97767} \
-    {C0 IN__t0 VSS 1f} \
-    {C1 IN__t0 OUT__t1 0.625f} \
-    {C2 IN__t0 OUT 0.125f} \
+    {C0 IN__t0 OUT__t1 0.625f} \
+    {C1 IN__t0 OUT 0.125f} \
+    {C2 IN__t0 VSS 1f} \
     {C3 OUT__t1 VDD 3f} \
     {C4 OUT__t1 VSS 0.005f} \
     {C5 OUT VDD 1f} \
-    {C6 IN__t1 VSS 1f} \
-    {C7 IN__t1 OUT__t1 0.25f}]
+    {C6 IN__t1 OUT__t1 0.25f} \
+    {C7 IN__t1 VSS 1f}]
 
-test extract-2 {the subcircuit takes the schematic's ports in its order} -body {
+# Magic numbers pieces in an order that moves with its memory layout: the
+# same cell with its pieces numbered otherwise and its lines in another
+# order reduces to the same netlist.
+test extract-2 {Magic's numbering of the pieces does not reach the reduced netlist} -body {
+    set renamed [string map {IN.t0 IN.t9 IN.t1 IN.t0 IN.n0 IN.n5 OUT.t0 OUT.t7 OUT.t1 OUT.t3 VSS.t0 VSS.t4} $raw]
+    set renamed [string map {IN.t9 IN.t1} $renamed]
+    set lines [split $renamed \n]
+    set first [lsearch -regexp $lines {^R0 }]
+    set last  [lsearch -regexp $lines {^\.ends}]
+    set shuffled [concat [lrange $lines 0 $first-1] [lreverse [lrange $lines $first $last-1]] [lrange $lines $last end]]
+    expr {[reduce [join $shuffled \n]] eq [reduce $raw]}
+} -result 1
+
+test extract-3 {the subcircuit takes the schematic's ports in its order} -body {
     lsearch -inline -regexp [split [reduce $raw {OUT IN VSS VDD}] \n] {^\.subckt}
 } -result {.subckt cell OUT IN VSS VDD}
 
 # A rail keeps a resistor under the merge value that a signal net joins.
-test extract-3 {a rail keeps its pieces across less than the merge value} -body {
+test extract-4 {a rail keeps its pieces across less than the merge value} -body {
     set text [string map {{R5 VDD VDD.t0 5} {R5 VDD VDD.t0 19.9}} $raw]
     lsearch -all -inline [elements [reduce $text]] {R* VDD *}
 } -result {{R4 VDD VDD__t0 19.9}}
@@ -82,7 +95,7 @@ proc quick {farads} {
     dict exists $conductances A.n1
 }
 
-test extract-4 {a node just under the time constant goes, one just over stays} -body {
+test extract-5 {a node just under the time constant goes, one just over stays} -body {
     list [quick 0.0199e-12] [quick 0.0201e-12]
 } -result {0 1}
 
@@ -97,7 +110,7 @@ proc star {count} {
     dict exists $conductances A.n0
 }
 
-test extract-5 {a node of 16 resistors goes, one of 17 stays} -body {
+test extract-6 {a node of 16 resistors goes, one of 17 stays} -body {
     list [star 16] [star 17]
 } -result {0 1}
 
@@ -111,7 +124,7 @@ proc weak {siemens} {
     dict exists [leerin::extract::prune $conductances] A.a A.c
 }
 
-test extract-6 {a mesh resistor just under the share goes, one just over stays} -body {
+test extract-7 {a mesh resistor just under the share goes, one just over stays} -body {
     list [weak 0.0203] [weak 0.021]
 } -result {0 1}
 
@@ -124,7 +137,7 @@ proc floor_case {farads} {
     list [dict exists $gathered A.t0 B.t0] [format %.5g [dict get $gathered A.t1 B.t0]]
 }
 
-test extract-7 {a coupling just under the floor joins the largest, one just over stays} -body {
+test extract-8 {a coupling just under the floor joins the largest, one just over stays} -body {
     list [floor_case 9.9e-18] [floor_case 10.1e-18]
 } -result {{0 1.0099e-15} {1 1e-15}}
 
@@ -132,13 +145,13 @@ test extract-7 {a coupling just under the floor joins the largest, one just over
 # Greatest in both orders
 # ----------------------------------------------------------------------------
 
-test extract-8 {the heaviest piece is found in either order} -body {
+test extract-9 {the heaviest piece is found in either order} -body {
     list [leerin::extract::heaviest {A {A.t0 0.3 A.t1 0.7}} A] \
          [leerin::extract::heaviest {A {A.t0 0.7 A.t1 0.3}} A] \
          [leerin::extract::heaviest {} B]
 } -result {A.t1 A.t0 B}
 
-test extract-9 {a small coupling joins the larger of two between its nets, in either order} -body {
+test extract-10 {a small coupling joins the larger of two between its nets, in either order} -body {
     set low  [dict create]
     set high [dict create]
     foreach {table first second} {low 2e-15 3e-15 high 3e-15 2e-15} {
@@ -159,31 +172,31 @@ proc refused {text {ports {VDD VSS IN OUT}}} {
     list [catch {reduce $text $ports} message] $message
 }
 
-test extract-10 {a port without a label is refused} -body {
+test extract-11 {a port without a label is refused} -body {
     refused $raw {VDD VSS IN OUT EN}
 } -result {1 {Magic's netlist of cell lacks the port EN: the layout has no label for it}}
 
-test extract-11 {a line of no known kind is refused} -body {
+test extract-12 {a line of no known kind is refused} -body {
     refused [string map {{R8 VSS.t0 VSS.t1 400} {Q8 VSS.t0 VSS.t1 IN npn}} $raw]
 } -result {1 {unexpected line in Magic's netlist of cell: Q8 VSS.t0 VSS.t1 IN npn}}
 
-test extract-12 {a resistor value that is no number is refused} -body {
+test extract-13 {a resistor value that is no number is refused} -body {
     refused [string map {{R8 VSS.t0 VSS.t1 400} {R8 VSS.t0 VSS.t1 four}} $raw]
 } -result {1 {resistor value 'four' is not a number: R8 VSS.t0 VSS.t1 four}}
 
-test extract-13 {a resistor between two nets is refused} -body {
+test extract-14 {a resistor between two nets is refused} -body {
     refused [string map {{R4 OUT OUT.t1 20.1} {R4 IN OUT.t1 20.1}} $raw]
 } -result {1 {a resistor of Magic's netlist of cell joins the nets IN and OUT}}
 
-test extract-14 {a terminal cut off from its net is refused} -body {
+test extract-15 {a terminal cut off from its net is refused} -body {
     refused [string map {{R4 OUT OUT.t1 20.1} {}} $raw]
 } -result {1 {the reduced netlist of cell leaves OUT.t1 apart from the rest of OUT}}
 
-test extract-15 {a netlist without a subcircuit is refused} -body {
+test extract-16 {a netlist without a subcircuit is refused} -body {
     refused [regsub -all -line {^\.(subckt|ends).*$} $raw ""]
 } -result {1 {Magic's netlist of cell has no .subckt line}}
 
-test extract-16 {lumped capacitance on a net that the R/C netlist lacks is refused} -body {
+test extract-17 {lumped capacitance on a net that the R/C netlist lacks is refused} -body {
     set lumped_saved $lumped
     set lumped [string map {{C3 OUT VSS 0.005f} {C3 EN VSS 0.005f}} $lumped]
     set result [refused $raw]
@@ -199,13 +212,13 @@ set folder [file join [temporaryDirectory] extract]
 file delete -force $folder
 leerin_run size ringamp -stage mdac1p5 -out $folder
 
-test extract-17 {a folder without layouts is refused in one line} -body {
+test extract-18 {a folder without layouts is refused in one line} -body {
     leerin_run extract $folder
 } -result [list 2 "leerin: extract: no layout in [file join $folder layout]: run leerin layout first"]
 
 leerin_run layout $folder
 
-test extract-18 {each cell's netlist is written, and twice the same} -body {
+test extract-19 {each cell's netlist is written, and twice the same} -body {
     set first [leerin_run extract $folder]
     set texts [lmap cell {ringamp bootsw} {leerin::netlist::read_file [file join $folder netlist rcx $cell.spice]}]
     set second [leerin_run extract $folder]
@@ -215,7 +228,7 @@ test extract-18 {each cell's netlist is written, and twice the same} -body {
         [file exists [file join $folder netlist rcx work]]
 } -result {0 0 1 {.subckt ringamp VDD VSS INP INN OUTP OUTN EN ENB VBN VBP VCM} 0}
 
-test extract-19 {a layout older than its design.json is refused in one line} -body {
+test extract-20 {a layout older than its design.json is refused in one line} -body {
     set gds [file join $folder layout ringamp.gds]
     file mtime $gds [expr {[file mtime [file join $folder design.json]] - 60}]
     leerin_run extract $folder
@@ -223,7 +236,7 @@ test extract-19 {a layout older than its design.json is refused in one line} -bo
     file mtime $gds [clock seconds]
 } -result [list 2 "leerin: extract: [file join $folder layout ringamp.gds] is older than [file join $folder design.json]: run leerin layout again"]
 
-test extract-20 {a garbled layout is refused and leaves the netlists as they were} -body {
+test extract-21 {a garbled layout is refused and leaves the netlists as they were} -body {
     set before [leerin::netlist::read_file [file join $folder netlist rcx ringamp.spice]]
     set channel [open [file join $folder layout ringamp.gds] w]
     puts $channel "this is no GDS"
@@ -292,11 +305,11 @@ proc outside {folder corner} {
     return $misses
 }
 
-test extract-21 {the reduced netlist's wake figures lie within the allowances of the full one at ff_hot} -body {
+test extract-22 {the reduced netlist's wake figures lie within the allowances of the full one at ff_hot} -body {
     outside $folder ff_hot
 } -result {}
 
-test extract-22 {the reduced netlist's wake figures lie within the allowances of the full one at tt} -body {
+test extract-23 {the reduced netlist's wake figures lie within the allowances of the full one at tt} -body {
     outside $folder tt
 } -result {}
 

@@ -161,6 +161,76 @@ proc leerin::extract::parse {text cell} {
     return [dict create ports $ports devices $devices resistors $resistors capacitors $capacitors]
 }
 
+# Pieces renamed in an order that Magic's memory layout does not set, and
+# the elements sorted. Magic numbers a net's pieces in an order that moves
+# with the folder and the environment, and the reduction follows the order
+# of its input. A terminal piece takes the order of the devices, an inner
+# piece the order of a walk from the net's own node and its terminals that
+# takes neighbours by resistance.
+proc leerin::extract::canonical {netlist} {
+    set names [dict create]
+    set counts [dict create]
+    foreach device [dict get $netlist devices] {
+        foreach node [lindex $device 1] {
+            if {[string first . $node] >= 0 && ![dict exists $names $node]} {
+                set net [net_of $node]
+                dict set names $node "$net.t[expr {[dict exists $counts $net] ? [dict get $counts $net] : 0}]"
+                dict incr counts $net
+            }
+        }
+    }
+
+    # walk each net from its own node and terminals
+    set links [dict create]
+    foreach resistor [dict get $netlist resistors] {
+        lassign $resistor a b ohms
+        dict lappend links $a [list $b $ohms]
+        dict lappend links $b [list $a $ohms]
+    }
+    set starts {}
+    foreach node [lsort [dict keys $links]] {
+        if {[string first . $node] < 0} {
+            lappend starts $node
+        }
+    }
+    lappend starts {*}[dict keys $names]
+    set inner [dict create]
+    foreach start $starts {
+        set queue [list $start]
+        while {[llength $queue] > 0} {
+            set node  [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            if {![dict exists $links $node]} {
+                continue
+            }
+            foreach link [lsort -real -index 1 [dict get $links $node]] {
+                set other [lindex $link 0]
+                if {[string first . $other] < 0 || [dict exists $names $other]} {
+                    continue
+                }
+                set net [net_of $other]
+                dict set names $other "$net.n[expr {[dict exists $inner $net] ? [dict get $inner $net] : 0}]"
+                dict incr inner $net
+                lappend queue $other
+            }
+        }
+    }
+
+    # elements renamed and sorted
+    set rename {{map node} {expr {[dict exists $map $node] ? [dict get $map $node] : $node}}}
+    dict set netlist devices [lmap device [dict get $netlist devices] {
+        lassign $device name nodes rest
+        list $name [lmap node $nodes {apply $rename $names $node}] $rest
+    }]
+    foreach key {resistors capacitors} {
+        dict set netlist $key [lsort [lmap element [dict get $netlist $key] {
+            lassign $element a b value
+            list {*}[lsort [list [apply $rename $names $a] [apply $rename $names $b]]] $value
+        }]]
+    }
+    return $netlist
+}
+
 # A two-terminal line's words, its value in SI.
 proc leerin::extract::element {words line kind} {
     if {[llength $words] != 4} {
@@ -270,6 +340,9 @@ proc leerin::extract::shares {capacitors} {
     set weights [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor a b farads
+        if {$a eq "VSS"} {
+            lassign [list $b $a] a b
+        }
         if {$b ne "VSS" || [string first . $a] < 0} {
             continue
         }
@@ -486,8 +559,11 @@ proc leerin::extract::reduce {text lumped cell ports} {
     variable tau
     variable degree
     variable share
-    set netlist [parse $text $cell]
-    set lumped [dict get [parse $lumped $cell] capacitors]
+    set netlist [canonical [parse $text $cell]]
+    set lumped [lsort [lmap capacitor [dict get [parse $lumped $cell] capacitors] {
+        lassign $capacitor a b farads
+        list {*}[lsort [list [lumped_net $a] [lumped_net $b]]] $farads
+    }]]
     set found [dict get $netlist ports]
     foreach port $ports {
         if {[lsearch -exact -nocase $found $port] < 0} {

@@ -17,7 +17,7 @@ so a bench reaches `v(xdut.b1)` as on the schematic. The command refuses a
 folder without layouts, a GDS older than its `design.json` and a GDS that
 Magic cannot read, each in one line with exit status 2, and writes nothing
 then. Two runs on one GDS give the same netlist, because Magic runs without
-address randomisation (test `extract-18`).
+address randomisation (test `extract-19`).
 
 ## 2. Reduction
 
@@ -34,7 +34,7 @@ the other net's pieces to the rail's own node. A coupling between two
 signals goes half over each net's pieces to the other net's largest piece.
 
 The reduction then keeps the resistance that matters, in the steps of the
-table below. Tests `extract-1` to `extract-9` hold each step to a hand
+table below. Tests `extract-1` to `extract-10` hold each step to a hand
 calculation on a two-device cell and each value just past its limit.
 
 | Step | Value | Effect |
@@ -134,8 +134,8 @@ the two netlists differ by 1.1 to 1.7 mV during each conversion, mostly
 while they slew. A ringing output's last step depends on where it stands
 in its ringing at power-down, and every netlist of this layout moves it.
 Lumped extraction differs from the full one by 0.9 mV of `last_step_mv` at
-tt. Test `extract-21` holds the reduced netlist to the full one at ff_hot,
-and `extract-22` at tt is a listed miss until the ringamp settles there.
+tt. Test `extract-22` holds the reduced netlist to the full one at ff_hot,
+and `extract-23` at tt is a listed miss until the ringamp settles there.
 
 The two R/C netlists place the coupling capacitance differently. A probe
 that kept every resistor of Magic's extraction and placed the capacitance
