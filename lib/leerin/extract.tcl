@@ -72,9 +72,9 @@ proc leerin::extract::run {folder} {
             set schematic [schematic_ports [file join $folder netlist schematic $cell.spice]]
             set raw    [file join $work flat_$cell.spice]
             set lumped [file join $work flat_${cell}_c.spice]
-            # Run Magic without address randomisation: its resistance
-            # extraction numbers a net's pieces in an order that otherwise
-            # changes from run to run, and with it the reduced netlist.
+            # Run Magic without address randomisation, so that two runs in
+            # one folder agree to the last digit; canonical covers the
+            # numbering that moves from folder to folder.
             leerin::layout::run_magic rcx.tcl [list LEERIN_CELL $cell LEERIN_LAYOUT $layout \
                 LEERIN_EXTRACT $work] [list $raw $lumped] {setarch -R}
             set text [reduce [leerin::netlist::read_file $raw] [leerin::netlist::read_file $lumped] \

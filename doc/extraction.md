@@ -16,8 +16,15 @@ order. A net keeps its name, and its other pieces are named `NET__piece`,
 so a bench reaches `v(xdut.b1)` as on the schematic. The command refuses a
 folder without layouts, a GDS older than its `design.json` and a GDS that
 Magic cannot read, each in one line with exit status 2, and writes nothing
-then. Two runs on one GDS give the same netlist, because Magic runs without
-address randomisation (test `extract-19`).
+then. Magic numbers a net's pieces in an order that moves with its memory
+layout, and so with the folder and the environment, and the reduction
+follows the order of its input. leerin therefore renames the pieces in an
+order of its own, the terminals in the order of the devices and the inner
+pieces in a walk from the net's own node, before it reduces. A cell
+renumbered and reordered reduces to the same netlist (test `extract-2`),
+and Magic runs without address randomisation, so that two runs in one
+folder agree to the last digit (test `extract-19`). In two folders the
+capacitors of one cell differed in the sixth digit.
 
 ## 2. Reduction
 
