@@ -282,11 +282,10 @@ settling repair took up R16, R20 and R21.
        alone, and a whole sign-off passes the 2-core CI budget.
      - KLU in the configuration's spice table, and every cell judged on
        the reduced R/C netlist of ``leerin extract``. On the compact layout
-       a conversion costs 5.8 CPU-s on signoff's full R/C netlist and 1.2
-       to 1.6 CPU-s on the reduced one (Simulation Budget, section 2, and
-       Extraction of the Ringamp, section 3); the count of a whole
-       sign-off is 103 CPU-min against 100, 3 min over before the MDAC's
-       own devices.
+       a conversion costs 6.2 to 6.9 CPU-s on signoff's full R/C netlist
+       and 1.2 to 1.7 CPU-s on the reduced one (Simulation Budget, section
+       2); the count of a whole sign-off is 111 CPU-min against 100, 11 min
+       over before the MDAC's own devices.
      - Simulation Budget, sections 2 and 3; the extraction study; CI wall
        time held to 2 cores in each landing's note and in Simulation
        Budget, section 4.

@@ -26,29 +26,29 @@ ringamp on the compact layout, with KLU, one thread. Each figure comes from
 subtracts a run stopped after 0.1 ns, which covers the models, the netlist
 and the operating point. The wake bench runs 27 conversions at a relative
 tolerance of 1e-4, the cycling bench 100 at the default. The rows on the
-reduced R/C netlist come from the run of 2026-12-20 on the tree of commit
-2ce6dd2, on the decks that `doc/study/extraction.tcl` wrote, three decks at
-a time on the 8-core machine beside other runs. The other rows come from
-the run of 2026-12-20 at commit fdc8b86, on the decks of commits 663084e
-and 791a5d1, three decks at a time. On another pass, six at a time, the
-same decks gave figures up to 30 % apart, so the table is good to about
-that.
+reduced R/C netlist come from the run of 2026-12-20 at commit 0cf652d, on
+the decks that `doc/study/extraction.tcl` wrote at commit 539067a, whose
+netlist is the same, three decks at a time on the 8-core machine. The
+other rows come from the run of 2026-12-20 at commit fdc8b86, on the decks
+of commits 663084e and 791a5d1, three decks at a time. On another pass,
+six at a time, the same decks gave figures up to 30 % apart, so the table
+is good to about that.
 
 | Deck | Extraction | tt | ss_cold | ff_hot |
 |------|------------|---:|--------:|-------:|
 | Wake bench | R/C, signoff's, 2370 resistors | 6.77 s | 6.91 s | 6.18 s |
-| Wake bench | R/C, reduced by `leerin extract`, 559 resistors | 1.57 s | 1.49 s | 1.54 s |
+| Wake bench | R/C, reduced by `leerin extract`, 571 resistors | 1.54 s | 1.65 s | 1.45 s |
 | Wake bench | C only | 1.14 s | 1.29 s | 1.07 s |
-| Cycling bench from B1 at 0 V | R/C, reduced | 1.19 s | 1.26 s | 1.15 s |
+| Cycling bench from B1 at 0 V | R/C, reduced | 1.33 s | 1.39 s | 1.23 s |
 | Cycling bench from B1 at 0 V | C only | 0.71 s | 0.79 s | 0.73 s |
 
 The sign-off judges every cell on the reduced R/C netlist (Extraction of
-the Ringamp). It costs 1.2 to 1.7 times as much as C-only extraction and a
-quarter of signoff's full R/C netlist, which the extraction study measured
-at 5.8 CPU-s per conversion on both benches. The switch's benches, on its
-reduced netlist, take 23.6 s (THD) and 3.9 s (on-resistance) a run at
-ss_cold in the same run of `cost.tcl`, on the decks of the `signoff run`
-on the tree of commit 2ce6dd2.
+the Ringamp). It costs 1.3 to 1.9 times as much as C-only extraction here,
+and the extraction study measured it 3.1 to 3.3 times cheaper than
+signoff's full R/C netlist on both benches. The switch's benches, on its
+reduced netlist, took 23.6 s (THD) and 3.9 s (on-resistance) a run at
+ss_cold in a run of `cost.tcl` of 2026-12-20 at commit 2ce6dd2, on the
+decks of that commit's `signoff run`.
 
 ## 3. Runs of a whole sign-off
 
@@ -63,28 +63,28 @@ add to it. The other runs keep the architecture's budget or an estimate.
 
 | Item | Runs | Basis | CPU per run | CPU |
 |------|------|-------|-------------|-----|
-| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 115 s, ringamp at the wake bench's tolerance | 13.4 min |
-| residue_fft (thd_fft) | 1 | 72 conversions at tt | 115 s | 1.9 min |
+| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 120 s, ringamp at the wake bench's tolerance | 14.0 min |
+| residue_fft (thd_fft) | 1 | 72 conversions at tt | 120 s | 2.0 min |
 | sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 1.8 min |
 | sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
-| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 127 s, measured | 29.6 min |
+| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 140 s, measured | 32.7 min |
 | offset | 40 | 40 samples at tt | 15 s budget | 10 min |
 | bootsw_thd and bootsw_ron | 14 | seven corners each, on the reduced netlist | 23.6 s and 3.9 s, measured at ss_cold | 3.2 min |
-| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 115 s | 13.4 min |
-| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 127 s | 29.6 min |
+| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 120 s | 14.0 min |
+| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 140 s | 32.7 min |
 | faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
 | fault ktc_units (own test) | 0 | no simulation | - | - |
-| Total | 105 | | | 103 min |
+| Total | 105 | | | 111 min |
 
 On the reduced R/C netlist the count passes the 100 CPU-min of the
-architecture's budget table by 3 min, before the MDAC's own devices add
-to it; on C-only extraction it was 80 min. The two cycling items take 59
-min of it. Both B1 starts give the same drift at every corner of the
-extraction study, because B1 settles within the warm-up, but the locked
-drift row asks for both. Today's sign-off runs the wake bench at seven
-corners, the cycling bench at seven corners from both rails and the
-switch's two benches at seven corners, about 38 CPU-min at the measured
-cost.
+architecture's budget table by 11 min, before the MDAC's own devices add
+to it; on C-only extraction it was 80 min. A residue run of the ringamp
+alone reaches the 120 s of its own budget. The two cycling items take 65
+min. Both B1 starts give the same drift at every corner of the extraction
+study, because B1 settles within the warm-up, but the locked drift row
+asks for both. Today's sign-off runs the wake bench at seven corners, the
+cycling bench at seven corners from both rails and the switch's two
+benches at seven corners, about 41 CPU-min at the measured cost.
 
 ## 4. Wall time of CI
 
@@ -101,6 +101,7 @@ empty HOME on this machine. The 2-core run was held to two cores with
 | fdc8b86, settling repair | 2 | 723 s | 23 min 37 s |
 | 43e377c, input ranges and gate stress | 2 | 1175 s | 38 min 26 s |
 | ee74d30, the same after a read-through | 2 | 1230 s | 40 min 14 s |
+| b43659b, every cell on the reduced R/C netlist | 2 | 2074 s | 67 min 56 s |
 
 Both repairs' sign-offs simulate the wake bench at seven corners and the
 cycling bench at seven corners from both rails, on C-only extraction, and
@@ -115,3 +116,11 @@ they were, so the two runs differ by the machine alone. The switch's THD bench r
 longer at the switch's new width, and tcltest now sizes every option at
 both ends and the middle of its range and runs the command line just past
 each end. The run stays within the 55 min of the budget table.
+
+At commit b43659b the sign-off judges every cell on the reduced R/C netlist
+and the wake bench reads both signs of the step. signoff's spec check took
+2048 s, and tcltest ran beside it from 14:14 to 14:35; its new tests run
+the wake bench on signoff's full R/C netlist at tt and ff_hot. The commits
+after it order Magic's pieces before the reduction, which moved the
+netlist from 559 to 571 resistors. The run stays within the 55 min of the
+budget table.

@@ -9,7 +9,7 @@ library table of `signoff/mdac1p5.toml` sets `parasitics = "rc"` and names
 them under `extracted`. signoff's pex check accepts such a netlist when it
 matches the schematic and holds at least half of Magic's capacitance. The
 reduced netlists hold all of it, and pex and lvs pass on both cells in the
-`signoff run` of 2026-12-20 on the tree of commit 2ce6dd2.
+`signoff run` of 2026-12-20 at commit 539067a.
 
 Each netlist is a subcircuit with the schematic's ports in the schematic's
 order. A net keeps its name, and its other pieces are named `NET__piece`,
@@ -70,22 +70,25 @@ netlists of the same layout. `c_only` is signoff's lumped extraction,
 `leerin extract`. Each run is a `signoff sim` of a copy of the
 configuration, and the CPU time counts every ngspice child. The script is
 rerun whenever a layout changes. Every figure of this section comes from
-its run of 2026-12-20 on the tree of commit 2ce6dd2, with
-`tclsh doc/study/extraction.tcl build/ra1 build/study/extraction`, while a
-`signoff run` shared the 8 cores for its first minutes.
+its run of 2026-12-20 at commit 539067a, with
+`tclsh doc/study/extraction.tcl build/ra1 build/study/extraction`, held to
+six cores that a `signoff run` shared for its first 20 minutes.
 
 The table below gives each netlist's size and cost. The CPU time per
 conversion takes away a run stopped after 0.1 ns, which covers loading.
+Runs that share cores take longer, so the columns compare the netlists
+with one another; Simulation Budget, section 2, gives the cost at three
+runs a time.
 
 | Netlist | Resistors | Capacitors | Nodes | Wake CPU | Per conversion | Cycling CPU | Per conversion |
 |---------|----------:|-----------:|------:|---------:|---------------:|------------:|---------------:|
-| c_only  | 0    | 379  | 45  | 129 s | 1.17 s | 789 s  | 0.98 s |
-| full    | 2660 | 1346 | 706 | 629 s | 5.77 s | 4517 s | 5.63 s |
-| reduced | 559  | 1131 | 403 | 136 s | 1.22 s | 1129 s | 1.40 s |
+| c_only  | 0    | 379  | 45  | 158 s | 1.43 s | 1002 s | 1.24 s |
+| full    | 2660 | 1346 | 706 | 859 s | 7.84 s | 4953 s | 6.16 s |
+| reduced | 571  | 1185 | 407 | 276 s | 2.50 s | 1526 s | 1.89 s |
 
-The reduced netlist costs 4.0 to 4.7 times less than the full one and
-about as much as the lumped one on the wake bench. Magic's resistance
-extraction gave 11179 resistors before signoff's and leerin's reductions.
+The reduced netlist costs 3.1 to 3.3 times less than the full one and 1.5
+to 1.8 times as much as the lumped one. Magic's resistance extraction gave
+11179 resistors before signoff's and leerin's reductions.
 
 The table below gives the wake bench's figures in millivolts, and its
 charge in picocoulombs.
@@ -94,30 +97,30 @@ charge in picocoulombs.
 |--------|---------|---:|---:|---:|---:|---:|---:|---:|
 | tt | c_only | 0.152 | 2.386 | -1.561 | 1.439 | 1.561 | 0.458 | 3.006 |
 | tt | full | -0.251 | 2.704 | -2.501 | 2.408 | 2.501 | 0.215 | 2.911 |
-| tt | reduced | -0.265 | 2.730 | -2.575 | 2.509 | 2.575 | 0.159 | 2.912 |
+| tt | reduced | -0.260 | 2.738 | -2.577 | 2.513 | 2.577 | 0.155 | 2.912 |
 | ss_cold | c_only | -39.837 | 25.796 | 98.865 | -103.650 | 103.650 | 28.906 | 1.061 |
-| ss_cold | full | -56.746 | 39.033 | 86.272 | -101.700 | 101.700 | 35.439 | 1.046 |
-| ss_cold | reduced | -56.991 | 38.773 | 85.733 | -100.790 | 100.790 | 35.149 | 1.046 |
+| ss_cold | full | -56.747 | 39.033 | 86.270 | -101.700 | 101.700 | 35.440 | 1.046 |
+| ss_cold | reduced | -56.954 | 38.758 | 85.694 | -100.700 | 100.700 | 35.124 | 1.046 |
 | sf | c_only | 7.091 | -3.553 | 5.932 | -3.896 | 5.932 | 3.645 | 2.421 |
-| sf | full | 4.835 | -1.817 | -1.678 | 2.279 | 2.279 | 5.744 | 2.323 |
-| sf | reduced | 4.849 | -1.782 | -1.558 | 2.188 | 2.188 | 5.711 | 2.320 |
+| sf | full | 4.832 | -1.817 | -1.686 | 2.279 | 2.279 | 5.744 | 2.323 |
+| sf | reduced | 4.874 | -1.750 | -1.548 | 2.188 | 2.188 | 5.706 | 2.321 |
 | ff_hot | c_only | -0.734 | 3.367 | 0.190 | -0.211 | 0.211 | 0.022 | 6.939 |
 | ff_hot | full | -1.104 | 3.283 | 0.296 | -0.343 | 0.343 | 0.042 | 6.638 |
-| ff_hot | reduced | -1.101 | 3.297 | 0.310 | -0.348 | 0.348 | 0.043 | 6.644 |
+| ff_hot | reduced | -1.088 | 3.308 | 0.310 | -0.347 | 0.347 | 0.043 | 6.645 |
 
 The table below gives the reduced netlist's figures less the full one's,
 against the allowances that the architecture sets for the reduced netlist,
-0.05 mV of step and 0.1 mV of settling error. The last column is the largest difference between the two netlists'
-differential outputs over the last conversion, read on the 100 ps print
-step. Every corner misses `ringamp_step` on the full netlist, so the study
-read it at all four.
+0.05 mV of step and 0.1 mV of settling error. The last column is the
+largest difference between the two netlists' differential outputs over the
+last conversion, read on the 100 ps print step. Every corner misses
+`ringamp_step` on the full netlist, so the study read it at all four.
 
 | Corner | step_mv | step_negative_mv | settle_err_mv | settle_negative_mv | Within the allowances | Largest difference of the outputs |
 |--------|---:|---:|---:|---:|---|---:|
-| tt | -0.074 | +0.101 | -0.014 | +0.027 | no | 1.098 mV |
-| ss_cold | -0.539 | +0.910 | -0.245 | -0.260 | no | 1.718 mV |
-| sf | +0.120 | -0.091 | +0.014 | +0.034 | no | 1.277 mV |
-| ff_hot | +0.014 | -0.005 | +0.003 | +0.014 | yes | 1.112 mV |
+| tt | -0.076 | +0.105 | -0.009 | +0.034 | no | 1.235 mV |
+| ss_cold | -0.576 | +1.000 | -0.207 | -0.275 | no | 1.932 mV |
+| sf | +0.138 | -0.091 | +0.042 | +0.068 | no | 1.572 mV |
+| ff_hot | +0.014 | -0.004 | +0.015 | +0.025 | yes | 1.122 mV |
 
 The table below gives the cycling bench's output common-mode drift in
 millivolts. Both starts of B1 give the same figure to the microvolt,
@@ -125,21 +128,23 @@ because B1 settles within the warm-up at every corner.
 
 | Corner | c_only | full | reduced |
 |--------|---:|---:|---:|
-| tt | 13.646 | 18.612 | 17.717 |
-| ss_cold | 83.872 | 106.210 | 97.421 |
-| sf | 11.772 | 29.411 | 28.423 |
-| ff_hot | 19.324 | 28.136 | 26.280 |
+| tt | 13.646 | 18.612 | 17.630 |
+| ss_cold | 83.872 | 106.210 | 96.410 |
+| sf | 11.772 | 29.411 | 28.349 |
+| ff_hot | 19.324 | 28.136 | 26.096 |
 
 ## 4. Findings
 
 At ff_hot the output creeps by 0.3 mV over the last 3 ns and otherwise
 settles, and there the reduced netlist meets both allowances. At tt, sf and
 ss_cold the output still rings, and the reduced netlist misses: at tt by
-0.101 mV of `step_negative_mv` against 0.05 mV, at sf by 0.12 mV of
-`step_mv`, and at ss_cold, which rings by 100 mV, by 0.9 mV. The outputs of
-the two netlists differ by 1.1 to 1.7 mV during each conversion, mostly
-while they slew. A ringing output's last step depends on where it stands
-in its ringing at power-down, and every netlist of this layout moves it.
+0.105 mV of `step_negative_mv` against 0.05 mV, at sf by 0.14 mV of
+`step_mv`, and at ss_cold, which rings by 100 mV, by 1.0 mV. The outputs of
+the two netlists differ by 1.1 to 1.9 mV during the last conversion, most
+within 2.3 ns of wake-up while they slew at tt, sf and ff_hot, and 8 ns
+after wake-up at ss_cold (read from the study's waveforms). A ringing
+output's last step depends on where it stands in its ringing at
+power-down, and every netlist of this layout moves it.
 Lumped extraction differs from the full one by 0.9 mV of `last_step_mv` at
 tt. Test `extract-22` holds the reduced netlist to the full one at ff_hot,
 and `extract-23` at tt is a listed miss until the ringamp settles there.
@@ -150,7 +155,6 @@ as `leerin extract` does was still 0.06 mV of `step_mv` from signoff's
 netlist at tt (probe of 2026-12-20, not kept), so the misses come from
 the placement more than from the reduction.
 
-R/C extraction raises the drift and the settling error at every corner
-against the lumped netlist; the sign-off's figures on the reduced netlist
-stand in `signoff/pending` under `mdac1p5:spec:settling` and
-`mdac1p5:spec:drift`.
+R/C extraction raises the drift at every corner of the study against the
+lumped netlist. The sign-off's figures on the reduced netlist stand in
+`signoff/pending` under `mdac1p5:spec:settling` and `mdac1p5:spec:drift`.
