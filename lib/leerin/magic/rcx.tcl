@@ -32,8 +32,8 @@ if {[catch {
     ext2spice cthresh 0
 
     # Keep every labelled net's name. The lumped netlist gives each net's
-    # capacitance: extresist writes a net's whole capacitance to the
-    # substrate again beside its couplings.
+    # capacitance: extresist writes a net's couplings a second time, as
+    # capacitance to the substrate on its pieces.
     extresist simplify off
     port makeall
     extract all

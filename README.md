@@ -90,15 +90,18 @@ at ss -40 C 20.13ns against 18ns, the amplify phase` for `-vdd 1.1`, and
 `leerin extract` refuses a folder without layouts, or one whose GDS is
 older than its `design.json`, in one line with exit status 2, and so a GDS
 that Magic cannot read. The netlist keeps the schematic's port order and
-net names, and a net's other pieces are named `NET__piece`. Extraction with
-Magic's resistance extraction gives every resistor, which costs five to six
-times the simulation time of a lumped netlist. leerin keeps the resistance
-that matters. A signal net's pieces across less than 20 ohm become one
-node, a node whose time constant lies under 1 ps goes in favour of a mesh
-between its neighbours that is exact at DC, weak mesh resistors go, and
-each body joins its rail. Every resistor of the rails stays, because their
-sub-ohm pieces add up along a rail. The study of Extraction of the Ringamp holds
-the result to signoff's full R/C netlist.
+net names, and a net's other pieces are named `NET__piece`. Magic's
+resistance extraction gives every resistor, which costs five to six times
+the simulation time of a lumped netlist (Simulation Budget, section 2).
+leerin keeps the resistance that matters. A signal net's pieces across
+less than 20 ohm become one node, a node whose time constant lies under
+1 ps goes in favour of a mesh between its neighbours that is exact at DC,
+weak mesh resistors go, and each body joins its rail. Every resistor of
+the rails stays, because their sub-ohm pieces add up along a rail. The
+study of Extraction of the Ringamp compares the result with signoff's full
+R/C netlist at four corners; it lies within the architecture's allowances
+at ff_hot, where the output settles, and not at the three corners where
+the output still rings.
 
 `leerin layout` checks every value that it reads from `design.json` before
 Magic runs. A bad one fails with exit status 2 in one line that names its

@@ -23,19 +23,22 @@ order of its own, the terminals in the order of the devices and the inner
 pieces in a walk from the net's own node, before it reduces. A cell
 renumbered and reordered reduces to the same netlist (test `extract-2`),
 and Magic runs without address randomisation, so that two runs in one
-folder agree to the last digit (test `extract-19`). In two folders the
-capacitors of one cell differed in the sixth digit.
+folder agree to the last digit (test `extract-19`). A copy of the design
+folder elsewhere gave the same netlists to the last digit (probe of
+2026-12-20 at commit a129903).
 
 ## 2. Reduction
 
 Magic reads the GDS that signoff judges, flattens it and extracts it twice
 in one run: once lumped, and once with its resistance extraction at a
 threshold of 0 and a tolerance of 1e-6, the settings of signoff's own R/C
-extraction, which keep every resistor. The resistance extraction writes the
-whole capacitance of each net to the substrate again beside its couplings.
-On AN the R/C netlist holds 17.18 fF to VSS, while the lumped one holds
-2.20 fF to VSS and 17.20 fF in all. leerin therefore takes each capacitor
-from the lumped netlist and spreads it over the net's pieces in the shares
+extraction, which keep every resistor. The R/C netlist keeps the lumped
+capacitors on each net's own node and writes the net's couplings a second
+time, as capacitance to VSS spread over its pieces. On AN it holds
+17.17 fF to VSS, 14.91 fF of it on the pieces, while the lumped netlist
+holds 2.26 fF to VSS and 17.18 fF in all (Magic's two netlists from the
+script of `leerin extract` at commit a129903). leerin therefore takes each
+capacitor from the lumped netlist and spreads it over the net's pieces in the shares
 that the resistance extraction gave them. A capacitor to a rail goes over
 the other net's pieces to the rail's own node. A coupling between two
 signals goes half over each net's pieces to the other net's largest piece.
