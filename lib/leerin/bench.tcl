@@ -209,7 +209,7 @@ proc leerin::bench::loop_schematic {design inputs previous opens code} {
     foreach {name net value} [list \
         V1  vdd   "\{vdd\}" \
         V2  vcm   $vcm \
-        V3  vbp   [format %.4g [dict get $bias vbp]] \
+        V3  vbp   [clock $design $count "\{vdd\}" [format %.4g [dict get $bias vbp]]] \
         V4  vbn   [clock $design $count 0 [format %.4g [dict get $bias vbn]]] \
         V5  en    [clock $design $count 0 "\{vdd\}"] \
         V6  enb   [clock $design $count "\{vdd\}" 0] \

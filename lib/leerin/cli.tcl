@@ -23,7 +23,7 @@ namespace eval leerin::cli {
         -output_nwidth    {kind width   key w_out_n      default {}        model sky130_fd_pr__nfet_01v8_lvt  role {}     what "nfet_01v8_lvt W of the output stage"}
         -output_pwidth    {kind width   key w_out_p      default {}        model sky130_fd_pr__pfet_01v8_lvt  role {}     what "pfet_01v8_lvt W of the output stage"}
         -resistor_nlength {kind length  key l_resistor_n default 0.9u      model sky130_fd_pr__nfet_03v3_nvt  role sleep  what "nfet_03v3_nvt L of the dead-zone resistor in a sleep path"}
-        -resistor_nwidth  {kind width   key w_resistor_n default 0.42u     model sky130_fd_pr__nfet_03v3_nvt  role sleep  what "nfet_03v3_nvt W of the dead-zone resistor"}
+        -resistor_nwidth  {kind width   key w_resistor_n default 1.26u     model sky130_fd_pr__nfet_03v3_nvt  role sleep  what "nfet_03v3_nvt W of the dead-zone resistor"}
     }
 
     # ------------------------------------------------------------------------

@@ -85,6 +85,7 @@ namespace eval leerin::ringamp {
         cm_share        0.5
         diode_ratio     4.5
         stage2_fanout   6.0
+        output_share    0.5
         deadzone_share  0.05
         a_step          0.1
         drain_width     0.4e-9
@@ -125,9 +126,9 @@ namespace eval leerin::ringamp {
         l_out_n         0.3e-6
         l_out_p         0.5e-6
         l_resistor_n    0.9e-6
-        w_resistor_n    0.42e-6
+        w_resistor_n    1.26e-6
         l_resistor_p    0.35e-6
-        w_resistor_p    1.5e-6
+        w_resistor_p    3.0e-6
         vbp             0.0
         l_cm            0.5e-6
         w_cm            1.0e-6
@@ -660,17 +661,21 @@ proc leerin::ringamp::size {options} {
     set islew   [expr {$cload * $swing / $tslew}]
     set l3n     [dict get $options l_out_n]
     set l3p     [dict get $options l_out_p]
+    set share   [dict get $choices output_share]
     set w3n     [width_for $islew $kn [expr {$vdd - $vtn}] $l3n]
-    set w3p     [width_for $islew $kp [expr {$vdd - $vtp}] $l3p]
+    set w3p     [snap [expr {$share * [width_for $islew $kp [expr {$vdd - $vtp}] $l3p]}]]
     if {[dict exists $options w_out_n]} { set w3n [dict get $options w_out_n] }
     if {[dict exists $options w_out_p]} { set w3p [dict get $options w_out_p] }
 
     # second stage drives the output gates
+    # Size M2P for the pfet of the full slew current. The output pfet keeps
+    # only output_share of it: at ss and -40 C a full one overshoots before
+    # stage 2 can turn it off.
     set fanout  [dict get $choices stage2_fanout]
     set l2n     [dict get $choices l_stage2_n]
     set l2p     [dict get $choices l_stage2_p]
     set w2n     [snap [expr {$fanout * $w3n / $l3n * $l2n}]]
-    set w2p     [snap [expr {$fanout * $w3p / $l3p * $l2p}]]
+    set w2p     [snap [expr {$fanout * $w3p / $share / $l3p * $l2p}]]
 
     # dead-zone resistor, native branch in the sleep path
     set lrn     [dict get $options l_resistor_n]
