@@ -219,7 +219,7 @@ test miss-3 {the current limit is the specification's current row} -body {
 proc cold_edge {} {
     global defaults
     set low 1.1
-    set high 1.2
+    set high 1.3
     while {$high - $low > 1e-4} {
         set vdd [expr {($low + $high) / 2.0}]
         set result [leerin::ringamp::size [dict replace $defaults vdd $vdd]]
@@ -236,13 +236,16 @@ set edge [cold_edge]
 test miss-4 {-vdd 1.1 writes the folder, names the miss and exits 3} -body {
     set folder [file join $scratch low_supply]
     set result [leerin_run size ringamp -vdd 1.1 -out $folder]
+    set cold [leerin::units::format [dict get [leerin::ringamp::size [dict replace $defaults vdd 1.1]] predictions settle_cold] s]
     set channel [open [file join $folder report.md] r]
     set report [read $channel]
     close $channel
-    list [lindex $result 0] [lindex $result 1] [regexp -line {^## 5\. Predicted misses$} $report] \
-         [regexp -line {^\| settling to 1 mV at ss -40 C \| 20\.\d+ns \| 18ns, the amplify phase \|$} $report] \
+    list [lindex $result 0] \
+         [expr {[lindex $result 1] eq "leerin: predicted miss: settling to 1 mV at ss -40 C $cold against 18ns, the amplify phase"}] \
+         [regexp -line {^## 5\. Predicted misses$} $report] \
+         [regexp -line "^\\| settling to 1 mV at ss -40 C \\| $cold \\| 18ns, the amplify phase \\|\$" $report] \
          [file exists [file join $folder netlist bench ringamp_wake.spice]]
-} -match glob -result {3 {leerin: predicted miss: settling to 1 mV at ss -40 C 20.*ns against 18ns, the amplify phase} 1 1 1}
+} -result {3 1 1 1 1}
 
 test miss-5 {a supply just inside the settling edge sizes with no miss} -body {
     set folder [file join $scratch inside]

@@ -80,5 +80,147 @@ test speed-4 {ss -40 C is slower than tt in every part but the linear one} -body
     lmap key {tslew delay1 delay2 settle} {expr {[dict get $cold $key] > [dict get $tt $key]}}
 } -result {1 1 1 1}
 
+# The default design at tt, by hand.
+# kick: 0.4 V * 200 fF / 336.0 fF = 0.2381 V a side
+# linear range: 1.2 V / (2 * 0.3921 * 3.121 * 5) = 98.05 mV a side
+# recovery at VSD 0.6 V: pfet 59 uA/V2 * 2.38 * (0.8 - 0.3) * 0.6 = 42.13 uA
+#   (nfet 210 uA/V2 * 1.4 * (0.74 - 0.3) * 0.6 = 77.6 uA), so
+#   336.0 fF * (0.2381 - 0.09805) V / 42.13 uA = 1.117 ns
+# node A at the stage-2 trip 0.599 V: diodes 210 uA/V2 * 3.822 * 0.139
+#   + 59 uA/V2 * 6.653 * 0.201 = 111.6 + 78.9 = 190.5 uS on 71.1 fF, 0.373 ns
+# BP and BN: (210 uA/V2 * 8.4 * 0.139 + 59 uA/V2 * 14.29 * 0.201) / 2
+#   = 207.3 uS over a gain of 5 on 13.08 fF, 0.316 ns
+# 1 / 0.689 ns = 1.452/ns lies under 4 / 0.4425 ns, so the loop rings and
+#   decays at half of it, 0.726/ns
+# linear part: ln(98.05 mV / 0.5 mV) / 0.726/ns = 5.279 / 0.726 = 7.272 ns
+# settling: the next stage connects at 3 ns, 3 + 1.117 + 7.272 = 11.389 ns
+test speed-5 {settling at tt against a hand calculation} -body {
+    set design [leerin::ringamp::size $defaults]
+    set tt [dict get $design derived speed tt]
+    list [format %.4f [dict get $tt kick]] [format %.2f [expr {[dict get $tt linear] * 1e3}]] \
+         [format %.2f [expr {[dict get $tt irecover] * 1e6}]] \
+         [lmap key {trecover taua taub tlinear settle} {format %.3f [expr {[dict get $tt $key] * 1e9}]}] \
+         [format %.3f [expr {[dict get $tt rate] * 1e-9}]]
+} -result {0.2381 98.05 42.13 {1.117 0.373 0.316 7.272 11.389} 0.726}
+
+# The weaker output pfet recovers the next stage's kick more slowly at
+# ss -40 C and loads BP less.
+proc cold_speed {w3p} {
+    global defaults
+    set design [leerin::ringamp::size [dict replace $defaults w_out_p $w3p]]
+    set cold [dict get $design derived speed ss_cold]
+    lmap key {trecover taub settle} {format %.3f [expr {[dict get $cold $key] * 1e9}]}
+}
+
+test speed-6 {the output pfet's width enters the ss -40 C settling} -body {
+    set narrow [cold_speed 0.8e-6]
+    set wide   [cold_speed 2.4e-6]
+    list [expr {[lindex $narrow 0] > [lindex $wide 0]}] [expr {[lindex $narrow 1] < [lindex $wide 1]}] \
+         [expr {[lindex $narrow 2] != [lindex $wide 2]}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Settling figure of a waveform
+# ----------------------------------------------------------------------------
+
+# A step to 0.4 V at 1 ns that comes back 1.001 mV or 0.999 mV above it at
+# 2 ns: the first leaves the band and settles at 2.001 ns, the second at the
+# 0.399 V edge of the first rise, 0.9975 ns.
+proc bump {height} {
+    list 0 0.0 1e-9 0.4 2e-9 [expr {0.4 + $height}] 3e-9 0.4 10e-9 0.4
+}
+
+test speed-7 {an excursion just past 1 mV counts, one just inside does not} -body {
+    lmap height {1.001e-3 0.999e-3} {
+        format %.4f [expr {[leerin::spice::settling [bump $height] 0 10e-9 1e-3 3e-9] * 1e9}]
+    }
+} -result {2.0010 0.9975}
+
+# Into the band at 6.99 ns of a 10 ns window: held 3.01 ns, just past a
+# hold of 3 ns and just short of one of 3.02 ns.
+test speed-8 {a trace held just short of the hold time has no figure} -body {
+    set points {0 0.0 6e-9 0.3 7e-9 0.4 10e-9 0.4}
+    list [format %.3f [expr {[leerin::spice::settling $points 0 10e-9 1e-3 3e-9] * 1e9}]] \
+         [catch {leerin::spice::settling $points 0 10e-9 1e-3 3.02e-9} message] $message
+} -result {6.990 1 {the output does not settle: it stays within 1 mV of its final value only for the last 3.01 ns}}
+
+# A window settling at 2.001 ns and one whose 2 mV bump at 26 ns crosses
+# back into the band at 28 ns, 18 ns after its start, in both orders.
+test speed-9 {the slowest of two windows is the figure, in either order} -body {
+    set points [concat [bump 1.001e-3] {20e-9 0.4 21e-9 0.0 25e-9 0.0 26e-9 0.002 30e-9 0.0 40e-9 0.0}]
+    set first {0 10e-9}
+    set second {10e-9 40e-9}
+    lmap windows [list [list $first $second] [list $second $first]] {
+        format %.4f [expr {[leerin::spice::slowest_settling $points $windows 1e-3 3e-9] * 1e9}]
+    }
+} -result {18.0000 18.0000}
+
+test speed-10 {a missing, garbled or short waveform or window fails} -body {
+    set points [leerin::spice::trace [file join $cases waveform_good.txt]]
+    set results [list [llength $points]]
+    foreach name {waveform_garbled.txt waveform_backward.txt waveform_none.txt} {
+        lappend results [catch {leerin::spice::trace [file join $cases $name]}]
+    }
+    lappend results [catch {leerin::spice::settling $points 0 3e-9 1e-3 0} message] $message
+    lappend results [catch {leerin::spice::settling $points -1e-9 2e-9 1e-3 0}]
+    lappend results [catch {leerin::spice::slowest_settling $points {} 1e-3 0}]
+} -result {6 1 1 1 1 {the waveform ends at 2.00000000e-09 s, before 3e-9 s} 1 1}
+
+# ----------------------------------------------------------------------------
+# Settling against the schematic wake bench
+# ----------------------------------------------------------------------------
+
+# The design as the current code sizes it; a predicted miss exits 3 and
+# still writes the folder.
+set folder [file join $runs design]
+leerin_run size ringamp -stage mdac1p5 -out $folder
+
+# Settling to 1 mV of the differential output on the bench's own deck, the
+# slower of the positive and the negative step, from EN rising. The output
+# must hold within 1 mV over the last 3 ns, as the step rows read it.
+proc schematic_settling {folder corner} {
+    global runs
+    set design [leerin::design::load $folder ringamp test]
+    set run [file join $runs wake_$corner]
+    leerin::spice::run [file join $folder netlist bench ringamp_wake.spice] $corner $run \
+        [list {^\.endc$} "linearize vod\nwrdata vod.txt vod\n.endc"]
+    set times [leerin::bench::times $design]
+    set period [dict get $times period]
+    set windows {}
+    set warmup [dict get $leerin::bench::counts warmup]
+    foreach conversion [list $warmup [expr {$warmup + 1}]] {
+        set start [expr {$conversion * $period + [dict get $times wake]}]
+        lappend windows [list $start [expr {$conversion * $period + [dict get $times down]}]]
+    }
+    set points [leerin::spice::trace [file join $run vod.txt]]
+    return [leerin::spice::slowest_settling $points $windows 1e-3 3e-9]
+}
+
+proc within {predicted simulated factor} {
+    if {$predicted <= $simulated * $factor && $simulated <= $predicted * $factor} {
+        return {}
+    }
+    format "predicted %.2f ns against %.2f ns on the schematic" [expr {$predicted * 1e9}] [expr {$simulated * 1e9}]
+}
+
+set figures {}
+test speed-11 {settling at tt within a factor of 1.5 of the schematic wake bench} -body {
+    set design [leerin::design::load $folder ringamp test]
+    set simulated [schematic_settling $folder tt]
+    lappend figures tt [dict get $design predictions settle] $simulated
+    within [dict get $design predictions settle] $simulated 1.5
+} -result {}
+
+test speed-12 {settling at ss -40 C within a factor of 1.5 of the schematic wake bench} -body {
+    set design [leerin::design::load $folder ringamp test]
+    set simulated [schematic_settling $folder ss_cold]
+    lappend figures ss_cold [dict get $design predictions settle_cold] $simulated
+    within [dict get $design predictions settle_cold] $simulated 1.5
+} -result {}
+
+puts "speed: settling to 1 mV, forecast against the schematic wake bench: [join [lmap {corner predicted simulated} $figures {
+    format "%s %.2f ns against %.2f ns" $corner [expr {$predicted * 1e9}] [expr {$simulated * 1e9}]
+}] {; }]"
+
 file delete -force $runs
 cleanupTests

@@ -430,12 +430,16 @@ proc leerin::design::speed_text {derived} {
         lappend lines "| $name | [{*}$fF [dict get $load device]] fF | [{*}$fF [dict get $load wiring]] fF |"
     }
     lappend lines ""
-    lappend lines "The table below gives the speed of the sized ringamp from each corner's square-law fit. The output slews at full gate drive of its weaker device; stage 2 starts from its own trip point with a 100 mV step at node A; the linear part settles on the quiet output current. The sum leaves out ringing, so it is a floor for the settling time and not a forecast of it." ""
+    lappend lines "The table below gives the speed of the sized ringamp from each corner's square-law fit. The output first moves before the next stage connects, [leerin::units::format [dict get $leerin::ringamp::choices kick_delay] s] into amplify, and then slews the next stage's kick back at the drive of its weaker device at mid-supply, until its error enters the linear range of the chain. The rest decays at the slowest rate of the closed loop, in which the output pole on the quiet output current meets the poles of node A on its diode loads and of BP and BN on stage 2's output conductance. A device near its threshold, as stage 2 is at ss and -40 C, counts with the overdrive of moderate inversion. The sum forecasts the settling to 1 mV of the differential output. It leaves out the dead-zone bias, which sets the quiet output current, and a ring whose size keeps it from decaying." ""
     lappend lines "| Quantity | tt, 27 C | ss, -40 C |" "|---|---:|---:|"
     set tt   [dict get $derived speed tt]
     set cold [dict get $derived speed ss_cold]
     lappend lines "| Output slew rate | [format %.3f [expr {[dict get $tt slew] * 1e-9}]] V/ns | [format %.3f [expr {[dict get $cold slew] * 1e-9}]] V/ns |"
-    foreach {key name} {tslew "Slew time over the swing" delay1 "Stage-1 delay" delay2 "Stage-2 delay" tau "Linear time constant" settle "Settling time to 1 mV"} {
+    foreach {key name} {tslew "Slew time over the swing" delay1 "Stage-1 delay" delay2 "Stage-2 delay" trecover "Recovery from the kick" tau "Output time constant" taua "Node A time constant" taub "BP and BN time constant"} {
+        lappend lines "| $name | [{*}$ns [dict get $tt $key]] ns | [{*}$ns [dict get $cold $key]] ns |"
+    }
+    lappend lines "| Decay time of the closed loop | [{*}$ns [expr {1.0 / [dict get $tt rate]}]] ns | [{*}$ns [expr {1.0 / [dict get $cold rate]}]] ns |"
+    foreach {key name} {tlinear "Linear settling" settle "Settling time to 1 mV"} {
         lappend lines "| $name | [{*}$ns [dict get $tt $key]] ns | [{*}$ns [dict get $cold $key]] ns |"
     }
     lappend lines ""

@@ -87,6 +87,7 @@ namespace eval leerin::ringamp {
         stage2_fanout   6.0
         deadzone_share  0.05
         a_step          0.1
+        settle_error    1e-3
         drain_width     0.4e-9
         gain_stage2     5.0
         footer_drop     0.02
@@ -445,9 +446,21 @@ proc leerin::ringamp::node_loads {sizes} {
         output [dict create device [device_load {} [list $w3p $w3n]] wiring [dict get $wiring output]]]
 }
 
-# Slew, stage delays and linear settling with one corner's square-law fit.
+# Transconductance of a device at a gate overdrive, square law, held at the
+# overdrive of moderate inversion near the threshold.
+proc leerin::ringamp::transconductance {k width length overdrive kelvin} {
+    variable process
+    set thermal [expr {[dict get $process boltzmann] * $kelvin / 1.602176634e-19}]
+    set floor [expr {2.0 * [dict get $process slope] * $thermal}]
+    return [expr {$k * $width / $length * max($overdrive, $floor)}]
+}
+
+# Slew, stage delays and settling to 1 mV with one corner's square-law fit.
 # Stage 2 is driven by a step of a_step at node A from its own trip point,
-# which at ss and -40 C leaves it near threshold.
+# which at ss and -40 C leaves it near threshold. The output first moves
+# before the next stage connects; that stage's kick is then slewed back
+# until the output error enters the chain's linear range, and the rest
+# decays at the closed loop's slowest rate.
 proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
     variable process
     variable choices
@@ -457,7 +470,9 @@ proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
     set kp  [dict get $fit kp]
     set vtn [dict get $fit vtn]
     set vtp [dict get $fit vtp]
+    set kelvin [dict get $fit kelvin]
     set step [dict get $choices a_step]
+    set gain2 [dict get $choices gain_stage2]
 
     # output slew at full gate drive
     set islew [expr {min([square_law $kn $vtn $w3n $l3n $vdd $vdd], [square_law $kp $vtp $w3p $l3p $vdd $vdd])}]
@@ -475,13 +490,50 @@ proc leerin::ringamp::speed {sizes fit vdd loads cload swing beta gain1} {
     set ca    [expr {[dict get $loads a device] + [dict get $loads a wiring]}]
     set delay1 [expr {$ca * $step / $i1}]
 
-    # linear settling on the quiet output current
-    set thermal [expr {[dict get $fit boltzmann] * [dict get $fit kelvin] / 1.602176634e-19}]
+    # output pole on the quiet output current, in weak inversion
+    set thermal [expr {[dict get $fit boltzmann] * $kelvin / 1.602176634e-19}]
     set gm3   [expr {2.0 * [dict get $choices deadzone_share] * $islew / ([dict get $fit slope] * $thermal)}]
-    set tau   [expr {$cload / ($beta * $gain1 * [dict get $choices gain_stage2] * $gm3)}]
-    set settle [expr {$tslew + $delay1 + $delay2 + $tau * log($swing / 1e-3)}]
+    set tau   [expr {$cload / ($beta * $gain1 * $gain2 * $gm3)}]
+
+    # kick of the next stage, which holds the far end of the swing; the
+    # output device stays at full drive until the chain's gain turns the
+    # output error into less than half the supply at BP and BN
+    set kick  [expr {$swing * [dict get $choices next_stage] / $cload}]
+    set linear [expr {$vdd / (2.0 * $beta * $gain1 * $gain2)}]
+    set irecover [expr {min([square_law $kn $vtn $w3n $l3n $vdd [expr {$vdd / 2.0}]], \
+                            [square_law $kp $vtp $w3p $l3p $vdd [expr {$vdd / 2.0}]])}]
+    set trecover [expr {$cload * max(0.0, $kick - $linear) / $irecover}]
+
+    # node A on its diode loads, BP and BN on stage 2's output conductance
+    set diode [expr {[transconductance $kn $wdn $ldn [expr {$trip2 - $vtn}] $kelvin]
+                     + [transconductance $kp $wdp $ldp [expr {$vdd - $trip2 - $vtp}] $kelvin]}]
+    set gm2   [expr {([transconductance $kn $w2n $l2n [expr {$trip2 - $vtn}] $kelvin]
+                      + [transconductance $kp $w2p $l2p [expr {$vdd - $trip2 - $vtp}] $kelvin]) / 2.0}]
+    set taua  [expr {$ca / $diode}]
+    set taub  [expr {$cb * $gain2 / $gm2}]
+
+    # slowest closed-loop rate of the output pole against A and B lumped;
+    # below four times the output's unity-gain rate the loop rings and
+    # decays at half the inner pole, whatever the output current
+    set inner [expr {1.0 / ($taua + $taub)}]
+    set outer [expr {1.0 / $tau}]
+    if {$inner > 4.0 * $outer} {
+        set rate [expr {$inner / 2.0 * (1.0 - sqrt(1.0 - 4.0 * $outer / $inner))}]
+    } else {
+        set rate [expr {$inner / 2.0}]
+    }
+
+    # 1 mV on the differential output is half of it on each side; the
+    # first move ends before the kick unless the output is very weak
+    set tolerance [expr {[dict get $choices settle_error] / 2.0}]
+    set tlinear [expr {log(max(1.0, $linear / $tolerance)) / $rate}]
+    set before [expr {$cload - [dict get $choices next_stage]}]
+    set first [expr {max([dict get $choices kick_delay], $before * $swing / 2.0 / $islew + $delay1 + $delay2)}]
+    set settle [expr {$first + $trecover + $tlinear}]
     return [dict create islew $islew slew [expr {$islew / $cload}] tslew $tslew \
-                delay1 $delay1 delay2 $delay2 tau $tau settle $settle]
+                delay1 $delay1 delay2 $delay2 tau $tau kick $kick linear $linear \
+                irecover $irecover trecover $trecover taua $taua taub $taub rate $rate \
+                tlinear $tlinear first $first settle $settle]
 }
 
 # ----------------------------------------------------------------------------

@@ -176,3 +176,98 @@ proc leerin::spice::record {log} {
     }
     return [list $cycles $samples]
 }
+
+# ----------------------------------------------------------------------------
+# Settling time from a waveform
+# ----------------------------------------------------------------------------
+
+# Points of a wrdata file of one vector, as a flat list of time and value.
+proc leerin::spice::trace {path} {
+    if {![file exists $path]} {
+        return -code error "no waveform at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set points {}
+    set last -Inf
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            return -code error "garbled waveform line: $line"
+        }
+        lassign $line time value
+        if {$time <= $last} {
+            return -code error "waveform time $time does not follow $last"
+        }
+        set last $time
+        lappend points $time $value
+    }
+    if {[llength $points] < 4} {
+        return -code error "the waveform at $path holds fewer than two points"
+    }
+    return $points
+}
+
+# Value of a trace at a time, linear between its points.
+proc leerin::spice::value_at {points time} {
+    set previous {}
+    foreach {t v} $points {
+        if {$t >= $time} {
+            if {$previous eq ""} {
+                if {$t > $time} {
+                    return -code error "the waveform starts at $t s, after $time s"
+                }
+                return $v
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $v]
+    }
+    return -code error "the waveform ends at [lindex $points end-1] s, before $time s"
+}
+
+# Time from a start until the trace stays within a tolerance of its value at
+# an end. The trace must have held there for at least a hold time before the
+# end, or it has not settled and the figure does not exist.
+proc leerin::spice::settling {points start end tolerance hold} {
+    set first [value_at $points $start]
+    set final [value_at $points $end]
+    set crossing $start
+    set previous [list $start $first]
+    foreach {t v} [concat $points [list $end $final]] {
+        if {$t <= $start || $t > $end} {
+            continue
+        }
+        lassign $previous t0 v0
+        if {abs($v0 - $final) > $tolerance && abs($v - $final) <= $tolerance} {
+            set edge [expr {$v0 > $final ? $final + $tolerance : $final - $tolerance}]
+            set crossing [expr {$t0 + ($t - $t0) * ($v0 - $edge) / ($v0 - $v)}]
+        } elseif {abs($v - $final) > $tolerance} {
+            set crossing $t
+        }
+        set previous [list $t $v]
+    }
+    if {$end - $crossing < $hold} {
+        return -code error [format "the output does not settle: it stays within %.3g mV of its final value only for the last %.3g ns" \
+            [expr {$tolerance * 1e3}] [expr {max(0.0, $end - $crossing) * 1e9}]]
+    }
+    return [expr {$crossing - $start}]
+}
+
+# Settling time of the slowest of several windows, each {start end}.
+proc leerin::spice::slowest_settling {points windows tolerance hold} {
+    if {[llength $windows] == 0} {
+        return -code error "no window to read"
+    }
+    set slowest -Inf
+    foreach window $windows {
+        lassign $window start end
+        set slowest [expr {max($slowest, [settling $points $start $end $tolerance $hold])}]
+    }
+    return $slowest
+}

@@ -84,7 +84,7 @@ The bound figures that `size ringamp` predicts are the settling time to
 1 mV at tt and at ss and -40 C, each against the amplify phase, and the
 average supply current against the specification's 200 uA. A predicted miss
 prints one line a figure, such as `leerin: predicted miss: settling to 1 mV
-at ss -40 C 20.13ns against 18ns, the amplify phase` for `-vdd 1.1`, and
+at ss -40 C 30.23ns against 18ns, the amplify phase` for `-vdd 1.1`, and
 `report.md` lists it under its own heading.
 
 `leerin extract` refuses a folder without layouts, or one whose GDS is
