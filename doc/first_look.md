@@ -310,7 +310,10 @@ extracted decks during the repair.
    devices on a 1.2 V supply. Stage 2 then moves BP and BN slowly, the
    output overshoots after the next stage connects, and the loop is still
    ringing at the end of amplify, on the schematic as well. The sizing's
-   speed model, which leaves out ringing, predicts 8.4 ns to settle there.
+   speed model first left out ringing and predicted 8.4 ns there. With the
+   slow poles of node A and of BP and BN it forecasts 20.7 ns, past the
+   18 ns amplify phase (`leerin size` at the defaults, commit eee4591,
+   2026-12-20).
 2. After extraction the halves ring in common mode at tt, ss_hot and sf
    with a period of 5 to 7 ns. BP and BN of both halves swing together
    while the differential output moves by a few millivolts. B1 adds its
