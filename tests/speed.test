@@ -80,7 +80,7 @@ test speed-4 {ss -40 C is slower than tt in every part but the linear one} -body
     lmap key {tslew delay1 delay2 settle} {expr {[dict get $cold $key] > [dict get $tt $key]}}
 } -result {1 1 1 1}
 
-# The default design at tt, by hand.
+# Hand calculation of the default design at tt.
 # kick: 0.4 V * 200 fF / 336.0 fF = 0.2381 V a side
 # linear range: 1.2 V / (2 * 0.3921 * 3.121 * 5) = 98.05 mV a side
 # recovery at VSD 0.6 V: pfet 59 uA/V2 * 2.38 * (0.8 - 0.3) * 0.6 = 42.13 uA
@@ -155,11 +155,11 @@ test speed-9 {the slowest of two windows is the figure, in either order} -body {
     }
 } -result {18.0000 18.0000}
 
-test speed-10 {a missing, garbled or short waveform or window fails} -body {
-    set points [leerin::spice::trace [file join $cases waveform_good.txt]]
+test speed-10 {a missing, garbled or unordered waveform, or a window outside it, fails} -body {
+    set points [leerin::spice::waveform [file join $cases waveform_good.txt]]
     set results [list [llength $points]]
     foreach name {waveform_garbled.txt waveform_backward.txt waveform_none.txt} {
-        lappend results [catch {leerin::spice::trace [file join $cases $name]}]
+        lappend results [catch {leerin::spice::waveform [file join $cases $name]}]
     }
     lappend results [catch {leerin::spice::settling $points 0 3e-9 1e-3 0} message] $message
     lappend results [catch {leerin::spice::settling $points -1e-9 2e-9 1e-3 0}]
@@ -192,7 +192,7 @@ proc schematic_settling {folder corner} {
         set start [expr {$conversion * $period + [dict get $times wake]}]
         lappend windows [list $start [expr {$conversion * $period + [dict get $times down]}]]
     }
-    set points [leerin::spice::trace [file join $run vod.txt]]
+    set points [leerin::spice::waveform [file join $run vod.txt]]
     return [leerin::spice::slowest_settling $points $windows 1e-3 3e-9]
 }
 

@@ -182,13 +182,11 @@ proc leerin::spice::record {log} {
 # ----------------------------------------------------------------------------
 
 # Points of a wrdata file of one vector, as a flat list of time and value.
-proc leerin::spice::trace {path} {
+proc leerin::spice::waveform {path} {
     if {![file exists $path]} {
         return -code error "no waveform at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [leerin::netlist::read_file $path]
     set points {}
     set last -Inf
     foreach line [split $text \n] {
