@@ -18,8 +18,10 @@ layout: $(DESIGN)/layout/ringamp.gds
 
 extract: $(DESIGN)/netlist/rcx/ringamp.spice
 
+# Status 3 is a predicted miss: the folder is written, the miss printed and
+# kept in signoff/pending, and the build goes on to judge the layout.
 $(DESIGN)/design.json: $(SOURCES)
-	$(TCLSH) bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out $(DESIGN)
+	$(TCLSH) bin/leerin size ringamp -stage mdac1p5 -cs 200f -fs 25e6 -vdd 1.2 -out $(DESIGN) || test $$? -eq 3
 
 $(DESIGN)/layout/ringamp.gds: $(DESIGN)/design.json $(LAYOUT)
 	$(TCLSH) bin/leerin layout $(DESIGN)
