@@ -11,7 +11,7 @@ namespace eval leerin {
     variable root    [file dirname [file dirname $library]]
 }
 
-foreach part {units fft pdk equations bootsw netlist design xschem bench spice layout extract range cli} {
+foreach part {units fft pdk equations bootsw netlist design xschem bench spice layout extract range window cli} {
     source [file join $leerin::library $part.tcl]
 }
 
