@@ -407,7 +407,7 @@ proc study::main {settings out command} {
     set config [configuration $design $out config]
     set decks [file join $out decks]
     file mkdir $decks
-    puts stderr "building the wake decks at [llength $corners] corners"
+    puts stderr "building the wake decks: [join $corners {, }]"
     pool [list [list $decks $root [list signoff sim $config ringamp_wake --corner [join $corners ,] \
                                       -j $jobs --out [file join $decks sim]] {}]] 1
     set deck_seconds [seconds $decks]
