@@ -4,15 +4,18 @@
 # ============================================================================
 
 namespace eval study {
+
+    # Defaults: a coarse grid inside the DACs' reach (architecture section
+    # 1.3), and at most 140 wake runs, which keeps the study near 200 CPU-min
     variable options {
         -design  build/ra1
         -jobs    3
         -corners {}
-        -vbn     0.6:1.2
-        -vbp     0:0.6
+        -vbn     0.5:1.1
+        -vbp     0.1:0.7
         -coarse  0.2
         -fine    0.1
-        -runs    160
+        -runs    140
         -table   doc/study/dead_zone.txt
     }
     variable usage "usage: dead_zone.tcl ?-design FOLDER? ?-jobs N? ?-corners tt,sf? ?-vbn FROM:TO? ?-vbp FROM:TO? ?-coarse STEP? ?-fine STEP? ?-runs N? ?-table FILE? RUN_FOLDER"
@@ -22,7 +25,7 @@ namespace eval study {
     variable starts  {0 1.2}
 
     # CPU seconds of one run, for the estimates printed before each stage
-    variable wake_cost    55
+    variable wake_cost    60
     variable cycling_cost 270
 }
 
