@@ -78,16 +78,17 @@ test equations-11 {feedback factor of the sized stage} -body {
 } -result {1 1}
 
 # 336 fF * 0.4 V / 3 ns = 44.8 uA sizes the output stage; the predicted
-# slew is the weaker output device at full drive, the pfet 1.19/0.5:
-# tt 0.5 * 59 uA/V2 * 2.38 * 0.8^2 = 44.93 uA,
-# ss -40 C 0.5 * 78 uA/V2 * 2.38 * 0.596^2 = 32.97 uA
+# slew is the weaker output device at full drive, the pfet at half the
+# slew width, 0.6/0.5:
+# tt 0.5 * 59 uA/V2 * 1.2 * 0.8^2 = 22.66 uA,
+# ss -40 C 0.5 * 78 uA/V2 * 1.2 * 0.596^2 = 16.62 uA
 test equations-12 {slew current and rate at tt and ss -40 C} -body {
     set result [leerin::ringamp::size $defaults]
     set derived [dict get $result derived]
     set cload [dict get $derived cload]
     list [near [dict get $derived islew] [expr {$cload * 0.4 / 3e-9}] 1e-6] \
-         [near [dict get $result predictions slew] [expr {44.93e-6 / $cload}] 1e-3] \
-         [near [dict get $result predictions slew_cold] [expr {32.97e-6 / $cload}] 1e-3]
+         [near [dict get $result predictions slew] [expr {22.66e-6 / $cload}] 1e-3] \
+         [near [dict get $result predictions slew_cold] [expr {16.62e-6 / $cload}] 1e-3]
 } -result {1 1 1}
 
 test equations-13 {every device keeps to its limits} -body {
