@@ -514,9 +514,9 @@ while {[llength $arguments] > 1 && [string match -* [lindex $arguments 0]]} {
     dict set settings $option $value
 }
 if {[llength $arguments] != 1 || ![string is integer -strict [dict get $settings -jobs]]
-        || [dict get $settings -jobs] < 1 || [dict get $settings -jobs] > 3
+        || [dict get $settings -jobs] < 1 || [dict get $settings -jobs] > [exec nproc]
         || ![string is integer -strict [dict get $settings -runs]]} {
-    puts stderr "$study::usage\n-jobs is 1 to 3"
+    puts stderr "$study::usage\n-jobs is 1 to [exec nproc], the cores of this machine"
     exit 2
 }
 set command "tclsh doc/study/dead_zone.tcl [join $argv]"
