@@ -312,7 +312,74 @@ settling repair took up R16, R20 and R21.
        VB1REF forced by a source.
      - Tests ``cmloop-2`` to ``cmloop-6``.
 
-5. Planted faults
+5. Findings of the dead-zone and speed revision
+===============================================
+
+The compact ringamp settled after extraction at ff_cold alone, and the
+plan was revised in leerin Architecture, section 1.3 (Design Review of the
+leerin Plan, section 4). The table below records the findings that the
+speed lever and the window study take up, in the form of section 1. R25,
+on the calibration search that the plan does not build, belongs to the
+DACs and the regulation replica of the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - high
+     - The passing settings of the first grid had no margin. Their
+       neighbours 50 mV away failed, and one passing setting left a
+       settling error of -23.9 mV that no row judged.
+     - A corner's window is the rectangle of gate biases at which both
+       signs meet ``ringamp_step`` and ``next_stage_hold`` and both
+       settling errors stay within 2 mV. ``leerin::window`` finds it on a
+       grid of ideal-source biases, and the goal is 100 mV in each gate
+       voltage at every corner. The
+       resized ringamp has no window at any corner. No setting of the
+       study's 0.2 V grid meets both rows and both settling errors, so the
+       width reached is 0 mV at all seven corners. An offset of the
+       layout, the speed at ss_cold and ringing at ss_hot and sf keep them
+       closed.
+     - Tests ``window-1`` to ``window-31``; The Dead-Zone Window of the
+       Ringamp, sections 3 and 4, run of 2026-12-20 at commit bae8c26.
+   * - R24
+     - high
+     - No DAC code reaches ff_hot. Charge shared from the rails ends at
+       about 1.14 V on VBN and 57 mV on VBP, and ff_hot crept at the rails.
+     - The native branch of the resistor widens from 0.42 to 1.26 um and
+       the pfet branch from 1.5 to 3.0 um, so a given resistance takes a
+       lower VBN and a higher VBP. ff_hot now meets both rows at VBN 0.9 V and VBP 0.1 V, inside
+       the reach, where the first cut met neither at VBN 1.2 V and VBP 0 V.
+     - The Dead-Zone Window of the Ringamp, section 4. The DAC's hand
+       model of the gate voltage per code belongs to the next step.
+   * - R26
+     - medium
+     - Forward body bias at fixed wells raised the charge at ff_hot towards
+       216 uA against the 200 uA row.
+     - The output lever replaces body bias, so no well moves and no
+       generator runs. On the lever study the fixed wells added 1.63 pC a
+       wake at ff_hot, past the 1.04 pC left, and the output lever none
+       (Speed of the Ringamp at ss and -40 C, section 3). The resized ringamp draws 0.20 pC a wake more than the first
+       cut at ff_hot.
+     - q_wake at ff_hot in the lever study and in the window study.
+   * - R27
+     - medium
+     - The order of work signed off on a netlist that did not exist yet
+       and designed the replica before the circuit it copies.
+     - The reduced R/C netlist came first (step 3a). The speed lever and
+       the windows (step 3b) were found on it, and the DACs and the
+       replica follow in step 3c. The extraction study was rerun on the
+       resized layout. @R27@
+     - Extraction of the Ringamp, section 3, run of 2026-12-20 at commit
+       @EXTRACTRUN@; Speed of the Ringamp at ss and -40 C.
+
+6. Planted faults
 =================
 
 leerin Architecture, section 3, names five planted faults. The table below

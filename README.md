@@ -84,8 +84,11 @@ The bound figures that `size ringamp` predicts are the settling time to
 1 mV at tt and at ss and -40 C, each against the amplify phase, and the
 average supply current against the specification's 200 uA. A predicted miss
 prints one line a figure, such as `leerin: predicted miss: settling to 1 mV
-at ss -40 C 30.23ns against 18ns, the amplify phase` for `-vdd 1.1`, and
-`report.md` lists it under its own heading.
+at ss -40 C 34.77ns against 18ns, the amplify phase` for `-vdd 1.1`, and
+`report.md` lists it under its own heading. At the defaults the forecast
+at ss and -40 C is 24.46 ns, because the ringamp still rings there, so
+`size ringamp` exits 3. `make` goes on past that status, and the miss
+stands in `signoff/pending`.
 
 `leerin extract` refuses a folder without layouts, or one whose GDS is
 older than its `design.json`, in one line with exit status 2, and so a GDS
@@ -120,9 +123,9 @@ therefore move with the other options, and a refusal gives the range that
 holds for the options as typed.
 
 The table below gives the ranges at the defaults of the other options, as
-`leerin::cli::ranges` found them in the tcltest of the `.ci/run` of
-2026-12-20 at commit ee74d30 (test `range-1` sizes both ends and the middle of each, and
-`range-2` is refused just past each end).
+`leerin::cli::ranges` found them in a run of 2026-12-20 at commit de4927b
+(test `range-1` sizes both ends and the middle of each, and `range-2` is
+refused just past each end).
 
 | Option | Range | Below the least value | Above the greatest value |
 |--------|-------|-----------------------|--------------------------|
@@ -133,7 +136,7 @@ The table below gives the ranges at the defaults of the other options, as
 | `-output_nlength` | 150nm to 20um | The least L of nfet_01v8_lvt | The greatest L of nfet_01v8_lvt |
 | `-output_plength` | 350nm to 20um | The least L of pfet_01v8_lvt | The greatest L of pfet_01v8_lvt |
 | `-output_nwidth` | 420nm to 33.33um | The least W of nfet_01v8_lvt | The second stage's M2N needs more than 100 um |
-| `-output_pwidth` | 420nm to 23.8um | The least W of pfet_01v8_lvt | The second stage's M2P needs more than 100 um |
+| `-output_pwidth` | 420nm to 11.9um | The least W of pfet_01v8_lvt | The second stage's M2P needs more than 100 um |
 | `-resistor_nlength` | 700nm to 900nm | The least L of nfet_03v3_nvt in a sleep path | The greatest L of nfet_03v3_nvt in a sleep path |
 | `-resistor_nwidth` | 420nm to 24.68um | The least W of nfet_03v3_nvt | The stage-2 footer MF2 needs more than 100 um |
 | `size bootsw -cs` | 1.26f to 680f | The least switch, 0.5 um, already meets the distortion and settling goals, so nothing sizes it | No lvt switch up to 60 um meets the -76 dB second-harmonic goal |
