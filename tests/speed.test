@@ -83,17 +83,21 @@ test speed-4 {ss -40 C is slower than tt in every part but the linear one} -body
 # Hand calculation of the default design at tt.
 # kick: 0.4 V * 200 fF / 336.0 fF = 0.2381 V a side
 # linear range: 1.2 V / (2 * 0.3921 * 3.121 * 5) = 98.05 mV a side
-# recovery at VSD 0.6 V: pfet 59 uA/V2 * 2.38 * (0.8 - 0.3) * 0.6 = 42.13 uA
+# recovery at VSD 0.6 V: pfet at half the slew width,
+#   59 uA/V2 * 1.2 * (0.8 - 0.3) * 0.6 = 21.24 uA
 #   (nfet 210 uA/V2 * 1.4 * (0.74 - 0.3) * 0.6 = 77.6 uA), so
-#   336.0 fF * (0.2381 - 0.09805) V / 42.13 uA = 1.117 ns
+#   336.0 fF * (0.2381 - 0.09805) V / 21.24 uA = 2.215 ns
 # node A at the stage-2 trip 0.599 V: diodes 210 uA/V2 * 3.822 * 0.139
-#   + 59 uA/V2 * 6.653 * 0.201 = 111.6 + 78.9 = 190.5 uS on 71.1 fF, 0.373 ns
-# BP and BN: (210 uA/V2 * 8.4 * 0.139 + 59 uA/V2 * 14.29 * 0.201) / 2
-#   = 207.3 uS over a gain of 5 on 13.08 fF, 0.316 ns
-# 1 / 0.689 ns = 1.452/ns lies under 4 / 0.4425 ns, so the loop rings and
-#   decays at half of it, 0.726/ns
-# linear part: ln(98.05 mV / 0.5 mV) / 0.726/ns = 5.279 / 0.726 = 7.272 ns
-# settling: the next stage connects at 3 ns, 3 + 1.117 + 7.272 = 11.389 ns
+#   + 59 uA/V2 * 6.653 * 0.201 = 111.6 + 78.9 = 190.5 uS on 71.2 fF, 0.373 ns
+# BP and BN: gates 2/3 * 8.5 fF/um2 * (0.6 * 0.5 + 1.26 * 0.9) um2 = 8.13 fF,
+#   drains 0.4 fF/um * (5.04 + 3.0 + 1.26) um = 3.72 fF, wiring 4.8 fF,
+#   16.65 fF; (210 uA/V2 * 8.4 * 0.139 + 59 uA/V2 * 14.4 * 0.201) / 2
+#   = 208.0 uS over a gain of 5, 0.400 ns
+# output: 336.0 fF over 0.3921 * 3.121 * 5 * 0.1 * 22.66 uA / (1.4 * 25.86 mV)
+#   = 0.878 ns; 1 / 0.773 ns = 1.293/ns lies under 4 / 0.878 ns, so the
+#   loop rings and decays at half of it, 0.647/ns
+# linear part: ln(98.05 mV / 0.5 mV) / 0.647/ns = 5.279 / 0.647 = 8.165 ns
+# settling: the next stage connects at 3 ns, 3 + 2.215 + 8.165 = 13.380 ns
 test speed-5 {settling at tt against a hand calculation} -body {
     set design [leerin::ringamp::size $defaults]
     set tt [dict get $design derived speed tt]
@@ -101,10 +105,11 @@ test speed-5 {settling at tt against a hand calculation} -body {
          [format %.2f [expr {[dict get $tt irecover] * 1e6}]] \
          [lmap key {trecover taua taub tlinear settle} {format %.3f [expr {[dict get $tt $key] * 1e9}]}] \
          [format %.3f [expr {[dict get $tt rate] * 1e-9}]]
-} -result {0.2381 98.05 42.13 {1.117 0.373 0.316 7.272 11.389} 0.726}
+} -result {0.2381 98.05 21.24 {2.215 0.373 0.400 8.165 13.380} 0.647}
 
 # The weaker output pfet recovers the next stage's kick more slowly at
-# ss -40 C and loads BP less.
+# ss -40 C. Stage 2 follows the output pfet, while the resistor's share of
+# BP stays, so BP is slower too.
 proc cold_speed {w3p} {
     global defaults
     set design [leerin::ringamp::size [dict replace $defaults w_out_p $w3p]]
@@ -115,7 +120,7 @@ proc cold_speed {w3p} {
 test speed-6 {the output pfet's width enters the ss -40 C settling} -body {
     set narrow [cold_speed 0.8e-6]
     set wide   [cold_speed 2.4e-6]
-    list [expr {[lindex $narrow 0] > [lindex $wide 0]}] [expr {[lindex $narrow 1] < [lindex $wide 1]}] \
+    list [expr {[lindex $narrow 0] > [lindex $wide 0]}] [expr {[lindex $narrow 1] > [lindex $wide 1]}] \
          [expr {[lindex $narrow 2] != [lindex $wide 2]}]
 } -result {1 1 1}
 
