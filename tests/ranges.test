@@ -214,22 +214,23 @@ test miss-3 {the current limit is the specification's current row} -body {
     list $unit [expr {abs($limit * 1e-6 - [dict get $leerin::ringamp::choices current_limit]) < 1e-12}]
 } -result {uA 1}
 
-# The supply at which the predicted settling at ss -40 C meets the amplify
-# phase, by bisection on the sizing.
+# The sample rate at which the predicted settling at ss -40 C meets the
+# amplify phase, by bisection on the sizing. The resized ringamp misses at
+# every supply that sizes, so the edge is sought in the rate.
 proc cold_edge {} {
     global defaults
-    set low 1.1
-    set high 1.3
-    while {$high - $low > 1e-4} {
-        set vdd [expr {($low + $high) / 2.0}]
-        set result [leerin::ringamp::size [dict replace $defaults vdd $vdd]]
+    set low  10e6
+    set high 25e6
+    while {$high - $low > 1e3} {
+        set fs [expr {($low + $high) / 2.0}]
+        set result [leerin::ringamp::size [dict replace $defaults fs $fs]]
         if {[dict get $result predictions settle_cold] > [dict get $result derived amplify]} {
-            set low $vdd
+            set high $fs
         } else {
-            set high $vdd
+            set low $fs
         }
     }
-    return $high
+    return $low
 }
 set edge [cold_edge]
 
@@ -247,16 +248,16 @@ test miss-4 {-vdd 1.1 writes the folder, names the miss and exits 3} -body {
          [file exists [file join $folder netlist bench ringamp_wake.spice]]
 } -result {3 1 1 1 1}
 
-test miss-5 {a supply just inside the settling edge sizes with no miss} -body {
+test miss-5 {a rate just inside the settling edge sizes with no miss} -body {
     set folder [file join $scratch inside]
-    set inside [format %.4f [expr {$edge + 0.002}]]
-    set outside [format %.4f [expr {$edge - 0.002}]]
-    set result [leerin_run size ringamp -vdd $inside -out $folder]
+    set inside [format %.0f [expr {$edge * 0.998}]]
+    set outside [format %.0f [expr {$edge * 1.002}]]
+    set result [leerin_run size ringamp -fs $inside -out $folder]
     set channel [open [file join $folder report.md] r]
     set report [read $channel]
     close $channel
     list [lindex $result 0] [regexp {Predicted misses} $report] \
-         [lindex [leerin_run size ringamp -vdd $outside -out [file join $scratch outside]] 0]
+         [lindex [leerin_run size ringamp -fs $outside -out [file join $scratch outside]] 0]
 } -result {0 0 3}
 
 puts "ranges: [join [lmap block {ringamp bootsw} {
