@@ -130,7 +130,8 @@ namespace eval leerin::ringamp {
         w_resistor_n    1.26e-6
         l_resistor_p    0.35e-6
         w_resistor_p    3.0e-6
-        vbp             0.0
+        vbn             0.9
+        vbp             0.5
         l_cm            0.5e-6
         w_cm            1.0e-6
         l_switch_n      0.15e-6
@@ -730,14 +731,15 @@ proc leerin::ringamp::size {options} {
     set w2p     [snap [expr {$fanout * $w3p / $share / $l3p * $l2p}]]
 
     # dead-zone resistor, native branch in the sleep path
+    # Size for the least resistance, VBN at VDD, which the DACs can near.
+    # The benches run at the bias of the choices, the setting of the window
+    # study's grid that comes nearest its limits at tt, until the DACs set it.
     set lrn     [dict get $options l_resistor_n]
     set wrn     [dict get $options w_resistor_n]
     set lrp     [dict get $choices l_resistor_p]
     set wrp     [dict get $choices w_resistor_p]
-    set vbn     $vdd
-    set vbp     [dict get $choices vbp]
     set gate_bn $vtn
-    set rnative [expr {1.0 / ($knative * $wrn / $lrn * ($vbn - $gate_bn - $vtnative))}]
+    set rnative [expr {1.0 / ($knative * $wrn / $lrn * ($vdd - $gate_bn - $vtnative))}]
     set deadzone [expr {$vdd - $vtn - $vtp}]
     set i2      [expr {$deadzone / $rnative}]
 
@@ -864,7 +866,7 @@ proc leerin::ringamp::size {options} {
     set loads   [node_loads $sizes]
     set fast    [speed $sizes {} $vdd $loads $cload $swing $beta $gain1]
     set cold    [speed $sizes $process_cold $vdd $loads $cload $swing $beta $gain1]
-    set bias [dict create vbn $vbn vbp $vbp b1 $b1 vcm $vcm vb1ref $vb1ref]
+    set bias [dict create vbn [dict get $choices vbn] vbp [dict get $choices vbp] b1 $b1 vcm $vcm vb1ref $vb1ref]
     set derived [dict create \
         period $period  amplify $amplify  window $window \
         beta $beta  cx $cx  cin $cin  cload $cload  swing $swing \
