@@ -277,13 +277,17 @@ proc ringamp::band_members {design band half} {
     return $found
 }
 
-# Split inputs laid A B B A
+# Half laid innermost in a band's centre row, swapped between the bands
+proc ringamp::inner_half {band} {
+    return [expr {$band eq "pmos" ? "P" : "N"}]
+}
+
+# Split inputs laid A B B A, the B parts turned so that the row is its own
+# mirror image
 proc ringamp::centre_row {design band} {
     variable interleaved
-
-    # Swap the inner half between the bands, which evens out the two A nets.
-    set inner [expr {$band eq "pmos" ? "P" : "N"}]
-    set outer [expr {$band eq "pmos" ? "N" : "P"}]
+    set inner [inner_half $band]
+    set outer [expr {$inner eq "P" ? "N" : "P"}]
     set before {}
     set after  {}
     foreach half [list $outer $inner] {
@@ -293,7 +297,8 @@ proc ringamp::centre_row {design band} {
             set after [linsert $after 0 $b]
         }
     }
-    return [row_slots [concat $before $after]]
+    set turned [lmap slot [row_slots $after] {dict set slot turn -1}]
+    return [concat [row_slots $before] $turned]
 }
 
 # Core of a half outwards from the centre
@@ -552,8 +557,9 @@ proc ringamp::jumper_x {a b taken floor} {
     draw::fail "no free place for a jumper between the channels"
 }
 
-# Jumpers {net x} for nets in both channels
-proc ringamp::jumpers {upper lower groups taken lonely} {
+# Jumpers {net x} for nets in both channels, none within clear of the
+# centre
+proc ringamp::jumpers {upper lower groups taken lonely {clear 0}} {
     set above [lmap pin $upper {lindex $pin 0}]
     set listed [concat {*}$groups]
     foreach net [lsort -unique $above] {
@@ -573,7 +579,7 @@ proc ringamp::jumpers {upper lower groups taken lonely} {
                 lassign $members partner net
             }
             set x [jumper_x [draw::reach $upper $net] [draw::reach $lower $net] $taken \
-                       $draw::riser_pitch]
+                       [expr {max($draw::riser_pitch, $clear)}]]
             lappend placed [list $net $x] [list $partner [expr {-$x}]]
             lappend taken {*}[claimed [lrange $placed end-1 end] $lonely]
         } elseif {[llength $members] == 1} {
@@ -584,7 +590,8 @@ proc ringamp::jumpers {upper lower groups taken lonely} {
                 lappend placed [list $net 0]
                 lappend taken {*}[claimed [lrange $placed end end] $lonely]
             } elseif {$a1 < 0 && $a2 > 0 && $b1 < 0 && $b2 > 0} {
-                set x [jumper_x [list $a1 $a2] [list $b1 $b2] $taken $draw::riser_pitch]
+                set x [jumper_x [list $a1 $a2] [list $b1 $b2] $taken \
+                           [expr {max($draw::riser_pitch, $clear)}]]
                 lappend placed [list $net $x] [list $net [expr {-$x}]]
                 lappend taken {*}[claimed [lrange $placed end-1 end] $lonely]
             } else {
@@ -595,6 +602,136 @@ proc ringamp::jumpers {upper lower groups taken lonely} {
         }
     }
     return $placed
+}
+
+# Half width of the split inputs and a riser. Keep the links between the
+# tiers, which cross the n-type core band, off the inputs: a link over one
+# half's inputs alone unbalances the pair.
+proc ringamp::centre_clear {slots} {
+    variable interleaved
+    set centre [lmap slot $slots {
+        if {![matches [dict get $slot name] [lmap name $interleaved {string cat $name _*}]]} continue
+        set slot
+    }]
+    lassign [draw::span_of $centre] x1 x2
+    return [expr {max(-$x1, $x2) + $draw::riser}]
+}
+
+# Groups with the input pairs' drains, then gates, first, whose jumpers
+# then lie nearest the centre and keep the input tracks short
+proc ringamp::inputs_first {design groups} {
+    variable interleaved
+    set gates  {}
+    set drains {}
+    foreach device [lindex [in_order [dict get $design devices] $interleaved] 0] {
+        lappend gates  [dict get $device g]
+        lappend drains [dict get $device d]
+    }
+    set first {}
+    foreach nets [list $drains $gates] {
+        foreach group $groups {
+            if {[lsearch -exact $nets [lindex $group 0]] >= 0 && $group ni $first} {
+                lappend first $group
+            }
+        }
+    }
+    return [concat $first [lmap group $groups {
+        if {$group in $first} continue
+        set group
+    }]]
+}
+
+# Links {net x} of the core tier and the path tier matched {net core path},
+# each net's in order of place
+proc ringamp::link_pairs {core path} {
+    set pairs {}
+    foreach net [lsort -unique [lmap link $core {lindex $link 0}]] {
+        set upper [lsort -integer [lmap link $core {
+            if {[lindex $link 0] ne $net} continue
+            lindex $link 1
+        }]]
+        set lower [lsort -integer [lmap link $path {
+            if {[lindex $link 0] ne $net} continue
+            lindex $link 1
+        }]]
+        if {[llength $upper] != [llength $lower]} {
+            draw::fail "$net has [llength $upper] links in the core tier and [llength $lower] in the path tier"
+        }
+        foreach a $upper b $lower {
+            lappend pairs [list $net $a $b]
+        }
+    }
+    return $pairs
+}
+
+# Metal4 links {net core path} between two track heights, each one that
+# moves jogged at the free height nearest the rail
+proc ringamp::draw_links {pairs from to rail_y} {
+    set drawn {}
+    set jogs  {}
+    foreach pair $pairs {
+        lassign $pair net a b
+        if {$a == $b} {
+            lappend drawn [list $net [link_rects $a $b [dict get $from $net] [dict get $to $net] ""]]
+        } else {
+            lappend jogs $pair
+        }
+    }
+    set space [expr {$draw::riser_pitch - $draw::riser}]
+    set pitch [expr {$draw::riser + $space}]
+    foreach jog $jogs {
+        lassign $jog net a b
+        set found {}
+        foreach step {0 1 -1 2 -2} {
+            set rects [link_rects $a $b [dict get $from $net] [dict get $to $net] \
+                           [expr {$rail_y + $step * $pitch}]]
+            if {![link_clash $net $rects $drawn $space]} {
+                set found $rects
+                break
+            }
+        }
+        if {$found eq ""} {
+            draw::fail "no free height for the jog of a $net link from $a to $b"
+        }
+        lappend drawn [list $net $found]
+    }
+    foreach link $drawn {
+        foreach rect [lindex $link 1] {
+            draw::rect metal4 {*}$rect
+        }
+    }
+}
+
+# Metal4 of a link from x a at height top to x b at height bottom, jogged
+# at height y where the two differ
+proc ringamp::link_rects {a b top bottom y} {
+    set half [expr {$draw::riser / 2}]
+    if {$y eq ""} {
+        return [list [list [expr {$a - $half}] [expr {min($top, $bottom)}] \
+                          [expr {$a + $half}] [expr {max($top, $bottom)}]]]
+    }
+    return [list [list [expr {$a - $half}] [expr {$y - $half}] [expr {$a + $half}] $top] \
+                [list [expr {$b - $half}] $bottom [expr {$b + $half}] [expr {$y + $half}]] \
+                [list [expr {min($a, $b) - $half}] [expr {$y - $half}] \
+                     [expr {max($a, $b) + $half}] [expr {$y + $half}]]]
+}
+
+# Whether a net's rectangles come within space of another net's
+proc ringamp::link_clash {net rects drawn space} {
+    foreach link $drawn {
+        lassign $link other others
+        if {$other eq $net} {
+            continue
+        }
+        foreach rect $rects {
+            foreach one $others {
+                if {[draw::touches $rect $one [expr {$space - 1}]]} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
 }
 
 # Riser places that jumpers {net x} take, beside a lonely net's too
@@ -636,6 +773,46 @@ proc ringamp::parted {design} {
         }
     }
     return $pairs
+}
+
+# Track order of a core band: the nodes both halves share, then the input
+# pair stacked X and A of the inner half, A and X of the outer one. The
+# inner half differs between the bands, so each A node lies beside its own X
+# as long over both channels as its twin does.
+proc ringamp::core_stack {design band pins} {
+    variable interleaved
+    set nodes [core_nodes $design $pins 0]
+    set inner [inner_half $band]
+    set outer [expr {$inner eq "P" ? "N" : "P"}]
+    set pair {}
+    foreach half [list $inner $outer] {
+        foreach device [lindex [in_order [band_members $design $band $half] $interleaved] 0] {
+            lappend pair [dict get $device g] [dict get $device d]
+        }
+    }
+    if {[llength $pair] != 4} {
+        draw::fail "the $band band holds no input pair to stack"
+    }
+    lassign $pair inner_x inner_a outer_x outer_a
+    set stack [concat [shared_nodes $design $nodes] [list $inner_x $inner_a $outer_a $outer_x]]
+    return [concat $stack [lmap net $nodes {
+        if {$net in $stack} continue
+        set net
+    }]]
+}
+
+# Nets of the list that devices of both halves reach
+proc ringamp::shared_nodes {design nets} {
+    set halves [dict create P {} N {}]
+    foreach device [dict get $design devices] {
+        if {[dict get $device half] ne ""} {
+            dict lappend halves [dict get $device half] {*}[draw::nets_of $device]
+        }
+    }
+    return [lmap net $nets {
+        if {$net ni [dict get $halves P] || $net ni [dict get $halves N]} continue
+        set net
+    }]
 }
 
 # Drain and source nets of the core, more pins first, ties in design order
@@ -735,22 +912,43 @@ proc ringamp::main {} {
     }]
     set core_pins [concat $core_upper_pins $core_lower_pins]
     set path_pins [concat $path_upper_pins $path_lower_pins $cap_pins]
+
+    # Keep each link off the inputs where it crosses the n-type core band,
+    # and where the path tier would have it, joined by a jog over the rail.
     set links [jumpers $core_pins $path_pins $groups {} $aloof]
+    set core_links [jumpers $core_pins $path_pins $groups {} $aloof [centre_clear $core_lower]]
+    set taken [claimed $core_links $aloof]
+    set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $core_links] \
+                          [inputs_first $design $groups] $taken $aloof]
     set taken [claimed $links $aloof]
-    set core_jumpers [jumpers $core_upper_pins [concat $core_lower_pins $links] \
-                          $groups $taken $aloof]
     lappend taken {*}[lmap pin $cap_pins {lindex $pin 1}]
     set path_jumpers [jumpers [concat $path_lower_pins $cap_pins] \
                           [concat $path_upper_pins $links] $groups $taken $aloof]
 
-    # track levels, the core's nodes nearest their devices
+    # track spans
     set spans(core_upper) [draw::spans [concat $core_upper_pins $core_jumpers]]
-    set spans(core_lower) [draw::spans [concat $core_lower_pins $links $core_jumpers]]
+    set spans(core_lower) [draw::spans [concat $core_lower_pins $core_links $core_jumpers]]
     set spans(path_upper) [draw::spans [concat $path_upper_pins $links $path_jumpers]]
     set spans(path_lower) [draw::spans [concat $path_lower_pins $cap_pins $path_jumpers]]
+
+    # track levels, the core's nodes nearest their devices
+    set first(core_upper) [core_stack $design pmos $core_upper_pins]
+    set first(core_lower) [core_stack $design nmos $core_lower_pins]
+    foreach band {path_upper path_lower} {
+        set first($band) [core_nodes $design [set ${band}_pins] [expr {$flip($band) < 0}]]
+    }
+    # Leave the level beside the core's shared source clear: an inner X
+    # track there would take more of its swing than the outer one.
+    foreach band {core_upper core_lower} {
+        set lonely($band) [concat $apart [shared_nodes $design [core_nodes $design \
+                                                                [set ${band}_pins] 0]]]
+    }
+    foreach band {path_upper path_lower} {
+        set lonely($band) $apart
+    }
     foreach band {core_upper core_lower path_upper path_lower} {
-        set first [core_nodes $design [set ${band}_pins] [expr {$flip($band) < 0}]]
-        set levels($band) [draw::levels $spans($band) $groups $first $apart $parted]
+        set levels($band) [draw::levels $spans($band) $groups $first($band) $lonely($band) \
+                               $parted]
     }
 
     # heights, core tier up from its n-type rail, path tier down from it
@@ -786,7 +984,7 @@ proc ringamp::main {} {
                        [draw::risers $core_jumpers jumper 0]] \
         $spans(core_upper) $tracks(core_upper)
     draw::channel [concat [draw::risers $core_lower_pins metal2 $edge(core_lower)] \
-                       [draw::risers $core_jumpers jumper 0] [draw::risers $links jumper 0]] \
+                       [draw::risers $core_jumpers jumper 0] [draw::risers $core_links jumper 0]] \
         $spans(core_lower) $tracks(core_lower)
     draw::channel [concat [draw::risers $path_upper_pins metal2 $edge(path_upper)] \
                        [draw::risers $path_jumpers jumper 0] [draw::risers $links jumper 0]] \
@@ -796,7 +994,10 @@ proc ringamp::main {} {
         $spans(path_lower) $tracks(path_lower)
     draw::jumpers $core_jumpers $tracks(core_lower) $tracks(core_upper)
     draw::jumpers $path_jumpers $tracks(path_lower) $tracks(path_upper)
-    draw::jumpers $links $tracks(core_lower) $tracks(path_upper)
+    draw::frame 1 1 0 0
+    set rail_y [expr {([dict get $extent(core_lower) rail_top]
+                       + [dict get $extent(core_lower) rail_bottom]) / 2}]
+    draw_links [link_pairs $core_links $links] $tracks(core_lower) $tracks(path_upper) $rail_y
 
     # p-type rails, joined by metal2 straps beyond every band
     lassign [draw::span_of [concat $core_upper $core_lower $path_upper $path_lower]] px1 px2
