@@ -677,14 +677,15 @@ proc ringamp::draw_links {pairs from to rail_y} {
             lappend jogs $pair
         }
     }
+
+    # Try heights a riser pitch apart, the rail's first.
     set space [expr {$draw::riser_pitch - $draw::riser}]
-    set pitch [expr {$draw::riser + $space}]
     foreach jog $jogs {
         lassign $jog net a b
         set found {}
         foreach step {0 1 -1 2 -2} {
             set rects [link_rects $a $b [dict get $from $net] [dict get $to $net] \
-                           [expr {$rail_y + $step * $pitch}]]
+                           [expr {$rail_y + $step * $draw::riser_pitch}]]
             if {![link_clash $net $rects $drawn $space]} {
                 set found $rects
                 break
@@ -695,6 +696,7 @@ proc ringamp::draw_links {pairs from to rail_y} {
         }
         lappend drawn [list $net $found]
     }
+
     foreach link $drawn {
         foreach rect [lindex $link 1] {
             draw::rect metal4 {*}$rect

@@ -241,6 +241,43 @@ The test `wiring-1` extracts the layout that the tests draw and holds every
 node of each class within 30 % of its value, so a change of layout that
 moves the wiring fails until the model is fitted again.
 
+The two halves couple alike to the shared nets. Each centre row is its own
+mirror image, its B parts turned, and the half laid inner differs between
+the pmos and nmos bands. Each core channel stacks the input tracks as X and
+A of its inner half, then A and X of its outer one, so that over both
+channels each A node runs beside its own X as far as its twin does. The
+level beside S1 stays clear, because the inner X track there took more of
+S1's swing than the outer one. The links between the tiers cross the nmos
+core band beyond the inputs and jog over the rail to their places in the
+path tier, where a link over one half's inputs alone had coupled EN to that
+half's X. The table below gives the couplings that differed, summed over a
+net's pieces, from the reduced R/C netlist of `make` at commit 4f1e503
+(before) and commit 0cf3100 (after), both on 2026-12-20. Values are in fF,
+P half / N half.
+
+| Coupling | Before | After |
+|---|---:|---:|
+| A to its own X | 2.51 / 2.20 | 3.59 / 3.58 |
+| A to the other half's X | 0.56 / 0.69 | 0.37 / 0.37 |
+| A to S1 | 3.79 / 2.62 | 2.59 / 2.71 |
+| X to S1 | 0.92 / 0.92 | 0.94 / 1.01 |
+| X to EN | 0.61 / 0.67 | 0.20 / 0.21 |
+| A, all | 18.17 / 17.19 | 18.06 / 18.08 |
+| X, all | 10.72 / 10.30 | 9.72 / 9.67 |
+
+The wake bench of the dead-zone study at VBN 0.9 V and VBP 0.3 V, run with
+each netlist's ringamp in place of the study's, gives the settling errors
+below in mV. Half their sum is the differential offset, which falls from
+between 1.0 and 1.3 mV to between 0.2 and 0.5 mV of the other sign, while
+half their difference, the shortfall of both steps, stays within 0.1 mV.
+These are single ngspice runs of 2026-12-20 at the same two commits.
+
+| Corner | settle_err_mv, before | settle_negative_mv, before | settle_err_mv, after | settle_negative_mv, after |
+|---|---:|---:|---:|---:|
+| ff_cold | +0.14 | +2.53 | -1.43 | +0.96 |
+| tt | -0.62 | +3.28 | -2.17 | +1.77 |
+| ff_hot | -2.13 | +4.20 | -3.75 | +2.79 |
+
 ## 6. Wake bench after the settling repair
 
 The settling repair changed the sizing in four places. The diode loads of
