@@ -130,7 +130,7 @@ namespace eval leerin::ringamp {
         w_resistor_n    1.26e-6
         l_resistor_p    0.35e-6
         w_resistor_p    3.0e-6
-        vbn             1.1
+        vbn             0.9
         vbp             0.5
         l_cm            0.5e-6
         w_cm            1.0e-6
@@ -732,9 +732,8 @@ proc leerin::ringamp::size {options} {
 
     # dead-zone resistor, native branch in the sleep path
     # Size for the least resistance, VBN at VDD, which the DACs can near.
-    # The benches run at the bias of the choices until the DACs set it: of
-    # the window study's settings that meet both rows on the schematic at
-    # tt, the one nearest its limits on the extracted netlist at tt.
+    # The benches run at the bias of the choices until the DACs set it: the
+    # centre of tt's window after extraction, which lies in ff_cold's too.
     set lrn     [dict get $options l_resistor_n]
     set wrn     [dict get $options w_resistor_n]
     set lrp     [dict get $choices l_resistor_p]
