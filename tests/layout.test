@@ -98,6 +98,25 @@ test wiring-5 {an extraction without a line or a model without the class fails} 
          [catch {leerin::layout::clock_misses [dict set couplings {EN GATESN} 1e-15] {} 0.3} other] $other
 } -result {1 {the extraction has no node GATESN} 1 {the wiring model has no class 'clock'}}
 
+# ----------------------------------------------------------------------------
+# Balance of the halves
+# ----------------------------------------------------------------------------
+
+test balance-1 {node A couples to both inputs alike in the two halves} -body {
+    leerin::layout::balance_misses [leerin::netlist::couplings_file [leerin::layout::extract $folder]] 0.05e-15
+} -result {}
+
+# 0.049 fF apart passes, 0.051 fF misses, with either half the larger.
+test balance-2 {a pair just past 0.05 fF misses, in either order} -body {
+    set couplings [dict create {AP INP} 3.600e-15 {AN INN} 3.551e-15 {AP INN} 0.370e-15 {AN INP} 0.421e-15]
+    set swapped   [dict create {AP INP} 3.549e-15 {AN INN} 3.600e-15 {AP INN} 0.419e-15 {AN INP} 0.370e-15]
+    list [leerin::layout::balance_misses $couplings 0.05e-15] [leerin::layout::balance_misses $swapped 0.05e-15]
+} -result {{{AP-INN 0.370 fF against AN-INP 0.421 fF}} {{AP-INP 3.549 fF against AN-INN 3.600 fF}}}
+
+test balance-3 {an extraction without a coupling fails} -body {
+    leerin::layout::balance_misses [dict create {AP INP} 1e-15 {AN INN} 1e-15 {AP INN} 1e-15] 0.05e-15
+} -returnCodes error -result {the extraction has no coupling between AN and INP}
+
 test layout-2 {a device without its width fails before magic and keeps the earlier views} -setup {
     set broken [file join [temporaryDirectory] broken]
     file delete -force $broken

@@ -143,6 +143,37 @@ proc leerin::layout::clock_misses {couplings model share} {
     return $misses
 }
 
+# Couplings of one half and their mirror images in the other, node A to
+# the input X of its own half and of the other half.
+proc leerin::layout::mirrored_couplings {} {
+    return {
+        {AP INP} {AN INN}
+        {AP INN} {AN INP}
+    }
+}
+
+# Mirrored couplings that differ by more than the tolerance in farads. An
+# unequal pair offsets the output (First Look at the Ringamp, section 5).
+proc leerin::layout::balance_misses {couplings tolerance} {
+    set misses {}
+    foreach {one other} [mirrored_couplings] {
+        set values {}
+        foreach pair [list $one $other] {
+            set key [lsort $pair]
+            if {![dict exists $couplings $key]} {
+                return -code error "the extraction has no coupling between [join $pair { and }]"
+            }
+            lappend values [dict get $couplings $key]
+        }
+        lassign $values first second
+        if {abs($first - $second) > $tolerance} {
+            lappend misses [format "%s %.3f fF against %s %.3f fF" [join $one -] [expr {$first * 1e15}] \
+                [join $other -] [expr {$second * 1e15}]]
+        }
+    }
+    return $misses
+}
+
 # Device list of one cell for the Magic script, in micrometres.
 proc leerin::layout::devices_json {cell ports labels list} {
     set devices {}
