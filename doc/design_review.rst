@@ -341,32 +341,34 @@ DACs and the regulation replica of the next step.
        settling errors stay within 2 mV. ``leerin::window`` finds it on a
        grid of ideal-source biases, and the goal is 100 mV in each gate
        voltage at every corner. The
-       resized ringamp has no window at any corner. No setting of the
-       study's 0.2 V grid meets both rows and both settling errors, so the
-       width reached is 0 mV at all seven corners. An offset of the
-       layout, the speed at ss_cold and ringing at ss_hot and sf keep them
-       closed.
+       resized and balanced ringamp passes at tt at one setting, VBN 0.9 V
+       and VBP 0.5 V, and at ff_cold over 100 mV of VBN at VBP 0.5 V; the
+       other five corners have no passing setting. A shortfall of both
+       steps, the speed at ss_cold and ringing at ss_hot and sf keep them
+       closed. The benches run at tt's window centre.
      - Tests ``window-1`` to ``window-31``; The Dead-Zone Window of the
-       Ringamp, sections 3 and 4, run of 2026-12-20 at commit bae8c26.
+       Ringamp, sections 3 and 4, run of 2026-12-20 at commit 45a1423.
    * - R24
      - high
      - No DAC code reaches ff_hot. Charge shared from the rails ends at
        about 1.14 V on VBN and 57 mV on VBP, and ff_hot crept at the rails.
      - The native branch of the resistor widens from 0.42 to 1.26 um and
        the pfet branch from 1.5 to 3.0 um, so a given resistance takes a
-       lower VBN and a higher VBP. ff_hot now meets both rows at VBN 0.9 V and VBP 0.1 V, inside
-       the reach, where the first cut met neither at VBN 1.2 V and VBP 0 V.
-     - The Dead-Zone Window of the Ringamp, section 4. The DAC's hand
+       lower VBN and a higher VBP. ff_hot now comes nearest its limits at
+       VBN 1.1 V and VBP 0.1 V, inside the reach, where the first cut met
+       neither row at VBN 1.2 V and VBP 0 V.
+     - The Dead-Zone Window of the Ringamp, section 5. The DAC's hand
        model of the gate voltage per code belongs to the next step.
    * - R26
      - medium
      - Forward body bias at fixed wells raised the charge at ff_hot towards
        216 uA against the 200 uA row.
      - The output lever replaces body bias, so no well moves and no
-       generator runs. On the lever study the fixed wells added 1.63 pC a
-       wake at ff_hot, past the 1.04 pC left, and the output lever none
-       (Speed of the Ringamp at ss and -40 C, section 3). The resized ringamp draws 0.20 pC a wake more than the first
-       cut at ff_hot.
+       generator runs. In the lever study the fixed wells added 1.63 pC a
+       wake at ff_hot, past the 1.04 pC left, while the output lever took
+       0.10 pC less (Speed of the Ringamp at ss and -40 C, section 3). At
+       its setting nearest its limits the resized ringamp draws 0.21 pC a
+       wake more at ff_hot than the first cut at the least resistance.
      - q_wake at ff_hot in the lever study and in the window study.
    * - R27
      - medium

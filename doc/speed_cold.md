@@ -111,30 +111,30 @@ about 57 mV.
 `size` now gives the output pfet half the width of the slew current at
 full gate drive, 0.6 um at L 0.5 um, and sizes stage 2 for the full width.
 The resistor takes 1.26 um of native at L 0.9 um and 3.0 um of pfet at
-L 0.35 um. `layout` draws both from `design.json`, and the resized
-ringamp passes drc, lvs, pex and lef in the `signoff run` of 2026-12-20 at
-commit ae2f05a. The stage-2 footer follows the resistor's current at VBN
-at VDD and widens from 1.71 to 5.11 um. No bias generator is needed, so
-the cell adds no device to a sleep path.
+L 0.35 um. The stage-2 footer follows the resistor's current at VBN at VDD
+and widens from 1.71 to 5.11 um. `layout` draws all of it from
+`design.json`, with the halves' couplings balanced (First Look at the
+Ringamp, section 5). No bias generator is needed, so the cell adds no
+device to a sleep path.
 
 The Dead-Zone Window of the Ringamp gives the resized ringamp's figures at
 all seven corners. At ss_cold its best setting of the 0.2 V grid leaves a
-last step of 3.0 mV, against 44.1 mV for the first cut in section 3. At
-ff_hot its setting nearest its limits draws 0.20 pC a wake more than the
-first cut at the least resistance, within the 1.04 pC that the current
-row leaves (finding R26).
+last step of 1.2 mV, against 44.1 mV for the first cut in section 3, and
+still ends about 80 mV from its targets. At ff_hot its setting nearest its
+limits draws 0.21 pC a wake more than the first cut at the least
+resistance, within the 1.04 pC that the current row leaves (finding R26).
 
 The sleep current of the resized ringamp is 0.24 nA at tt and 27 C and
-36.7 nA at ff and 85 C. These come from the sleep deck of this study's
-script run on the study decks of The Dead-Zone Window of the Ringamp
-(probe of 2026-12-20 at commit ae2f05a).
+36.7 nA at ff and 85 C. These come from this study's sleep deck run on the
+study decks of The Dead-Zone Window of the Ringamp (probe of 2026-12-20 at
+commit 4f90742).
 
 ## 6. Open items
 
-The ringamp still misses `ringamp_step` at ss_cold by a factor of about
-14. None of the four levers alone reaches the row there on the extracted
-netlist, and body bias would need a well generator regulated to zero at
-the fast corners. The speed model forecasts 24.5 ns at ss and -40 C
-against the 18 ns amplify phase, and on the schematic the wake bench still
-rings there, so the row `leerin:predict:settling` stays open for that
-corner.
+The ringamp still misses `ringamp_step` at ss_cold by a factor of about 6
+at its best setting, and its settling error there is far outside. None of
+the four levers alone reaches the row there on the extracted netlist, and
+body bias would need a well generator regulated to zero at the fast
+corners. The speed model forecasts 24.5 ns at ss and -40 C against the
+18 ns amplify phase, and on the schematic the wake bench still rings there,
+so the row `leerin:predict:settling` stays open.
