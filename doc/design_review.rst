@@ -284,8 +284,9 @@ settling repair took up R16, R20 and R21.
        the reduced R/C netlist of ``leerin extract``. On the compact layout
        a conversion costs 6.2 to 6.9 CPU-s on signoff's full R/C netlist
        and 1.2 to 1.7 CPU-s on the reduced one (Simulation Budget, section
-       2); the count of a whole sign-off is 111 CPU-min against 100, 11 min
-       over before the MDAC's own devices.
+       2). On the resized ringamp a wake conversion costs 1.8 to 2.0 CPU-s
+       on the reduced netlist, and the count of a whole sign-off is
+       119 CPU-min against 100, 19 min over before the MDAC's own devices.
      - Simulation Budget, sections 2 and 3; the extraction study; CI wall
        time held to 2 cores in each landing's note and in Simulation
        Budget, section 4.
@@ -319,7 +320,7 @@ The compact ringamp settled after extraction at ff_cold alone, and the
 plan was revised in leerin Architecture, section 1.3 (Design Review of the
 leerin Plan, section 4). The table below records the findings that the
 speed lever and the window study take up, in the form of section 1. R25,
-on the calibration search that the plan does not build, belongs to the
+on the calibration search that the architecture leaves out, belongs to the
 DACs and the regulation replica of the next step.
 
 .. list-table::

@@ -55,7 +55,7 @@ proc window {settings} {
 # Limits
 # ----------------------------------------------------------------------------
 
-test window-1 {the step and hold limits are the configuration's rows, the settling error the plan's} -body {
+test window-1 {the step and hold limits are the configuration's rows, the settling error the architecture's} -body {
     set limits
 } -result {last_step_mv 0.2 hold_error_mv 0.1 settle_err_mv 2.0 settle_negative_mv 2.0}
 

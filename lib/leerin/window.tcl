@@ -23,7 +23,7 @@ namespace eval leerin::window {
 # ----------------------------------------------------------------------------
 
 # Limits of a setting from the configuration's text: each row's max, and
-# the plan's settling error for both signs.
+# the architecture's settling error for both signs.
 proc leerin::window::limits {configuration} {
     variable rows
     variable settling

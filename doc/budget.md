@@ -41,6 +41,16 @@ is good to about that.
 | Wake bench | C only | 1.14 s | 1.29 s | 1.07 s |
 | Cycling bench from B1 at 0 V | R/C, reduced | 1.33 s | 1.39 s | 1.23 s |
 | Cycling bench from B1 at 0 V | C only | 0.71 s | 0.79 s | 0.73 s |
+| Wake bench | R/C, reduced, resized and balanced ringamp, 583 resistors | 1.80 s | 1.97 s | 1.95 s |
+| Cycling bench from B1 at 0 V | R/C, reduced, resized and balanced ringamp | 1.33 s | 1.44 s | 1.40 s |
+
+The last two rows come from the run of 2026-12-20 at commit 071dd51 of
+`doc/study/cost.tcl`, on the decks of that commit's `signoff run`, three
+decks at a time, each held to a core of its own with `taskset` while a
+2-core `.ci/run` and a study at low priority shared the machine. The
+resized ringamp (Speed of the Ringamp at ss and -40 C) has a wider
+resistor, a wider stage-2 footer and 12 more resistors after reduction,
+and its wake conversion costs 17 to 20 % more than the compact layout's.
 
 The sign-off judges every cell on the reduced R/C netlist (Extraction of
 the Ringamp). It costs 1.3 to 1.9 times as much as C-only extraction here,
@@ -63,28 +73,30 @@ add to it. The other runs keep the architecture's budget or an estimate.
 
 | Item | Runs | Basis | CPU per run | CPU |
 |------|------|-------|-------------|-----|
-| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 120 s, ringamp at the wake bench's tolerance | 14.0 min |
-| residue_fft (thd_fft) | 1 | 72 conversions at tt | 120 s | 2.0 min |
+| residue (sdr, settling, current, sdr_stretch) | 7 | 72 conversions, seven corners | 143 s, ringamp at the wake bench's tolerance | 16.7 min |
+| residue_fft (thd_fft) | 1 | 72 conversions at tt | 143 s | 2.4 min |
 | sleep (leakage at 27 C) | 7 | seven corners at 27 C | 15 s estimate | 1.8 min |
 | sleep (leakage_hot) | 1 | ff_hot | 15 s estimate | 0.3 min |
-| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 140 s, measured | 32.7 min |
+| cycling (drift) | 14 | 100 conversions, seven corners, two B1 starts | 145 s, measured | 33.8 min |
 | offset | 40 | 40 samples at tt | 15 s budget | 10 min |
 | bootsw_thd and bootsw_ron | 14 | seven corners each, on the reduced netlist | 23.6 s and 3.9 s, measured at ss_cold | 3.2 min |
-| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 120 s | 14.0 min |
-| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 140 s | 32.7 min |
+| fault dead_zone_small (spec:sdr) | 7 | residue at seven corners | 143 s | 16.7 min |
+| fault c_small_open_drift (spec:drift) | 14 | cycling at seven corners | 145 s | 33.8 min |
 | faults c_small_open, bootstrap_cap_short (lvs) | 0 | extraction only | - | - |
 | fault ktc_units (own test) | 0 | no simulation | - | - |
-| Total | 105 | | | 111 min |
+| Total | 105 | | | 119 min |
 
-On the reduced R/C netlist the count passes the 100 CPU-min of the
-architecture's budget table by 11 min, before the MDAC's own devices add
-to it; on C-only extraction it was 80 min. A residue run of the ringamp
-alone reaches the 120 s of its own budget. The two cycling items take 65
-min. Both B1 starts give the same drift at every corner of the extraction
-study, because B1 settles within the warm-up, but the locked drift row
+The costs per run are those of the resized ringamp at ss_cold. On the
+reduced R/C netlist the count passes the 100 CPU-min of the architecture's
+budget table by 19 min, before the MDAC's own devices add to it; on the
+compact layout before the resize it was 111 min, and on C-only extraction
+80 min. A residue run of the ringamp alone passes the 120 s of its own
+budget by 23 s. The two cycling items take 68 min. Both B1 starts give
+the same drift at every corner of the extraction study and of the
+sign-off, because B1 settles within the warm-up, but the locked drift row
 asks for both. Today's sign-off runs the wake bench at seven corners, the
 cycling bench at seven corners from both rails and the switch's two
-benches at seven corners, about 41 CPU-min at the measured cost.
+benches at seven corners, about 44 CPU-min at the measured cost.
 
 ## 4. Wall time of CI
 

@@ -6,7 +6,7 @@ The gates of the CMOS resistor, VBN on its native branch and VBP on its
 pfet branch, set the ringamp's dead zone. The window of a corner is the
 set of gate biases at which the extracted wake bench meets both own rows
 for both signs of the full-scale step and both settling errors stay within
-the plan's 2 mV (leerin Architecture, section 1.3). The goal is a window
+2 mV (leerin Architecture, section 1.3). The goal is a window
 at least 100 mV wide in each gate voltage at every corner, inside what
 charge sharing from the rails can reach, VBN up to about 1.14 V and VBP
 down to about 57 mV (finding R24). The table below gives the limits that

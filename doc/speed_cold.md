@@ -44,8 +44,8 @@ Every figure of sections 3 and 4 comes from the run of 2026-12-20 of
 
 The table below gives each lever at its best setting at ss_cold and at
 ff_hot. The limits are 0.2 mV for the last step (row `ringamp_step`),
-0.1 mV for the hold error (row `next_stage_hold`) and the plan's 2 mV for
-either settling error.
+0.1 mV for the hold error (row `next_stage_hold`) and 2 mV for either
+settling error (leerin Architecture, section 1.3).
 
 | Lever | Corner | VBN, VBP | Last step | Settling error, positive | Settling error, negative | Hold error | q_wake |
 |-------|--------|----------|----------:|-----------:|-----------:|-----------:|-------:|
