@@ -378,9 +378,11 @@ DACs and the regulation replica of the next step.
      - The reduced R/C netlist came first (step 3a). The speed lever and
        the windows (step 3b) were found on it, and the DACs and the
        replica follow in step 3c. The extraction study was rerun on the
-       resized layout. @R27@
-     - Extraction of the Ringamp, section 3, run of 2026-12-20 at commit
-       @EXTRACTRUN@; Speed of the Ringamp at ss and -40 C.
+       resized and balanced layout. There the reduced netlist meets its
+       allowances at no corner, and at tt its last step meets the row
+       where the full netlist's misses it by 0.057 mV.
+     - Extraction of the Ringamp, section 5, run of 2026-12-20 at commit
+       4f90742; Speed of the Ringamp at ss and -40 C.
 
 6. Planted faults
 =================

@@ -60,8 +60,10 @@ and the cycling bench's drift there, from B1 at either rail.
 | tt | 0.9 V | 0.5 V | 0 mV | 0 mV | 0.9 V, 0.5 V | 16.35 mV | 16.35 mV |
 | ff_cold | 0.9 to 1.0 V | 0.5 V | 100 mV | 0 mV | 0.95 V, 0.5 V | 18.11 mV | 18.11 mV |
 
-ff_cold's window meets the fine grid's upper edge in VBN, so it may reach
-further. Its passing settings lie along a diagonal rather than in a block:
+tt's one passing setting lies within the reduced netlist's own error. On
+signoff's full R/C netlist the same deck gives a last step of 0.257 mV,
+which misses the row (Extraction of the Ringamp, section 5). ff_cold's
+window meets the fine grid's upper edge in VBN, so it may reach further. Its passing settings lie along a diagonal rather than in a block:
 on the coarse grid VBN 0.7, 0.9, 0.9 and 1.1 V pass at VBP 0.1, 0.3, 0.5
 and 0.7 V, and on the fine grid VBN 0.8 V at VBP 0.2 V and VBN 1.0 V at
 VBP 0.5 and 0.6 V. A resistance that both gates set stays about the same

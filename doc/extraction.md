@@ -161,3 +161,75 @@ the placement more than from the reduction.
 R/C extraction raises the drift at every corner of the study against the
 lumped netlist. The sign-off's figures on the reduced netlist stand in
 `signoff/pending` under `mdac1p5:spec:settling` and `mdac1p5:spec:drift`.
+
+## 5. Rerun on the resized ringamp
+
+The resize of Speed of the Ringamp at ss and -40 C and the balanced halves
+of First Look at the Ringamp, section 5, changed the layout, so the study
+was run again. Every figure of this section comes from its run of
+2026-12-20 at commit 4f90742, with
+`tclsh doc/study/extraction.tcl DESIGN build/study/extraction`, DESIGN
+being a copy of the design folder that `make` built at that commit, at low
+priority beside other runs. The benches run at the bias of that commit,
+VBN 0.9 V and VBP 0.5 V, tt's window centre (The Dead-Zone Window of the
+Ringamp, section 3).
+
+The table below gives each netlist's size and cost.
+
+| Netlist | Resistors | Capacitors | Nodes | Wake CPU | Per conversion | Cycling CPU | Per conversion |
+|---------|----------:|-----------:|------:|---------:|---------------:|------------:|---------------:|
+| c_only  | 0    | 382  | 45  | 140 s | 1.27 s | 775 s  | 0.96 s |
+| full    | 2440 | 1356 | 709 | 791 s | 7.21 s | 4868 s | 6.06 s |
+| reduced | 583  | 1159 | 415 | 271 s | 2.46 s | 1673 s | 2.08 s |
+
+The table below gives the wake bench's figures in millivolts, and its
+charge in picocoulombs.
+
+| Corner | Netlist | settle_err_mv | settle_negative_mv | step_mv | step_negative_mv | last_step_mv | hold_error_mv | q_wake_pc |
+|--------|---------|---:|---:|---:|---:|---:|---:|---:|
+| tt | c_only | -1.615 | 1.322 | 0.019 | 0.022 | 0.022 | 0.017 | 2.990 |
+| tt | full | -1.779 | 1.266 | -0.039 | 0.257 | 0.257 | 0.009 | 2.897 |
+| tt | reduced | -1.825 | 1.313 | 0.004 | 0.194 | 0.194 | 0.004 | 2.898 |
+| ss_cold | c_only | 106.390 | -104.780 | 131.180 | -107.700 | 131.180 | 0.827 | 1.031 |
+| ss_cold | full | 107.510 | -103.180 | 148.220 | -135.740 | 148.220 | 0.985 | 1.013 |
+| ss_cold | reduced | 106.960 | -102.740 | 147.900 | -136.340 | 147.900 | 1.107 | 1.012 |
+| sf | c_only | -5.823 | 4.891 | -9.647 | 12.134 | 12.134 | 0.393 | 2.352 |
+| sf | full | -6.523 | 4.986 | -13.870 | 14.994 | 14.994 | 0.658 | 2.251 |
+| sf | reduced | -6.468 | 4.959 | -13.980 | 15.044 | 15.044 | 0.699 | 2.251 |
+| ff_hot | c_only | -10.792 | 9.927 | 7.731 | -9.189 | 9.189 | 1.985 | 6.965 |
+| ff_hot | full | -13.015 | 11.716 | 9.163 | -11.002 | 11.002 | 2.400 | 6.673 |
+| ff_hot | reduced | -13.268 | 11.946 | 9.259 | -11.088 | 11.088 | 2.423 | 6.682 |
+
+The table below gives the reduced netlist's figures less the full one's,
+against the same allowances as section 3.
+
+| Corner | step_mv | step_negative_mv | settle_err_mv | settle_negative_mv | Within the allowances | Largest difference of the outputs |
+|--------|---:|---:|---:|---:|---|---:|
+| tt | +0.043 | -0.063 | -0.046 | +0.046 | no | 0.934 mV |
+| ss_cold | -0.320 | -0.600 | -0.550 | +0.440 | no | 1.482 mV |
+| sf | -0.110 | +0.050 | +0.056 | -0.027 | no | 1.016 mV |
+| ff_hot | +0.097 | -0.086 | -0.253 | +0.230 | no | 1.218 mV |
+
+The table below gives the cycling bench's drift in millivolts.
+
+| Corner, B1 start | c_only | full | reduced |
+|------------------|---:|---:|---:|
+| tt, 0 V | 14.197 | 17.106 | 16.348 |
+| tt, 1.2 V | 14.197 | 17.106 | 16.348 |
+| ss_cold, 0 V | 30.687 | 37.423 | 37.571 |
+| ss_cold, 1.2 V | 30.687 | 37.423 | 37.571 |
+| sf, 0 V | 15.438 | 17.047 | 16.450 |
+| sf, 1.2 V | 15.438 | 17.047 | 16.450 |
+| ff_hot, 0 V | 23.218 | 31.812 | 29.790 |
+| ff_hot, 1.2 V | 23.218 | 31.812 | 29.790 |
+
+The reduced netlist meets its allowances at no corner now. At tt it
+settles and misses only the negative step's allowance, by 0.013 mV, yet
+that is enough to decide the row: its last step of 0.194 mV meets
+`ringamp_step` where signoff's full netlist gives 0.257 mV. tt's one-point
+window therefore lies within the reduced netlist's own error. At ff_hot,
+which rang at this bias, the settling errors lie 0.23 to 0.25 mV from the
+full netlist's. At this bias the tests `extract-22` (ff_hot) and
+`extract-23` (tt) are both listed misses. The extraction costs per
+conversion here come from runs beside others; Simulation Budget, section 2,
+gives the cost at three decks at a time.

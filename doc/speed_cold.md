@@ -115,7 +115,8 @@ L 0.35 um. The stage-2 footer follows the resistor's current at VBN at VDD
 and widens from 1.71 to 5.11 um. `layout` draws all of it from
 `design.json`, with the halves' couplings balanced (First Look at the
 Ringamp, section 5). No bias generator is needed, so the cell adds no
-device to a sleep path.
+device to a sleep path. The ringamp passes drc, lvs, pex and lef in the
+`signoff run` of the 2-core `.ci/run` of 2026-12-20 at commit 071dd51.
 
 The Dead-Zone Window of the Ringamp gives the resized ringamp's figures at
 all seven corners. At ss_cold its best setting of the 0.2 V grid leaves a
