@@ -48,3 +48,20 @@ proc study::stopped {folder period} {
     leerin::design::put [file join $folder loading.sp] $stopped
     return $conversions
 }
+
+# The tables of a study, written to its run folder and printed.
+proc study::tables {out lines} {
+    leerin::design::put [file join $out tables.md] "[join $lines \n]\n"
+    puts [join $lines \n]
+}
+
+# study::main on the design and run folders of the command line.
+proc study::start {name} {
+    global argv root
+    if {[llength $argv] != 2} {
+        puts stderr "usage: $name DESIGN_FOLDER RUN_FOLDER, the second receiving tables.md"
+        exit 2
+    }
+    cd $root
+    main [file normalize [lindex $argv 0]] [file normalize [lindex $argv 1]]
+}

@@ -254,13 +254,7 @@ proc study::main {folder out} {
         set row [lmap name [dict keys $netlists] {format %.3f [dict get $results $name cycling $key ocm_drift_mv]}]
         lappend lines "| $key | [join $row { | }] |"
     }
-    leerin::design::put [file join $out tables.md] "[join $lines \n]\n"
-    puts [join $lines \n]
+    tables $out $lines
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: extraction.tcl DESIGN_FOLDER RUN_FOLDER, the second receiving tables.md"
-    exit 2
-}
-cd $root
-study::main [file normalize [lindex $argv 0]] [file normalize [lindex $argv 1]]
+study::start extraction.tcl

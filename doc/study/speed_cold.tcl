@@ -307,13 +307,7 @@ proc study::main {folder out} {
             lappend lines "| $lever | [join $setting {, }] | [join $row { | }] |"
         }
     }
-    leerin::design::put [file join $out tables.md] "[join $lines \n]\n"
-    puts [join $lines \n]
+    tables $out $lines
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: speed_cold.tcl DESIGN_FOLDER RUN_FOLDER, the second receiving tables.md"
-    exit 2
-}
-cd $root
-study::main [file normalize [lindex $argv 0]] [file normalize [lindex $argv 1]]
+study::start speed_cold.tcl
