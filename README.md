@@ -17,7 +17,7 @@ On a fresh machine of the project's kind, two commands do everything.
 `make test` writes tcltest's output to `build/test/tcltest.out` and
 signoff's to `build/test/signoff.out`, and signoff keeps its report and
 every tool's log under `build/signoff/mdac1p5/`. Held to 2 cores, `.ci/run`
-on a clean clone took 2074 s at commit b43659b, almost all of it signoff,
+on a clean clone took 2029 s at commit 071dd51, almost all of it signoff,
 while tcltest ran beside it for 21 minutes (Simulation Budget, section 4).
 `.ci/run` installs what the tests use and then calls `make test`.
 

@@ -114,6 +114,7 @@ empty HOME on this machine. The 2-core run was held to two cores with
 | 43e377c, input ranges and gate stress | 2 | 1175 s | 38 min 26 s |
 | ee74d30, the same after a read-through | 2 | 1230 s | 40 min 14 s |
 | b43659b, every cell on the reduced R/C netlist | 2 | 2074 s | 67 min 56 s |
+| 071dd51, resized and balanced ringamp | 2 | 2029 s | 65 min 34 s |
 
 Both repairs' sign-offs simulate the wake bench at seven corners and the
 cycling bench at seven corners from both rails, on C-only extraction, and
@@ -135,4 +136,12 @@ and the wake bench reads both signs of the step. signoff's spec check took
 the wake bench on signoff's full R/C netlist at tt and ff_hot. The commits
 after it order Magic's pieces before the reduction, which moved the
 netlist from 559 to 571 resistors. The run stays within the 55 min of the
+budget table.
+
+At commit 071dd51 the ringamp is resized and its benches run at VBN 0.9 V
+and VBP 0.5 V (Speed of the Ringamp at ss and -40 C). signoff's spec check
+took 1996 s, and tcltest ran beside it from 19:08 to 19:30; its new tests
+run the schematic wake bench at tt and ss -40 C for the speed model. The
+resized ringamp's dearer conversion did not lengthen the run, because
+tcltest ends well before signoff. The run stays within the 55 min of the
 budget table.
