@@ -142,6 +142,7 @@ At commit 071dd51 the ringamp is resized and its benches run at VBN 0.9 V
 and VBP 0.5 V (Speed of the Ringamp at ss and -40 C). signoff's spec check
 took 1996 s, and tcltest ran beside it from 19:08 to 19:30; its new tests
 run the schematic wake bench at tt and ss -40 C for the speed model. The
-resized ringamp's dearer conversion did not lengthen the run, because
-tcltest ends well before signoff. The run stays within the 55 min of the
-budget table.
+spec check took 52 s less than at commit b43659b although a conversion of
+the resized ringamp costs more in section 2, a gap within that section's
+spread of about 30 %; the other cores ran studies at low priority. The run
+stays within the 55 min of the budget table.
