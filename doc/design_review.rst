@@ -356,8 +356,8 @@ DACs and the regulation replica of the next step.
      - The native branch of the resistor widens from 0.42 to 1.26 um and
        the pfet branch from 1.5 to 3.0 um, so a given resistance takes a
        lower VBN and a higher VBP. ff_hot now comes nearest its limits at
-       VBN 1.1 V and VBP 0.1 V, inside the reach, where the first cut met
-       neither row at VBN 1.2 V and VBP 0 V.
+       VBN 1.1 V and VBP 0.1 V, inside the reach, where commit 052c205
+       missed ``ringamp_step`` at VBN 1.2 V and VBP 0 V.
      - The Dead-Zone Window of the Ringamp, section 5. The DAC's hand
        model of the gate voltage per code belongs to the next step.
    * - R26
@@ -369,7 +369,8 @@ DACs and the regulation replica of the next step.
        wake at ff_hot, past the 1.04 pC left, while the output lever took
        0.10 pC less (Speed of the Ringamp at ss and -40 C, section 3). At
        its setting nearest its limits the resized ringamp draws 0.21 pC a
-       wake more at ff_hot than the first cut at the least resistance.
+       wake more at ff_hot than that of commit 052c205 at the least
+       resistance.
      - q_wake at ff_hot in the lever study and in the window study.
    * - R27
      - medium

@@ -143,6 +143,7 @@ and VBP 0.5 V (Speed of the Ringamp at ss and -40 C). signoff's spec check
 took 1996 s, and tcltest ran beside it from 19:08 to 19:30; its new tests
 run the schematic wake bench at tt and ss -40 C for the speed model. The
 spec check took 52 s less than at commit b43659b although a conversion of
-the resized ringamp costs more in section 2, a gap within that section's
-spread of about 30 %; the other cores ran studies at low priority. The run
+the resized ringamp costs more in section 2. The gap lies within that
+section's spread of about 30 %, and the other cores ran studies at low
+priority. The run
 stays within the 55 min of the budget table.

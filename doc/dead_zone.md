@@ -6,8 +6,8 @@ The gates of the CMOS resistor, VBN on its native branch and VBP on its
 pfet branch, set the ringamp's dead zone. The window of a corner is the
 set of gate biases at which the extracted wake bench meets both own rows
 for both signs of the full-scale step and both settling errors stay within
-2 mV (leerin Architecture, section 1.3). The goal is a window
-at least 100 mV wide in each gate voltage at every corner, inside what
+2 mV (leerin Architecture, section 1.3). The goal is a window at least
+100 mV wide in each gate voltage at every corner, inside what
 charge sharing from the rails can reach, VBN up to about 1.14 V and VBP
 down to about 57 mV (finding R24). The table below gives the limits that
 a setting must meet.
@@ -37,7 +37,7 @@ hold them. No cell holds an ideal element. A coarse grid of 0.2 V covers
 VBN 0.3 to 1.1 V and VBP 0.1 to 0.7 V. Around each corner's coarse window
 a grid of 0.1 V follows, and the cycling bench then runs from both rails
 of B1 at the window's centre. `doc/study/dead_zone.txt` holds every run of
-the study, and every figure of sections 3 to 5 comes from it.
+the study.
 
 Every figure of sections 3 to 5 comes from the run of 2026-12-20 of
 `tclsh doc/study/dead_zone.tcl -jobs 7 -vbn 0.3:1.1 -vbp 0.1:0.7 -runs 200
@@ -63,8 +63,9 @@ and the cycling bench's drift there, from B1 at either rail.
 tt's one passing setting lies within the reduced netlist's own error. On
 signoff's full R/C netlist the same deck gives a last step of 0.257 mV,
 which misses the row (Extraction of the Ringamp, section 5). ff_cold's
-window meets the fine grid's upper edge in VBN, so it may reach further. Its passing settings lie along a diagonal rather than in a block:
-on the coarse grid VBN 0.7, 0.9, 0.9 and 1.1 V pass at VBP 0.1, 0.3, 0.5
+window meets the fine grid's upper edge in VBN, so it may reach further.
+Its passing settings lie along a diagonal rather than in a block. On the
+coarse grid VBN 0.7, 0.9, 0.9 and 1.1 V pass at VBP 0.1, 0.3, 0.5
 and 0.7 V, and on the fine grid VBN 0.8 V at VBP 0.2 V and VBN 1.0 V at
 VBP 0.5 and 0.6 V. A resistance that both gates set stays about the same
 along that line, so a window that follows it would be wider than the
@@ -96,8 +97,9 @@ Three causes keep the windows narrow or closed, each at its own corners.
   both steps end short of their targets by 1.6 to 2.2 mV, half the
   difference of the two settling errors, so one of the two passes 2 mV
   even where the rows are met or nearly met. On the schematic both errors
-  stay within 1.1 mV at tt wherever its rows are met (probe of 2026-12-20 on the study's tt deck with the
-  schematic netlist, whose sizes are those of commit 3f6dc41). Before the
+  stay within 1.1 mV at tt wherever its rows are met (probe of 2026-12-20
+  on the study's tt deck with the schematic netlist, whose sizes are
+  those of commit 3f6dc41). Before the
   halves' couplings were balanced, an offset of 1.0 to 1.3 mV added to the
   shortfall, and tt and ff_cold had no passing setting at all (the study
   at commit bae8c26). The balance moved the offset to between -0.2 and
@@ -108,24 +110,24 @@ Three causes keep the windows narrow or closed, each at its own corners.
   at VBN 0.6 V and VBP 0.6 V, a probe on the deck before the balance gave
   a step of 2.8 mV and settling errors of 11.6 and 10.1 mV (probe of
   2026-12-20 at commit 3f6dc41). The output lever cut the step of the
-  first cut's best setting from 44.1 to 5.3 mV but not to the 0.2 mV
+  best setting of commit 052c205 from 44.1 to 5.3 mV but not to the 0.2 mV
   that the row needs (Speed of the Ringamp at ss and -40 C).
-- **Ringing at ss_hot and sf.** At ss_hot the step stays above 2 mV at
-  every setting of the grid. sf comes nearest at VBN 0.3 V, where no other
+- **Ringing at ss_hot and sf.** At ss_hot the last step stays at 0.48 mV
+  or more over the grid. sf comes nearest at VBN 0.3 V, where no other
   corner settles.
 
 The attempts made are the lever study of four levers at ss_cold and
-ff_hot (48 wake runs), the resize of the output pfet and the resistor, the
+ff_hot (50 wake runs), the resize of the output pfet and the resistor, the
 balance of the layout's halves, the 140 wake runs of the study before the
 balance, the 161 of this one and the probes named above.
 
 ## 5. Reach of the DACs
 
 Charge shared from the rails reaches VBN up to about 1.14 V and VBP down
-to about 57 mV (finding R24). Before the resize ff_hot met neither row at
-the very end of that range, VBN 1.2 V and VBP 0 V (last step 0.344 mV,
-Speed of the Ringamp at ss and -40 C, section 3). On the resized resistor
+to about 57 mV (finding R24). Before the resize ff_hot missed
+`ringamp_step` at the very end of that range, VBN 1.2 V and VBP 0 V (last
+step 0.344 mV, Speed of the Ringamp at ss and -40 C, section 3). On the resized resistor
 ff_hot comes nearest its limits at VBN 1.1 V and VBP 0.1 V, inside the
 reachable range, where its step meets the row and its hold error and its
-positive step's settling error miss. Both windows and every other corner's nearest setting lie inside the
-range too.
+positive step's settling error miss. Both windows and every other
+corner's nearest setting lie inside the range too.

@@ -29,7 +29,7 @@ ground and VBP falls from VDD to the setting in amplify. At ss_cold each
 lever runs a grid of VBN 0.5, 0.6 and 0.7 V by VBP 0.45, 0.6 and 0.75 V.
 The best setting is the one whose largest error figure (last step, both
 settling errors and hold error) is least. ff_hot runs at VBN 1.2 V and
-VBP 0 V, the least resistance, where the first cut already crept. The body
+VBP 0 V, the least resistance, where the ringamp already crept. The body
 lever holds its wells at the fixed values there too, so its ff_hot row is
 the cost of a bias that is not regulated away at the fast corners. The
 sleep current is the supply current of the operating point with EN low, at
@@ -102,8 +102,8 @@ At ff_hot the output lever alone rings at the least resistance (28.5 mV).
 The resistor is therefore resized as finding R24 of the design
 review asks. The native branch widens from 0.42 to 1.26 um at L 0.9 um,
 and the pfet branch from 1.5 to 3.0 um. A given resistance then needs a
-lower VBN and a higher VBP, so the ff_hot window moves inside what charge
-sharing from the rails can reach, VBN up to about 1.14 V and VBP down to
+lower VBN and a higher VBP, so ff_hot's best settings move inside what
+charge sharing from the rails can reach, VBN up to about 1.14 V and VBP down to
 about 57 mV.
 
 ## 5. The redesigned ringamp
@@ -120,9 +120,9 @@ device to a sleep path. The ringamp passes drc, lvs, pex and lef in the
 
 The Dead-Zone Window of the Ringamp gives the resized ringamp's figures at
 all seven corners. At ss_cold its best setting of the 0.2 V grid leaves a
-last step of 1.2 mV, against 44.1 mV for the first cut in section 3, and
+last step of 1.2 mV, against 44.1 mV for the ringamp of section 3, and
 still ends about 80 mV from its targets. At ff_hot its setting nearest its
-limits draws 0.21 pC a wake more than the first cut at the least
+limits draws 0.21 pC a wake more than the ringamp of section 3 at the least
 resistance, within the 1.04 pC that the current row leaves (finding R26).
 
 The sleep current of the resized ringamp is 0.24 nA at tt and 27 C and
