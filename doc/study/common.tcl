@@ -56,7 +56,7 @@ proc study::tables {out lines} {
 }
 
 # study::main on the design and run folders of the command line.
-proc study::start {name} {
+proc study::command_line {name} {
     global argv root
     if {[llength $argv] != 2} {
         puts stderr "usage: $name DESIGN_FOLDER RUN_FOLDER, the second receiving tables.md"
@@ -64,4 +64,73 @@ proc study::start {name} {
     }
     cd $root
     main [file normalize [lindex $argv 0]] [file normalize [lindex $argv 1]]
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Run jobs, each {folder directory command environment}, at most jobs at
+# once. Each folder receives output.log, cpu.txt and status.txt; the first
+# failure is raised once every job has ended.
+proc study::pool {jobs limit} {
+    variable running 0
+    variable failures {}
+    variable finished 0
+    set queue $jobs
+    set total [llength $jobs]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $limit} {
+            set queue [lassign $queue job]
+            launch {*}$job
+        }
+        vwait ::study::finished
+    }
+    if {[llength $failures] > 0} {
+        return -code error "[llength $failures] of $total runs failed, first in [lindex $failures 0]"
+    }
+}
+
+proc study::launch {folder directory command environment} {
+    variable running
+    variable output
+    set here [pwd]
+    cd $directory
+    set channel [open [list | env {*}$environment /usr/bin/time -f "cpu %U %S" -o [file join $folder cpu.txt] \
+                           {*}$command << "" 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list study::collect $channel $folder]
+    incr running
+}
+
+proc study::collect {channel folder} {
+    variable running
+    variable output
+    variable failures
+    variable finished
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    leerin::design::put [file join $folder output.log] $output($channel)
+    leerin::design::put [file join $folder status.txt] "$status\n"
+    unset output($channel)
+    if {$status} {
+        lappend failures $folder
+    }
+    incr running -1
+    incr finished
+}
+
+# CPU seconds a finished run recorded.
+proc study::seconds {folder} {
+    set text [leerin::netlist::read_file [file join $folder cpu.txt]]
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $text -> user system]} {
+        return -code error "no CPU time in [file join $folder cpu.txt]"
+    }
+    return [expr {$user + $system}]
 }

@@ -257,4 +257,4 @@ proc study::main {folder out} {
     tables $out $lines
 }
 
-study::start extraction.tcl
+study::command_line extraction.tcl

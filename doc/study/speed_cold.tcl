@@ -131,21 +131,6 @@ proc study::lever_netlist {text lever} {
 # Deck edits
 # ----------------------------------------------------------------------------
 
-# The wake deck with the resistor gates at vbn and vbp in amplify, VBN
-# grounded and VBP at VDD in power-down, timed by the EN clock.
-proc study::bias_deck {text vbn vbp} {
-    if {![regexp -line {^V5 en 0 pulse\(0 \{vdd\} (.*)\)$} $text -> timing]} {
-        return -code error "no EN clock in the deck"
-    }
-    set count 0
-    incr count [regsub -line {^V3 vbp 0 .*$} $text "V3 vbp 0 pulse(\{vdd\} $vbp $timing)" text]
-    incr count [regsub -line {^V4 vbn 0 .*$} $text "V4 vbn 0 pulse(0 $vbn $timing)" text]
-    if {$count != 2} {
-        return -code error "the deck lacks the VBN or VBP source"
-    }
-    return $text
-}
-
 # The wake deck held in power-down: the operating point's supply current.
 proc study::sleep_deck {text} {
     set count 0
@@ -165,31 +150,10 @@ proc study::sleep_deck {text} {
 # Runs
 # ----------------------------------------------------------------------------
 
-# Every folder's run.sp, at most jobs at once; each folder gets status.
-proc study::pool {folders init} {
-    variable jobs
-    set waiting $folders
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        set running [lmap folder $running {
-            if {[file exists [file join $folder status]]} { continue }
-            set folder
-        }]
-        if {[llength $waiting] && [llength $running] < $jobs} {
-            set folder [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$init' ngspice -b run.sp > run.out 2>&1; echo \$? > status" &
-            lappend running $folder
-            continue
-        }
-        after 500
-    }
-}
-
 # Printed figures of one finished run.
 proc study::read_run {folder names} {
-    set status [string trim [leerin::netlist::read_file [file join $folder status]]]
-    set text [leerin::netlist::read_file [file join $folder run.out]]
+    set status [string trim [leerin::netlist::read_file [file join $folder status.txt]]]
+    set text [leerin::netlist::read_file [file join $folder output.log]]
     if {$status ne "0"} {
         return -code error "ngspice failed in $folder"
     }
@@ -258,7 +222,7 @@ proc study::main {folder out} {
             }
             foreach setting $settings {
                 lassign $setting vbn vbp
-                set run [prepare [file join $out runs $lever ${corner}_${vbn}_$vbp] $cells [bias_deck $deck $vbn $vbp]]
+                set run [prepare [file join $out runs $lever ${corner}_${vbn}_$vbp] $cells [leerin::window::biased $deck $vbn $vbp]]
                 lappend plan [list $lever $corner $setting $run wake]
             }
             if {$corner ne "ss_cold"} {
@@ -267,7 +231,12 @@ proc study::main {folder out} {
             }
         }
     }
-    pool [lmap item $plan {lindex $item 3}] $init
+    variable jobs
+    set runs [lmap item $plan {
+        set run [lindex $item 3]
+        list $run $run {ngspice -b run.sp} [list SPICE_USERINIT_DIR=$init]
+    }]
+    pool $runs $jobs
 
     # best bias at ss_cold, the least resistance at ff_hot
     set results [dict create]
@@ -310,4 +279,4 @@ proc study::main {folder out} {
     tables $out $lines
 }
 
-study::start speed_cold.tcl
+study::command_line speed_cold.tcl
