@@ -384,6 +384,13 @@ DACs and the regulation replica of the next step.
        where the full netlist's misses it by 0.057 mV.
      - Extraction of the Ringamp, section 5, run of 2026-12-20 at commit
        4f90742; Speed of the Ringamp at ss and -40 C.
+   * - R41
+     - high
+     - Driven from kit inverters, EN and ENB no longer cross together, and
+       the drift row fails at ff_cold.
+     - None yet. The documents state that their drift figures assume ideal
+       edges that cross together.
+     - Row ``mdac1p5:spec:drift``.
 
 6. Planted faults
 =================

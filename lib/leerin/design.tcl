@@ -380,7 +380,7 @@ proc leerin::design::report {design} {
     lappend lines "## 3. Common-mode path" ""
     lappend lines [common_mode_text $design]
     lappend lines "## 4. Predictions" ""
-    lappend lines "The table below gives the predictions at tt. They are not yet held to ngspice." ""
+    lappend lines "The table below gives the predictions at tt. The current prediction misses the factor of 1.5 within which it must hold to ngspice: at the defaults the sizing predicts 4.903 pC a wake, and the wake bench draws 2.898 pC a wake at tt on the reduced R/C netlist (Extraction of the Ringamp, section 5). The other predictions are not yet held to ngspice." ""
     lappend lines "| Prediction | Value |" "|---|---|"
     lappend lines "| Average supply current | [$f [dict get $predictions iavg] A] |"
     lappend lines "| Charge per wake, replica included | [$f [dict get $predictions charge] C] |"

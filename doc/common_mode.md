@@ -108,9 +108,11 @@ figures from those two conversions.
 ## 4. First cut and repair on the schematic
 
 The table below compares the first cut, commit 2e5a335, with the repair,
-commit f5b5729, at the seven corners on the schematic netlist. It comes from
-`doc/study/common_mode.tcl`, run of 2026-12-19, which runs the repair's
-cycling bench around both cells; the first cut keeps VB1REF tied to VCM. B1*
+commit f5b5729, at the seven corners on the schematic netlist, with EN and
+ENB from ideal 0.1 ns edges that cross together (First Look at the
+Ringamp, section 1). It comes from `doc/study/common_mode.tcl`, run of
+2026-12-19, which runs the repair's cycling bench around both cells; the
+first cut keeps VB1REF tied to VCM. B1*
 and the lever come from two 6-cycle runs with B1 forced 25 mV either side of
 where the free run settles. The cell and the cycling bench of commit f5b5729
 are those of commit 01cc5b7, which corrected only the sign of the injection
@@ -171,8 +173,9 @@ ff_hot and sf, which move in opposite directions with the footer.
 
 The table below gives `ocm_drift_mv` of the signoff run of 2026-12-19 at
 commit f5b5729, on C-only extraction of the first layout (Simulation Budget,
-section 2). The sign comes from the same deck started at B1 = 0.6 V, which
-settles to the same output.
+section 2), with EN and ENB from ideal 0.1 ns edges that cross together.
+The sign comes from the same deck started at B1 = 0.6 V, which settles to
+the same output.
 
 | Corner | From 0 V (mV) | From 1.2 V (mV) | Sign | B1 minus VB1REF (mV) |
 |--------|--------------:|----------------:|-----:|---------------------:|

@@ -53,7 +53,9 @@ only follows a coarse passing point.
 
 Two corners have a window, and the goal of 100 mV in each gate voltage is
 met at none. The table below gives each window with its widths, its centre
-and the cycling bench's drift there, from B1 at either rail.
+and the cycling bench's drift there, from B1 at either rail, with EN and
+ENB from ideal 0.1 ns edges that cross together (First Look at the
+Ringamp, section 1).
 
 | Corner | VBN | VBP | Width in VBN | Width in VBP | Centre | Drift, B1 from 0 V | Drift, B1 from 1.2 V |
 |--------|-----|-----|-------------:|-------------:|--------|-------:|-------:|

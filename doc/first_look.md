@@ -33,7 +33,7 @@ amplify phase runs from wake-up to power-down.
 | X released | 15 ns |
 | Input switches open | 15.5 ns |
 | Bottom plates to VCM | 16 ns |
-| Wake-up, EN and VBN rise and ENB falls in 0.1 ns | 21 ns |
+| Wake-up, EN and VBN rise and ENB and VBP fall in 0.1 ns | 21 ns |
 | Cf flips to the output | 21.05 ns |
 | Next stage leaves its previous level | 23.5 ns |
 | Next stage connects to the output | 24 ns |
@@ -42,12 +42,18 @@ amplify phase runs from wake-up to power-down.
 | Next stage opens, late conversion | 39.2 ns |
 | Cs leaves VCM and Cf the output | 39.5 ns |
 
-EN, ENB and VBN are periodic PULSE sources. So is every switch control
-that repeats in each period, with edges of 50 ps. The input, the next
-stage's previous level and the next stage's switch change from one
-conversion to another and are PWL sources. VBP is a constant source. The
-bench runs at a relative tolerance of 1e-4 and a print step of 100 ps,
-which also caps the time step. Sections 4 and 6 give the reasons for both.
+EN, ENB, VBN and VBP are periodic PULSE sources. VBP is held at VDD in
+power-down and falls to its setting at wake-up, as VBN rises from ground.
+Every switch control that repeats in each period is a PULSE source too,
+with edges of 50 ps. The input, the next stage's previous level and the
+next stage's switch change from one conversion to another and are PWL
+sources. The bench runs at a relative tolerance of 1e-4 and a print step
+of 100 ps, which also caps the time step. Sections 4 and 6 give the
+reasons for both.
+
+Every bench of the project drives EN and ENB from ideal sources whose
+0.1 ns edges cross together, as this one does, and the drift figures of
+the project's documents hold for that drive only.
 
 The bench prints the figures in the table below. The late conversion takes
 the positive full-scale step and the early one the negative step.
