@@ -388,8 +388,8 @@ DACs and the regulation replica of the next step.
      - high
      - Driven from kit inverters, EN and ENB no longer cross together, and
        the drift row fails at ff_cold.
-     - None yet. The documents state that their drift figures assume ideal
-       edges that cross together.
+     - No driver is designed yet. The documents' drift figures assume
+       ideal edges that cross together.
      - Row ``mdac1p5:spec:drift``.
 
 6. Planted faults

@@ -112,9 +112,9 @@ commit f5b5729, at the seven corners on the schematic netlist, with EN and
 ENB from ideal 0.1 ns edges that cross together (First Look at the
 Ringamp, section 1). It comes from `doc/study/common_mode.tcl`, run of
 2026-12-19, which runs the repair's cycling bench around both cells; the
-first cut keeps VB1REF tied to VCM. B1*
-and the lever come from two 6-cycle runs with B1 forced 25 mV either side of
-where the free run settles. The cell and the cycling bench of commit f5b5729
+first cut keeps VB1REF tied to VCM. B1* and the lever come from two
+6-cycle runs with B1 forced 25 mV either side of where the free run
+settles. The cell and the cycling bench of commit f5b5729
 are those of commit 01cc5b7, which corrected only the sign of the injection
 offset in the hand model and so moved the wake bench's B1 preset by 1.6 mV.
 The replica current is the mean supply current of the replica's pfets over
